@@ -3,9 +3,11 @@
 # ----------------------------------------------------------------------------
 
 CONFIG := signoff/rxfe.toml
+CORE_CONFIG := signoff/rxfe_core.toml
 CORNER ?= tt
+PYTHON_EXE ?= python3
 
-.PHONY: all setup test receiver lna vco testpath signoff mixer_check
+.PHONY: all setup test receiver lna vco testpath signoff mixer_check layout layout_png crossings
 
 all: receiver
 
@@ -38,3 +40,15 @@ mixer_check:
 	  cat $(MIXER_CELLS); tail -n +2 benches/mixer_check.sp; } > build/mixer_check/run.sp
 	cd build/mixer_check && ngspice -b run.sp > run.log 2>&1
 	grep " = " build/mixer_check/run.log
+
+# drawn mixer core, from source
+layout:
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/mixer_core.py build/layout/mixer_core.gds
+
+layout_png: layout
+	$(PYTHON_EXE) layout/render.py build/layout/mixer_core.gds doc/mixer_core_layout.png
+
+# crossings beyond the signed-off corners, on a scratch copy, outside CI
+crossings:
+	python3 benches/crossings.py
