@@ -13,11 +13,24 @@ xinp outn inp tail vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=14.5 p
 xinn outp inn tail vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=14.5 pd=112.9 ps=112.9
 
 * loads
-xloadp vdd outp vss sky130_fd_pr__res_high_po w=1 l=46
-xloadn vdd outn vss sky130_fd_pr__res_high_po w=1 l=46
+xloadp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=65.32
+xloadn vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=65.32
 
-* pole capacitor, split in two with opposite plates for symmetry
-xpolea outp outn sky130_fd_pr__cap_mim_m3_1 w=80 l=80
-xpoleb outn outp sky130_fd_pr__cap_mim_m3_1 w=80 l=80
+* pole capacitor, 25 pF in 30 um units, half of them with the plates
+* reversed for symmetry
+xpolea1 outp outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpolea2 outp outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpolea3 outp outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpolea4 outp outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpolea5 outp outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpolea6 outp outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpolea7 outp outn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpoleb1 outn outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpoleb2 outn outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpoleb3 outn outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpoleb4 outn outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpoleb5 outn outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpoleb6 outn outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xpoleb7 outn outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends bb_amp

@@ -27,7 +27,7 @@ xcpf    pgate  vdd                 sky130_fd_pr__cap_mim_m3_1 w=30  l=30
 * M2 each near 0.35 V of Vds.
 
 xpcas   vcas   pref   vdd    vdd   sky130_fd_pr__pfet_01v8 w=2   l=0.5  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xrcas   vcas   vrep   vss          sky130_fd_pr__res_high_po w=1 l=70
+xrcas   vcas   vrep   vss          sky130_fd_pr__res_high_po w=1.41 l=99.17
 xnrep   vrep   vrep   vss    vss   sky130_fd_pr__nfet_01v8 w=5   l=0.18 nf=1  ad=1.45  as=1.45  pd=10.58 ps=10.58
 xccas   vcas   vss                 sky130_fd_pr__cap_mim_m3_1 w=20  l=20
 
@@ -35,12 +35,22 @@ xccas   vcas   vss                 sky130_fd_pr__cap_mim_m3_1 w=20  l=20
 * Input DC block
 * ----------------------------------------------------------------------------
 
-* 25 pF, bottom plate on the gate side to keep its parasitic off the pad
-xcdc1   in     gate                sky130_fd_pr__cap_mim_m3_1 w=50  l=50
-xcdc2   in     gate                sky130_fd_pr__cap_mim_m3_1 w=50  l=50
-xcdc3   in     gate                sky130_fd_pr__cap_mim_m3_1 w=50  l=50
-xcdc4   in     gate                sky130_fd_pr__cap_mim_m3_1 w=50  l=50
-xcdc5   in     gate                sky130_fd_pr__cap_mim_m3_1 w=50  l=50
+* 25 pF in 30 um units, bottom plate on the gate side to keep its parasitic
+* off the pad
+xcdc1   in     gate                sky130_fd_pr__cap_mim_m3_1 w=30  l=30
+xcdc2   in     gate                sky130_fd_pr__cap_mim_m3_1 w=30  l=30
+xcdc3   in     gate                sky130_fd_pr__cap_mim_m3_1 w=30  l=30
+xcdc4   in     gate                sky130_fd_pr__cap_mim_m3_1 w=30  l=30
+xcdc5   in     gate                sky130_fd_pr__cap_mim_m3_1 w=30  l=30
+xcdc6   in     gate                sky130_fd_pr__cap_mim_m3_1 w=30  l=30
+xcdc7   in     gate                sky130_fd_pr__cap_mim_m3_1 w=30  l=30
+xcdc8   in     gate                sky130_fd_pr__cap_mim_m3_1 w=30  l=30
+xcdc9   in     gate                sky130_fd_pr__cap_mim_m3_1 w=30  l=30
+xcdc10  in     gate                sky130_fd_pr__cap_mim_m3_1 w=30  l=30
+xcdc11  in     gate                sky130_fd_pr__cap_mim_m3_1 w=30  l=30
+xcdc12  in     gate                sky130_fd_pr__cap_mim_m3_1 w=30  l=30
+xcdc13  in     gate                sky130_fd_pr__cap_mim_m3_1 w=30  l=30
+xcdc14  in     gate                sky130_fd_pr__cap_mim_m3_1 w=30  l=30
 
 * ----------------------------------------------------------------------------
 * Amplifier
@@ -63,6 +73,6 @@ xpla    out    pgate  vdd    vdd   sky130_fd_pr__pfet_01v8 w=76  l=0.5  nf=19 ad
 xplb    out    pgate  vdd    vdd   sky130_fd_pr__pfet_01v8 w=76  l=0.5  nf=19 ad=11.6  as=11.6  pd=85.8  ps=85.8
 
 * feedback, near 500 ohm, no DC current
-xrf     gate   fb     vss          sky130_fd_pr__res_high_po w=2 l=1.9
+xrf     gate   fb     vss          sky130_fd_pr__res_high_po w=2.85 l=3.21
 
 .ends lna

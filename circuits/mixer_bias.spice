@@ -32,15 +32,20 @@ xptail  tail   pref   vdd   vdd   sky130_fd_pr__pfet_01v8 w=8   l=2   nf=2  ad=1
 * for the tail node near 0.16 V
 xprep   vbias  pref   vdd   vdd   sky130_fd_pr__pfet_01v8 w=4   l=2   nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 xnrep   vbias  vbias  vrep  vss   sky130_fd_pr__nfet_01v8 w=3   l=0.3 nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
-xrrep   vrep   vss    vss   sky130_fd_pr__res_high_po w=1    l=38
+xrrep   vrep   vss    vss   sky130_fd_pr__res_high_po w=1.41 l=54.04
 
 * ----------------------------------------------------------------------------
 * Gate feeds
 * ----------------------------------------------------------------------------
 
-xcc     gp     rf           sky130_fd_pr__cap_mim_m3_1 w=32   l=32
+* 2 pF coupling in two units
+xcca    gp     rf           sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
+xccb    gp     rf           sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 xrgp    vbias  gp     vss   sky130_fd_pr__res_high_po w=0.35 l=50
 xrgn    vbias  gn     vss   sky130_fd_pr__res_high_po w=0.35 l=50
-xcgn    gn     vss          sky130_fd_pr__cap_mim_m3_1 w=50   l=50
+* 5 pF AC ground in three units
+xcgna   gn     vss          sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xcgnb   gn     vss          sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
+xcgnc   gn     vss          sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
 
 .ends mixer_bias

@@ -9,16 +9,16 @@
 * ----------------------------------------------------------------------------
 
 * 4 kohm a side sets the gain
-xrip    cmi    mix_ip vss   sky130_fd_pr__res_high_po w=1    l=11.4
-xrin    cmi    mix_in vss   sky130_fd_pr__res_high_po w=1    l=11.4
-xrqp    cmq    mix_qp vss   sky130_fd_pr__res_high_po w=1    l=11.4
-xrqn    cmq    mix_qn vss   sky130_fd_pr__res_high_po w=1    l=11.4
+xrip    cmi    mix_ip vss   sky130_fd_pr__res_high_po w=1.41 l=16.52
+xrin    cmi    mix_in vss   sky130_fd_pr__res_high_po w=1.41 l=16.52
+xrqp    cmq    mix_qp vss   sky130_fd_pr__res_high_po w=1.41 l=16.52
+xrqn    cmq    mix_qn vss   sky130_fd_pr__res_high_po w=1.41 l=16.52
 
 * The bleed leaves only about 31 uA a side, too little to bring the output down
 * to the baseband input range through 4 kohm. A shared resistor per channel
 * drops the common mode alone and its noise cancels in the difference.
-xrcmi   vdd    cmi    vss   sky130_fd_pr__res_high_po w=1    l=13.5
-xrcmq   vdd    cmq    vss   sky130_fd_pr__res_high_po w=1    l=13.5
+xrcmi   vdd    cmi    vss   sky130_fd_pr__res_high_po w=1.41 l=19.48
+xrcmq   vdd    cmq    vss   sky130_fd_pr__res_high_po w=1.41 l=19.48
 
 * ----------------------------------------------------------------------------
 * Filter capacitors

@@ -51,7 +51,7 @@ xnfloor pd    ib    vss   vss   sky130_fd_pr__nfet_01v8 w=34  l=1   nf=17 ad=5.2
 * V-to-I, off below about 0.5 V. The degeneration keeps the tuning curve
 * smooth up to 1.5 V, where the ring itself starts to limit the frequency.
 xnvc    pd    vctrl sv    vss   sky130_fd_pr__nfet_01v8 w=20  l=0.5 nf=2  ad=2.9   as=5.8   pd=20.58  ps=41.16
-xrvc    sv    vss   vss   sky130_fd_pr__res_high_po w=1    l=20
+xrvc    sv    vss   vss   sky130_fd_pr__res_high_po w=1.41 l=28.65
 
 * 1:8 mirror onto the rail, wide so that the rail reaches 1.6 V at 1.71 V
 xpd     pd    pd    vdd   vdd   sky130_fd_pr__pfet_01v8 w=40  l=0.5 nf=10 ad=5.8   as=6.96  pd=42.9   ps=51.48
@@ -64,14 +64,14 @@ xpring  vring pd    vdd   vdd   sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=80 ad=46.
 * About 10 kohm into 50 fF plus the switch gates and bus (near 1.2 ns). The
 * latch alone leaves the 10 to 90 percent edge near 50 degrees, so every phase
 * is low-pass filtered to hold the LO top and edge limits.
-xrf0    r0    lo0   vss   sky130_fd_pr__res_high_po w=1    l=30
-xrf1    r1    lo1   vss   sky130_fd_pr__res_high_po w=1    l=30
-xrf2    r2    lo2   vss   sky130_fd_pr__res_high_po w=1    l=30
-xrf3    r3    lo3   vss   sky130_fd_pr__res_high_po w=1    l=30
-xrf4    r4    lo4   vss   sky130_fd_pr__res_high_po w=1    l=30
-xrf5    r5    lo5   vss   sky130_fd_pr__res_high_po w=1    l=30
-xrf6    r6    lo6   vss   sky130_fd_pr__res_high_po w=1    l=30
-xrf7    r7    lo7   vss   sky130_fd_pr__res_high_po w=1    l=30
+xrf0    r0    lo0   vss   sky130_fd_pr__res_high_po w=1.41 l=42.75
+xrf1    r1    lo1   vss   sky130_fd_pr__res_high_po w=1.41 l=42.75
+xrf2    r2    lo2   vss   sky130_fd_pr__res_high_po w=1.41 l=42.75
+xrf3    r3    lo3   vss   sky130_fd_pr__res_high_po w=1.41 l=42.75
+xrf4    r4    lo4   vss   sky130_fd_pr__res_high_po w=1.41 l=42.75
+xrf5    r5    lo5   vss   sky130_fd_pr__res_high_po w=1.41 l=42.75
+xrf6    r6    lo6   vss   sky130_fd_pr__res_high_po w=1.41 l=42.75
+xrf7    r7    lo7   vss   sky130_fd_pr__res_high_po w=1.41 l=42.75
 
 xcf0    lo0   vss         sky130_fd_pr__cap_mim_m3_1 w=5    l=5
 xcf1    lo1   vss         sky130_fd_pr__cap_mim_m3_1 w=5    l=5
