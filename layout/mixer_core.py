@@ -1,0 +1,420 @@
+# ----------------------------------------------------------------------------
+# mixer_core.py    drawn mixer core, klayout.db script
+# ----------------------------------------------------------------------------
+
+import sys
+
+import klayout.db as db
+
+# ----------------------------------------------------------------------------
+# Layers (GDS layer, datatype)
+# ----------------------------------------------------------------------------
+
+DIFF   = (65, 20)
+TAP    = (65, 44)
+POLY   = (66, 20)
+LICON  = (66, 44)
+NPC    = (95, 20)
+NSDM   = (93, 44)
+PSDM   = (94, 20)
+LI     = (67, 20)
+MCON   = (67, 44)
+MET1   = (68, 20)
+VIA1   = (68, 44)
+MET2   = (69, 20)
+VIA2   = (69, 44)
+MET3   = (70, 20)
+TEXT   = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+
+# ----------------------------------------------------------------------------
+# Dimensions, um
+# ----------------------------------------------------------------------------
+
+FINGER     = 5.0     # finger width of every device
+SD         = 0.29    # source or drain strip, contact plus 0.06 to each gate
+ENDCAP     = 0.15    # poly past diffusion on the far side
+BAR        = (-0.85, -0.45)   # gate bar, local y
+PAD        = -0.65   # gate contact centre, local y
+STRIP      = 0.27    # metal 1 on a source or drain strip
+COLUMN     = 0.29    # metal 1 from a gate contact
+TRACK      = 0.40    # metal 2 track and metal 3 line
+PITCH      = 0.90    # track pitch
+FAR        = FINGER + 0.8   # first track beyond the drains
+NEAR       = -1.5           # first track below the gate bar
+RING       = 0.60    # guard ring width, tap and metals
+AXIS_GAP   = 1.60    # between the sp and sn halves of a switch row
+ISLAND_GAP = 0.99    # between switch islands
+DROP       = 0.91    # LO drop offset, spaces all 16 drops evenly
+BUS_PITCH  = 0.80
+GAP        = 0.60    # between the track stacks of two rows
+RISER_X    = 19.5
+RING_X     = 22.0
+
+
+def snap(value):
+    dbu = round(value * 1000)
+    assert dbu % 5 == 0, f"{value} is off the 5 nm grid"
+    return dbu
+
+
+class Drawing:
+
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("mixer_core")
+
+    def shapes(self, layer):
+        return self.top.shapes(self.layout.layer(*layer))
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.shapes(layer).insert(db.Box(snap(min(x1, x2)), snap(min(y1, y2)),
+                                         snap(max(x1, x2)), snap(max(y1, y2))))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        self.shapes(TEXT[layer]).insert(db.Text(text, db.Trans(snap(x), snap(y))))
+
+    def via1(self, x, y):
+        self.square(VIA1, x, y, 0.15)
+
+    def via2(self, x, y):
+        self.square(VIA2, x, y, 0.20)
+
+    def save(self, path):
+        self.layout.write(path)
+
+
+# ----------------------------------------------------------------------------
+# Device rows
+# ----------------------------------------------------------------------------
+
+class Row:
+    """Finger arrays in one band. Local y runs from the gate bar (negative)
+    through the diffusion (0 to FINGER) to the far tracks; flip mirrors it."""
+
+    def __init__(self, drawing, y_ref, flip=False):
+        self.drawing = drawing
+        self.y_ref = y_ref
+        self.sign = -1 if flip else 1
+        self.x_min, self.x_max = 1e9, -1e9
+
+    def y(self, local):
+        return self.y_ref + self.sign * local
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.drawing.box(layer, x1, self.y(y1), x2, self.y(y2))
+
+    def track_y(self, index, far=True):
+        return FAR + PITCH * index if far else NEAR - PITCH * index
+
+    def island(self, x_left, fingers, length):
+        """Diffusion with its gates and contacted strips; returns the strip
+        centres and the gate spans."""
+        width = fingers * (SD + length) + SD
+        self.box(DIFF, x_left, 0, x_left + width, FINGER)
+        self.x_min = min(self.x_min, x_left)
+        self.x_max = max(self.x_max, x_left + width)
+        gates = []
+        for index in range(fingers):
+            x = x_left + SD + index * (SD + length)
+            self.box(POLY, x, BAR[0], x + length, FINGER + ENDCAP)
+            gates.append((x, x + length))
+        strips = [x_left + SD / 2 + index * (SD + length) for index in range(fingers + 1)]
+        for x in strips:
+            for index in range(14):
+                self.box(LICON, x - 0.085, 0.205 + 0.34 * index, x + 0.085, 0.375 + 0.34 * index)
+            self.box(LI, x - 0.085, 0.125, x + 0.085, 4.875)
+            for index in range(13):
+                self.box(MCON, x - 0.085, 0.255 + 0.36 * index, x + 0.085, 0.425 + 0.36 * index)
+        return strips, gates
+
+    def strip_to(self, x, track):
+        """Metal 1 from a strip to the track at local y, with its via."""
+        reach = track + 0.16 if track > 0 else track - 0.16
+        start = 0.195 if track > 0 else 4.805
+        self.box(MET1, x - STRIP / 2, start, x + STRIP / 2, reach)
+        self.drawing.via1(x, self.y(track))
+
+    def gate_bar(self, x1, x2):
+        self.box(POLY, x1, BAR[0], x2, BAR[1])
+
+    def gate_contact(self, x):
+        """Poly contact up to a metal 1 pad at the gate bar."""
+        self.box(LICON, x - 0.085, PAD - 0.085, x + 0.085, PAD + 0.085)
+        self.box(NPC, x - 0.2, PAD - 0.2, x + 0.2, PAD + 0.2)
+        self.box(LI, x - 0.165, PAD - 0.165, x + 0.165, PAD + 0.165)
+        self.box(MCON, x - 0.085, PAD - 0.085, x + 0.085, PAD + 0.085)
+        self.box(MET1, x - COLUMN / 2, PAD - 0.225, x + COLUMN / 2, PAD + 0.225)
+
+    def gate_to(self, x, track):
+        self.gate_contact(x)
+        self.box(MET1, x - COLUMN / 2, PAD, x + COLUMN / 2, track - 0.16)
+        self.drawing.via1(x, self.y(track))
+
+    def track(self, index, x1, x2, far=True):
+        y = self.track_y(index, far)
+        self.box(MET2, x1, y - TRACK / 2, x2, y + TRACK / 2)
+        return self.y(y)
+
+    def dummy(self, x_left, fingers, length, ring_x):
+        """Island with every terminal strapped on metal 1 to the guard ring."""
+        strips, gates = self.island(x_left, fingers, length)
+        self.gate_bar(gates[0][0], gates[-1][1])
+        centre = (strips[0] + strips[-1]) / 2
+        self.gate_contact(centre)
+        self.box(MET1, centre, PAD - 0.225, ring_x, PAD + 0.225)
+        for x in strips:
+            self.box(MET1, x - STRIP / 2, 0.195, x + STRIP / 2, FINGER + 0.6)
+        self.box(MET1, strips[0] - STRIP / 2, FINGER + 0.3, strips[-1] + STRIP / 2, FINGER + 0.6)
+        self.box(MET1, centre, FINGER + 0.3, ring_x, FINGER + 0.6)
+
+    def implant(self):
+        self.box(NSDM, self.x_min - 0.125, -0.125, self.x_max + 0.125, FINGER + 0.125)
+
+
+def island_width(fingers, length):
+    return fingers * (SD + length) + SD
+
+
+# ----------------------------------------------------------------------------
+# Tail and diode
+# ----------------------------------------------------------------------------
+
+def tail_row(drawing, y_ref, fingers, length):
+    """Sources to vss below, gates to the tail track, drains to a far track."""
+    row = Row(drawing, y_ref)
+    width = island_width(fingers, length)
+    strips, gates = row.island(-width / 2, fingers, length)
+    row.gate_bar(gates[0][0], gates[-1][1])
+    for index, x in enumerate(strips):
+        if index % 2:
+            row.strip_to(x, row.track_y(0))
+            row.gate_to(x, row.track_y(0, far=False))
+        else:
+            row.strip_to(x, row.track_y(1, far=False))
+    row.implant()
+    tracks = {
+        "drain": row.track(0, -width / 2, width / 2),
+        "gate": row.track(0, -width / 2, width / 2, far=False),
+        "vss": row.track(1, -RING_X - RING / 2, RING_X + RING / 2, far=False),
+    }
+    for side in (-1, 1):
+        drawing.via1(side * RING_X, tracks["vss"])
+    return tracks
+
+
+# ----------------------------------------------------------------------------
+# gm pair, common centroid ABBA with a dummy at each end
+# ----------------------------------------------------------------------------
+
+GM_UNITS = "ABBAABBAABBA"   # A is xgp (gp, sp), B is xgn (gn, sn), two fingers a unit
+
+
+def gm_row(drawing, y_ref):
+    row = Row(drawing, y_ref)
+    length = 0.3
+    fingers = 2 * len(GM_UNITS)
+    width = island_width(fingers, length)
+    strips, gates = row.island(-width / 2, fingers, length)
+    for unit, kind in enumerate(GM_UNITS):
+        drain = strips[2 * unit + 1]
+        track = "AB".index(kind)
+        row.gate_bar(gates[2 * unit][0], gates[2 * unit + 1][1])
+        row.gate_to(drain, row.track_y(track, far=False))
+        row.strip_to(drain, row.track_y(track))
+    for x in strips[::2]:
+        row.strip_to(x, row.track_y(2, far=False))
+    dummy_width = island_width(2, length)
+    for side in (-1, 1):
+        x_left = width / 2 + 0.6 if side > 0 else -width / 2 - 0.6 - dummy_width
+        row.dummy(x_left, 2, length, side * RING_X)
+    row.implant()
+    return {
+        "sp": row.track(0, -RISER_X - 0.3, width / 2),
+        "sn": row.track(1, -width / 2, RISER_X + 0.3),
+        "gp": row.track(0, -width / 2, width / 2, far=False),
+        "gn": row.track(1, -width / 2, width / 2, far=False),
+        "cs": row.track(2, -width / 2, width / 2, far=False),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Switch rows, sp half mirrored by the sn half about x = 0
+# ----------------------------------------------------------------------------
+
+# From the axis outward: (gate phase, drain on the sp side, drain on the sn side)
+I_SWITCHES = [(6, "mix_in", "mix_ip"), (4, "mix_ip", "mix_in"),
+              (2, "mix_in", "mix_ip"), (0, "mix_ip", "mix_in")]
+Q_SWITCHES = [(7, "mix_qn", "mix_qp"), (5, "mix_qp", "mix_qn"),
+              (3, "mix_qn", "mix_qp"), (1, "mix_qp", "mix_qn")]
+
+
+def switch_centre(slot):
+    return AXIS_GAP / 2 + island_width(4, 0.3) / 2 + slot * (island_width(4, 0.3) + ISLAND_GAP)
+
+
+def switch_row(drawing, y_ref, switches, outputs, drop_offset, flip):
+    """Returns the metal 2 drop of every gate as (phase, x, y at the pad)."""
+    row = Row(drawing, y_ref, flip)
+    width = island_width(4, 0.3)
+    drops = []
+    for side in (-1, 1):
+        for slot, (phase, drain_sp, drain_sn) in enumerate(switches):
+            centre = side * switch_centre(slot)
+            strips, gates = row.island(centre - width / 2, 4, 0.3)
+            row.gate_bar(gates[0][0] - 0.2, gates[-1][1] + 0.2)
+            drain = drain_sp if side < 0 else drain_sn
+            for index, x in enumerate(strips):
+                row.strip_to(x, row.track_y(0 if index % 2 == 0 else 1 + outputs.index(drain)))
+            x = centre + side * drop_offset
+            row.gate_contact(x)
+            drawing.via1(x, row.y(PAD))
+            drops.append((phase, x, row.y(PAD)))
+        centre = side * switch_centre(len(switches))
+        row.dummy(centre - width / 2, 4, 0.3, side * RING_X)
+    row.implant()
+    inner = switch_centre(len(switches) - 1) + width / 2 + 0.2
+    tracks = {
+        "sp": row.track(0, -RISER_X - 0.3, -AXIS_GAP / 2 + 0.3),
+        "sn": row.track(0, AXIS_GAP / 2 - 0.3, RISER_X + 0.3),
+    }
+    for index, net in enumerate(outputs):
+        tracks[net] = row.track(1 + index, -inner, inner)
+    return drops, tracks
+
+
+# ----------------------------------------------------------------------------
+# Guard ring
+# ----------------------------------------------------------------------------
+
+def guard_ring(drawing, y1, y2):
+    x1, x2 = -RING_X, RING_X
+    half = RING / 2
+    sides = [(x1 - half, y1 - half, x2 + half, y1 + half), (x1 - half, y2 - half, x2 + half, y2 + half),
+             (x1 - half, y1 - half, x1 + half, y2 + half), (x2 - half, y1 - half, x2 + half, y2 + half)]
+    for box in sides:
+        drawing.box(TAP, *box)
+        drawing.box(LI, *box)
+        drawing.box(MET1, *box)
+        drawing.box(PSDM, box[0] - 0.125, box[1] - 0.125, box[2] + 0.125, box[3] + 0.125)
+
+    # contacts along each side, clear of the corners
+    count = int((x2 - x1 - 1.0) / 0.5)
+    for index in range(count):
+        x = x1 + 0.5 + 0.5 * index + 0.25
+        for y in (y1, y2):
+            drawing.square(LICON, x, y, 0.17)
+            drawing.square(MCON, x, y, 0.17)
+    count = int((y2 - y1 - 1.0) / 0.5)
+    for index in range(count):
+        y = y1 + 0.5 + 0.5 * index + 0.25
+        for x in (x1, x2):
+            drawing.square(LICON, x, y, 0.17)
+            drawing.square(MCON, x, y, 0.17)
+    drawing.label(MET1, "vss", x1, (y1 + y2) / 2)
+
+
+def tap_strip(drawing, y):
+    """Contacted p tap across the core, joined to the ring, for the 15 um
+    latch-up reach."""
+    drawing.box(TAP, -RING_X, y - 0.205, RING_X, y + 0.205)
+    drawing.box(PSDM, -RING_X, y - 0.33, RING_X, y + 0.33)
+    drawing.box(LI, -RING_X, y - 0.165, RING_X, y + 0.165)
+    for index in range(int((2 * RING_X - 1.0) / 0.5)):
+        drawing.square(LICON, -RING_X + 0.75 + 0.5 * index, y, 0.17)
+
+
+# ----------------------------------------------------------------------------
+# Core
+# ----------------------------------------------------------------------------
+
+def draw():
+    drawing = Drawing()
+    below = TRACK / 2 - (NEAR - PITCH)     # a tail row reaches this far under its diffusion
+    above = FAR + TRACK / 2
+    row_pitch = below + above + GAP
+
+    # tail mirror, diode in the middle of the tail rows
+    tail_tracks = []
+    for index, kind in enumerate(["tail", "tail", "diode", "tail", "tail"]):
+        y_ref = below + index * row_pitch
+        if kind == "tail":
+            tail_tracks.append(tail_row(drawing, y_ref, 22, 1.0))
+        else:
+            diode = tail_row(drawing, y_ref, 4, 1.0)
+        tap_strip(drawing, y_ref + (row_pitch + FINGER + ENDCAP + BAR[0]) / 2)
+    top_of_tail = below + 4 * row_pitch + above
+
+    gm_ref = top_of_tail + GAP + TRACK / 2 - (NEAR - 2 * PITCH)
+    gm = gm_row(drawing, gm_ref)
+
+    # switch rows face each other across the LO bus
+    # the wider gap keeps mix_qn as far from the gm drain tracks as mix_in is from the ring
+    q_ref = gm_ref + FAR + PITCH + TRACK / 2 + 2.0 + FAR + 2 * PITCH + TRACK / 2
+    tap_strip(drawing, (gm_ref + q_ref) / 2)
+    outputs_q = ["mix_qp", "mix_qn"]
+    q_drops, q_tracks = switch_row(drawing, q_ref, Q_SWITCHES, outputs_q, -DROP, flip=True)
+    bus_bottom = q_ref - BAR[0] + 1.0
+    bus_lines = ["vss"] + [f"lo{phase}" for phase in range(8)] + ["vss"]
+    bus_top = bus_bottom + (len(bus_lines) - 1) * BUS_PITCH + TRACK
+    i_ref = bus_top + 1.0 - BAR[0]
+    outputs_i = ["mix_ip", "mix_in"]
+    i_drops, i_tracks = switch_row(drawing, i_ref, I_SWITCHES, outputs_i, DROP, flip=False)
+
+    # LO bus on metal 3, shields at both ends; every drop crosses the whole bus
+    line_y = {}
+    for index, net in enumerate(bus_lines):
+        y = bus_top - TRACK / 2 - index * BUS_PITCH
+        extent = RING_X + RING / 2 if net == "vss" else switch_centre(3) + DROP + 0.6
+        drawing.box(MET3, -extent, y - TRACK / 2, extent, y + TRACK / 2)
+        if net == "vss":
+            for side in (-1, 1):
+                drawing.via2(side * RING_X, y)
+                drawing.box(MET2, side * RING_X - 0.2, y - 0.2, side * RING_X + 0.2, y + 0.2)
+                drawing.via1(side * RING_X, y)
+        else:
+            line_y[net] = y
+            drawing.label(MET3, net, (-extent + 0.2) * (-1) ** index, y)
+    for drops, end, away in ((i_drops, bus_bottom - 0.3, 0.2), (q_drops, bus_top + 0.3, -0.2)):
+        for phase, x, y_pad in drops:
+            drawing.box(MET2, x - TRACK / 2, y_pad + away, x + TRACK / 2, end)
+            drawing.via2(x, line_y[f"lo{phase}"])
+
+    # sp and sn risers, mirror images
+    for side, net in ((-1, "sp"), (1, "sn")):
+        x = side * RISER_X
+        drawing.box(MET2, x - 0.3, gm["sp"] - TRACK / 2, x + 0.3, i_tracks[net] + TRACK / 2)
+        drawing.label(MET2, net, x, (q_tracks[net] + i_tracks[net]) / 2)
+
+    # cs and tail spines on metal 3
+    cs_rows = [tracks["drain"] for tracks in tail_tracks]
+    for x in (-7.0, 7.0):
+        drawing.box(MET3, x - 0.3, cs_rows[0] - 0.3, x + 0.3, gm["cs"] + 0.3)
+        for y in cs_rows + [gm["cs"]]:
+            drawing.via2(x, y)
+    tail_ys = sorted([tracks["gate"] for tracks in tail_tracks] + [diode["gate"], diode["drain"]])
+    drawing.box(MET3, -0.3, tail_ys[0] - 0.3, 0.3, tail_ys[-1] + 0.3)
+    for y in tail_ys:
+        drawing.via2(0, y)
+    drawing.label(MET3, "tail", 0, (tail_ys[1] + tail_ys[2]) / 2)
+
+    # port labels, staggered to stay legible in the plot
+    for side, net in zip((-1, 1), ("gp", "gn")):
+        drawing.label(MET2, net, 3 * side, gm[net])
+    for side, net in zip((-1, 1), outputs_i):
+        drawing.label(MET2, net, 6 * side, i_tracks[net])
+    for side, net in zip((-1, 1), outputs_q):
+        drawing.label(MET2, net, 6 * side, q_tracks[net])
+
+    ring_top = i_ref + FAR + 2 * PITCH + TRACK / 2 + 2.0
+    guard_ring(drawing, -1.5, ring_top)
+    return drawing
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: mixer_core.py OUTPUT.gds")
+    draw().save(sys.argv[1])
