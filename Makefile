@@ -17,11 +17,24 @@ setup:
 test: setup
 	python3 -m pytest -q tests
 
-receiver lna vco testpath:
+# one nominal receiver run, its steps printed as they go
+CHANNEL ?= 418
+RECEIVER_OUT := build/receiver
+RECEIVER_LOG := $(RECEIVER_OUT)/spec/receiver/$(CORNER)_channel_mhz_$(CHANNEL).0/command.log
+
+receiver:
+	mkdir -p build
+	signoff sim $(CONFIG) receiver --corner $(CORNER) --samples 0 --at channel_mhz=$(CHANNEL) \
+	    --out $(RECEIVER_OUT) > $(RECEIVER_OUT).txt 2>&1 & pid=$$!; \
+	tail -F --pid=$$pid $(RECEIVER_LOG) 2>/dev/null; \
+	wait $$pid; status=$$?; cat $(RECEIVER_OUT).txt; exit $$status
+
+lna vco testpath:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 signoff:
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 
 # mixer design bench, typical corner, with the PDK's combined models
 MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined

@@ -13,10 +13,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from measure.baseband import linear_swing  # noqa: E402
 from measure.conversion import iq_phase_deg, mixer_gain_db, whole_gain_db  # noqa: E402
 from measure.lo import adjacent_crossings, frequency, levels  # noqa: E402
-from measure.noise import (commutated_flicker, noise_figure_db, source_density,  # noqa: E402
-                           summary_density)
+from measure.netlist import (LO_NETS, core_devices, device_path, flicker_patterns,  # noqa: E402
+                             subcircuit_lines)
+from measure.noise import (commutated_flicker, noise_figure_db, noise_shares,  # noqa: E402
+                           source_density, summary_density)
 from measure.search import check_channel, control_for, local_slope, tuning_curve  # noqa: E402
 from measure.spectral import dbm, tone, whole_periods  # noqa: E402
 from measure.wave import MeasureError, column, figure, read_print, read_table  # noqa: E402
@@ -43,10 +46,10 @@ TONE_PERIODS = 2
 STEP = 20e-12
 
 BASEBAND_SPOT = 100e3
+BASEBAND_DC = 1e3
+SWING_SWEEP = 0.3
+SWING_STEP = 0.002
 SOURCE_CELSIUS = 16.85
-
-# flicker of the gm pair and of every switch moves in frequency with commutation
-MOVED_FLICKER = [r"\.xcore\.x[iq]\d[pn]\..*\.1overf$", r"\.xcore\.xg[pn]\..*\.1overf$"]
 
 LO_NAMES = [f"lo{index}" for index in range(8)]
 SPINIT = """set num_threads=1
@@ -81,6 +84,29 @@ def text_of(path):
 
 def top_level():
     return text_of(ROOT / "circuits" / "rxfe.spice")
+
+
+def wire_loads(nodes=None):
+    """The top level's wire-load capacitors, on the bench's ground."""
+    lines = []
+    for line in subcircuit_lines(top_level(), "rxfe"):
+        words = line.split()
+        if words[0].startswith("c") and len(words) == 4 and words[2] == "vss":
+            if nodes is None or words[1] in nodes:
+                lines.append(f"{words[0]} {words[1]} 0 {words[3]}")
+    if not lines:
+        raise BenchError("rxfe.spice holds no wire loads for the bench")
+    return "\n".join(lines)
+
+
+def switch_geometry():
+    """Size and junctions of one switch as drawn in the core's schematic."""
+    schematic = text_of(ROOT / "circuits" / "mixer_core.spice")
+    for line in subcircuit_lines(schematic, "mixer_core"):
+        words = line.split()
+        if words[0].startswith("x") and len(words) > 5 and words[2] in LO_NETS:
+            return " ".join(word for word in words if "=" in word)
+    raise BenchError("no switch in circuits/mixer_core.spice")
 
 
 BIAS_PINS = ("ib_lna", "ib_mix", "ib_vco", "ib_bb", "ib_pk")
@@ -152,7 +178,7 @@ xcore gp gn sp sn lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 mix_ip mix_in mix_qp mix_qn ta
 xbias rf gp gn sp sn tail ib_mix vdd 0 mixer_bias
 xload mix_ip mix_in mix_qp mix_qn vdd 0 mixer_load
 vrf rf 0 0.55
-{lo_wires()}
+{wire_loads(LO_NAMES)}
 .ic v(lo0)={vdd} v(lo4)=0
 """
     control = f"""tran {STEP} {stop} 0 {STEP}
@@ -163,10 +189,6 @@ wrdata search.txt v(lo0)-v(lo4)"""
     difference = table[[name for name in table if name != "time"][0]]
     curve = tuning_curve(time, difference, steps, SEARCH_SETTLE)
     return curve, control_for(curve, channel / 2)
-
-
-def lo_wires():
-    return "\n".join(f"c{name} {name} 0 25f" for name in LO_NAMES)
 
 
 # ----------------------------------------------------------------------------
@@ -188,7 +210,7 @@ def bench_ports():
             f"{selects} pk_en pk_rst vdd 0 rxfe")
 
 
-def receiver(folder, header, netlist, vdd, vctrl, tone_frequency):
+def receiver(folder, header, netlist, vdd, vctrl, tone_frequency, devices):
     leak_stop = LEAK_START + LEAK_PERIODS / (tone_frequency / 2)
     tone_start = leak_stop + 10e-9
     stop = tone_start + TONE_SETTLE + TONE_PERIODS / (OFFSET - 1e6) + 10e-9
@@ -203,11 +225,20 @@ rcontrol control vctrl 10k
 {bench_ports()}
 .ic v(xdut.lo0)={vdd} v(xdut.lo4)=0
 """
-    saved = ["v(ant)", "v(xdut.mix_ip)", "v(xdut.mix_in)", "v(xdut.mix_qp)", "v(xdut.mix_qn)",
+    waves = ["v(ant)", "v(xdut.mix_ip)", "v(xdut.mix_in)", "v(xdut.mix_qp)", "v(xdut.mix_qn)",
              "v(bb_ip)", "v(bb_in)", "v(bb_qp)", "v(bb_qn)", "i(vsupply)"]
-    saved += [f"v(xdut.{name})" for name in LO_NAMES]
+    waves += [f"v(xdut.{name})" for name in LO_NAMES]
+
+    # vds and vdsat of one gm device a side and the tail, for their margins
+    saved, margins = list(waves), []
+    for role in ("gm_p", "gm_n", "tail"):
+        path = device_path("xdut.xcore", devices[role][0])
+        saved += [f"@{path}[vds]", f"@{path}[vdsat]"]
+        margins.append(f"let margin_{role} = @{path}[vds]-@{path}[vdsat]")
+    circuit += "\n".join(f".save {vector}" for vector in saved) + "\n"
     control = f"""tran {STEP} {stop} 0 {STEP}
-wrdata receiver.txt {' '.join(saved)}"""
+{chr(10).join(margins)}
+wrdata receiver.txt {' '.join(waves)} margin_gm_p margin_gm_n margin_tail"""
     run(folder, "receiver", deck("receiver transient", header, netlist, circuit, control))
     table = read_table(folder / "receiver.txt")
     return table, (LEAK_START, leak_stop), (tone_start + TONE_SETTLE, stop - 5e-9)
@@ -232,7 +263,6 @@ vsensein mix_in core_in 0
 vsenseqp mix_qp core_qp 0
 vsenseqn mix_qn core_qn 0
 iloadi mix_ip mix_in dc 0 ac 0
-{lo_wires()}
 {sources}
 vinjip mix_ip in_ip 0 ac 0.5
 vinjin mix_in in_in 0 ac 0.5 180
@@ -244,33 +274,34 @@ xpeak lna_out pk_out pk_ref pk_en pk_rst ib_pk vdd 0 peak_detector
 xmux pk_out pk_ref bb_ip bb_in bb_qp bb_qn mix_ip hold {' '.join(f'tsel{i}' for i in range(8))} atest vdd 0 test_mux
 vhold hold 0 0.9
 {port_loads()}
-clna lna_out 0 15f
-cgp gp 0 5f
-csp sp 0 5f
-csn sn 0 5f
-cmip mix_ip 0 10f
-cmin mix_in 0 10f
-cmqp mix_qp 0 10f
-cmqn mix_qn 0 10f
+{wire_loads()}
 """
 
 
-DEVICE = "msky130_fd_pr__nfet_01v8"
+def margins(devices):
+    """Saturation margins of the gm pair and the tail at the operating point."""
+    lines = []
+    for name, role in (("gpm", "gm_p"), ("gnm", "gm_n"), ("tlm", "tail")):
+        path = device_path("xcore", devices[role][0])
+        lines.append(f"let {name} = @{path}[vds]-@{path}[vdsat]")
+    return "\n".join(lines)
 
-# saturation margins of the gm pair and the tail at the operating point
-MARGINS = "\n".join(
-    f"let {name} = @m.xcore.{device}.{DEVICE}[vds]-@m.xcore.{device}.{DEVICE}[vdsat]"
-    for name, device in (("gpm", "xgp"), ("gnm", "xgn"), ("tlm", "xtail")))
 
-
-def fixture_baseband(folder, header, netlist, vdd, crossing, offset):
+def fixture_baseband(folder, header, netlist, vdd, crossing, offset, devices):
     gates = [crossing] * 8
     control = f"""op
-{MARGINS}
+{margins(devices)}
 let switches = i(vsenseip)+i(vsensein)+i(vsenseqp)+i(vsenseqn)
 let vsp = v(sp)
 let vmix = v(mix_ip)
 wrdata fixture_op.txt gpm gnm tlm switches vsp vmix
+let bb_i_dc = v(bb_ip)-v(bb_in)
+let bb_q_dc = v(bb_qp)-v(bb_qn)
+let mix_i_dc = v(mix_ip)-v(mix_in)
+let mix_q_dc = v(mix_qp)-v(mix_qn)
+wrdata fixture_offset.txt bb_i_dc bb_q_dc mix_i_dc mix_q_dc
+ac lin 1 {BASEBAND_DC} {BASEBAND_DC}
+wrdata fixture_ac_dc.txt v(bb_ip)-v(bb_in) v(bb_qp)-v(bb_qn)
 ac lin 1 {BASEBAND_SPOT} {BASEBAND_SPOT}
 wrdata fixture_ac_spot.txt v(bb_ip)-v(bb_in) v(bb_qp)-v(bb_qn)
 ac lin 1 {offset} {offset}
@@ -290,15 +321,33 @@ wrdata fixture_load.txt v(mix_ip)-v(mix_in)"""
         deck("receiver fixture, baseband", header, netlist, fixture_circuit(vdd, gates), control))
 
 
-def fixture_rf(folder, header, netlist, vdd, high, low, channel):
+def fixture_rf(folder, header, netlist, vdd, high, low, channel, devices):
     gates = [high] + [low] * 7
     control = f"""op
-{MARGINS}
+{margins(devices)}
 wrdata fixture_rf_op.txt gpm gnm tlm
 noise v(sp,sn) vsource lin 1 {channel} {channel} 1
 print inoise_spectrum > fixture_noise_rf.txt"""
     run(folder, "fixture_rf",
         deck("receiver fixture, RF path", header, netlist, fixture_circuit(vdd, gates), control))
+
+
+def baseband_swing(folder, header, netlist, vdd, level):
+    """DC transfer of one baseband amplifier about the mixer output level."""
+    circuit = f"""{supplies(vdd, ("ib_bb",))}
+vlevel level 0 {level:.5f}
+vdiff inp level 0
+xbb inp level outp outn ib_bb vdd 0 bb_amp
+* the second amplifier shares the bias pin, as in rxfe
+xtwin level level twinp twinn ib_bb vdd 0 bb_amp
+coutp outp 0 1p
+coutn outn 0 1p
+"""
+    control = f"""dc vdiff -{SWING_SWEEP} {SWING_SWEEP} {SWING_STEP}
+wrdata swing.txt v(outp)-v(outn)"""
+    run(folder, "swing", deck("receiver baseband swing", header, netlist, circuit, control))
+    table = read_table(folder / "swing.txt")
+    return linear_swing(column(table, column_name(table, 0)), column(table, column_name(table, 1)))
 
 
 def switch_flicker(folder, header, netlist, gate, source, drain):
@@ -307,7 +356,7 @@ def switch_flicker(folder, header, netlist, gate, source, drain):
 vsource sw_source 0 {source:.5f}
 vdrain supply 0 {drain:.5f}
 rsense supply drain 10
-xswitch drain gate sw_source 0 sky130_fd_pr__nfet_01v8 w=10 l=0.3 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xswitch drain gate sw_source 0 sky130_fd_pr__nfet_01v8 {switch_geometry()}
 """
     control = f"""op
 ac lin 1 {BASEBAND_SPOT} {BASEBAND_SPOT}
@@ -328,6 +377,10 @@ print all > switch_noise.txt"""
 # Main
 # ----------------------------------------------------------------------------
 
+def step(text):
+    print(f"receiver: {text}", file=sys.stderr, flush=True)
+
+
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
@@ -336,21 +389,24 @@ def main():
     channel = float(environment("SIGNOFF_CHANNEL_MHZ")) * 1e6
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPINIT)
+    devices = core_devices(text_of(netlist))
     figures = []
 
     # 1. control search
+    step(f"control search for {channel / 1e6:.0f} MHz")
     curve, vctrl = search(folder, header, netlist, vdd, channel)
     slope = local_slope(curve, vctrl)
 
     # 2. whole receiver, with one correction if the ring sits off channel
     for attempt in range(2):
         tone_frequency = channel + OFFSET
-        table, leak, signal = receiver(folder, header, netlist, vdd, vctrl, tone_frequency)
+        step(f"receiver transient at vctrl {vctrl:.4f} V")
+        table, leak, signal = receiver(folder, header, netlist, vdd, vctrl, tone_frequency, devices)
         time = column(table, "time")
         phases = [column(table, f"v(xdut.{name})") for name in LO_NAMES]
         lo_frequency = frequency(time, phases[0] - phases[4], leak[0], leak[1])
         miss = 2 * lo_frequency - channel
-        print(f"receiver: vctrl {vctrl:.4f} V gives {lo_frequency / 1e6:.3f} MHz", file=sys.stderr)
+        step(f"vctrl {vctrl:.4f} V gives {lo_frequency / 1e6:.3f} MHz")
         if abs(miss) <= 1e6 or attempt:
             break
         vctrl -= miss / 2 / slope
@@ -369,6 +425,11 @@ def main():
     leak_phasor = tone(time, column(table, "v(ant)"), 2 * lo_frequency, leak[0], leak_stop, order=1)
     figures.append(("lo_leak_dbm", dbm(abs(leak_phasor))))
 
+    # mixer DC difference before the tone, settled through its fast pole
+    keep = (time >= leak[0]) & (time <= leak_stop)
+    mix_dc = [np.mean(column(table, f"v(xdut.mix_{side}p)")[keep] - column(table, f"v(xdut.mix_{side}n)")[keep])
+              for side in ("i", "q")]
+
     # mixer and baseband phasors at the offset
     offset = tone_frequency - 2 * lo_frequency
     start = signal[0]
@@ -383,8 +444,14 @@ def main():
     keep = (time >= start) & (time <= stop)
     figures.append(("power_mw", -np.trapezoid(supply[keep], time[keep]) / (stop - start) * vdd * 1e3))
 
+    # saturation of the gm pair and the tail over the tone window
+    figures.append(("gm_margin_v", min(column(table, "margin_gm_p")[keep].min(),
+                                       column(table, "margin_gm_n")[keep].min())))
+    figures.append(("tail_margin_v", column(table, "margin_tail")[keep].min()))
+
     # 3. fixture
-    fixture_baseband(folder, header, netlist, vdd, crossing, offset)
+    step("fixture: baseband .ac and .noise")
+    fixture_baseband(folder, header, netlist, vdd, crossing, offset, devices)
     spot = read_table(folder / "fixture_ac_spot.txt")
     at_offset = read_table(folder / "fixture_ac_offset.txt")
     gain_i, gain_q = column(spot, "v(bb_ip)-v(bb_in)")[0], column(spot, "v(bb_qp)-v(bb_qn)")[0]
@@ -395,42 +462,64 @@ def main():
     figures.append(("cg_whole_db", whole_gain_db(port, out_i, out_q, gain_i, gain_q, far_i, far_q)))
     figures.append(("iq_phase_deg", iq_phase_deg(mix_i, mix_q, gain_i, gain_q)))
 
-    # noise
+    # baseband offset: the mixer's DC difference through the amplifier's DC
+    # gain, plus the amplifier's own offset at the fixture's operating point
     operating = read_table(folder / "fixture_op.txt")
-    margins = [column(operating, name)[0] for name in ("gpm", "gnm", "tlm")]
+    dc_levels = read_table(folder / "fixture_offset.txt")
+    at_dc = read_table(folder / "fixture_ac_dc.txt")
+    swing = baseband_swing(folder, header, netlist, vdd, column(operating, "vmix")[0])
+    for index, side in enumerate(("i", "q")):
+        gain_dc = column(at_dc, f"v(bb_{side}p)-v(bb_{side}n)")[0].real
+        own = column(dc_levels, f"bb_{side}_dc")[0] - gain_dc * column(dc_levels, f"mix_{side}_dc")[0]
+        output_offset = gain_dc * mix_dc[index] + own
+        figures.append((f"offset_{side}_mv", output_offset * 1e3))
+        figures.append((f"swing_left_{side}_mv", (swing - abs(output_offset)) * 1e3))
+
+    # the noise runs hold only while the fixture keeps the pair saturated
+    fixture_margin = min(column(operating, name)[0] for name in ("gpm", "gnm", "tlm"))
     node_current = column(operating, "switches")[0] / 2
     # differential load at 100 kHz, one side's share
     load = abs(column(read_table(folder / "fixture_load.txt"), "v(mix_ip)-v(mix_in)")[0]) / 2
     source_level = column(operating, "vsp")[0]
     mix_level = column(operating, "vmix")[0]
 
-    fixture_rf(folder, header, netlist, vdd, high, low, channel)
+    step("fixture: RF .noise")
+    fixture_rf(folder, header, netlist, vdd, high, low, channel, devices)
     rf_operating = read_table(folder / "fixture_rf_op.txt")
-    margins_rf = [column(rf_operating, name)[0] for name in ("gpm", "gnm", "tlm")]
-    figures.append(("gm_margin_v", min(margins[0], margins[1], margins_rf[0], margins_rf[1])))
-    figures.append(("tail_margin_v", min(margins[2], margins_rf[2])))
+    fixture_margin = min(fixture_margin, *(column(rf_operating, name)[0] for name in ("gpm", "gnm", "tlm")))
+    figures.append(("fixture_margin_v", fixture_margin))
+    if fixture_margin < 0:
+        raise BenchError(f"the fixture leaves the gm pair or tail out of saturation ({fixture_margin:.3f} V)")
 
     rf_density = read_print(folder / "fixture_noise_rf.txt").get("inoise_spectrum")
     if rf_density is None:
         raise MeasureError("the RF noise run printed no inoise_spectrum")
-    baseband_density = max(summary_density(read_print(folder / f"fixture_noise_{side}.txt"), MOVED_FLICKER)
+    moved = flicker_patterns("xcore", devices["switch"] + devices["gm_p"] + devices["gm_n"])
+    baseband_density = max(summary_density(read_print(folder / f"fixture_noise_{side}.txt"), moved)
                            for side in ("i", "q"))
 
+    step("switch flicker")
     gate_density = switch_flicker(folder, header, netlist, crossing, source_level, mix_level)
     switch_density = commutated_flicker(node_current, gate_density, lo_slope, 1 / lo_frequency, load,
                                         max(abs(gain_i), abs(gain_q)))
-    gain = 10 ** (cg / 20)
-    source = source_density()
-    figures.append(("nf_dsb_db", noise_figure_db(rf_density, baseband_density, switch_density,
-                                                 gain, source)))
 
-    # F - 1 shares in units of the source, for the datasheet
-    figures.append(("noise_rf_share", rf_density / source - 1))
-    figures.append(("noise_baseband_share", baseband_density / (2 * gain ** 2 * source)))
-    figures.append(("noise_switch_share", switch_density / (2 * gain ** 2 * source)))
+    # every term against the source EMF
+    gain = 10 ** (cg / 20)
+    port_ratio = abs(port) / EMF_PEAK
+    source = source_density()
+    figures.append(("port_ratio", port_ratio))
+    figures.append(("nf_dsb_db", noise_figure_db(rf_density, baseband_density, switch_density,
+                                                 gain, port_ratio, source)))
+    shares = noise_shares(rf_density, baseband_density, switch_density, gain, port_ratio, source)
+    for name, share in shares.items():
+        figures.append((f"noise_{name}_share", share))
 
     for name, value in figures:
         print(figure(name, value))
+
+
+def column_name(table, index):
+    return list(table)[index]
 
 
 if __name__ == "__main__":

@@ -243,3 +243,67 @@ That read about 15.7 kohm in place of about 4 kohm a side and put the
 noise figure at 15.0 dB at ss_hot and 434 MHz. The fixture now drives a
 differential test current into the mixer outputs and takes half the
 differential impedance at 100 kHz, and the same case reads 9.3 dB.
+
+5.3 Noise terms against two references
+--------------------------------------
+
+The RF term of the noise estimate was referred to the source EMF (the
+.noise run's inoise), while the baseband and switch terms were divided by
+the conversion gain from the port, which carries only about half the EMF
+(|v_ant / v_emf| reads 0.48 at tt and 0.51 at ff_hot). Those two terms read
+4.3 times low. The switch's gate-referred flicker was also taken on a
+10/0.3 um device, half the drawn switch, and the handover slope S was one
+phase's, where the current moves with the difference of the two gates,
+about twice as steep. Every term is now referred to the EMF through the
+measured port ratio, v_n is taken on the switch as drawn in
+circuits/mixer_core.spice, and S is the slope of the difference. The
+table gives the figures before and after (receiver bench, schematic core,
+kit-size resistors and capacitors, ``signoff sim signoff/rxfe.toml receiver
+--corner CORNER --samples 0``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and channel
+     - nf_dsb_db before
+     - nf_dsb_db after
+     - Baseband share, before and after
+     - Switch share, before and after
+   * - tt, 402 MHz
+     - 7.79 dB
+     - 8.09 dB
+     - 0.20, 0.89
+     - 0.58, 0.32
+   * - tt, 434 MHz
+     - 7.86 dB
+     - 8.14 dB
+     - 0.21, 0.93
+     - 0.68, 0.37
+   * - ff_hot, 402 MHz
+     - 9.70 dB
+     - 10.10 dB
+     - 0.52, 1.97
+     - 1.08, 0.52
+   * - ff_hot, 434 MHz
+     - 9.77 dB
+     - 10.15 dB
+     - 0.54, 2.04
+     - 1.22, 0.58
+
+The baseband share grows by the factor 4.3, and the switch share falls
+because the drawn switch has half the flicker density of the smaller
+device and the steeper slope quarters the moved current. The RF share is
+unchanged (4.22 at tt, 6.73 at ff_hot). The row holds with near 5 dB of
+margin.
+
+5.4 gm pair margin from states the mixer never sits in
+------------------------------------------------------
+
+gm_saturation was read at the fixture's operating points, with every gate
+at the crossing level or one gate high. In operation two switches share a
+node at each handover, and the source nodes dip there. The transient
+minimum of vds minus vdsat over the tone window reads 0.117 V at tt and
+434 MHz against 0.140 V at the fixture. The margins of the gm pair and the
+tail now come from the receiver transient, and the fixture's own margin is
+printed as fixture_margin_v and fails the run only where the .noise runs
+would be taken in triode.

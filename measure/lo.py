@@ -53,7 +53,7 @@ def adjacent_crossings(time, phases, start, stop):
             level_sum += first[at] + share * (first[at + 1] - first[at])
             slope_first = (first[at + 1] - first[at]) / (t[at + 1] - t[at])
             slope_second = (second[at + 1] - second[at]) / (t[at + 1] - t[at])
-            slope_sum += 0.5 * (abs(slope_first) + abs(slope_second))
+            slope_sum += slope_second - slope_first
             count += 1
     if count < 8:
         raise MeasureError("phases never meet in the window")

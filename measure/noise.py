@@ -5,11 +5,12 @@
 
 F = S_rf / S_src + (S_bb + S_sw) / (2 G^2 S_src)
 
-S_rf   RF path density at the channel, referred to the port (V^2/Hz)
+Every term is referred to the source EMF.
+S_rf   RF path density at the channel, input-referred to the EMF (V^2/Hz)
 S_src  the 50 ohm source's share at 290 K (V^2/Hz)
 S_bb   baseband output density at 100 kHz, switch and gm-pair flicker removed
 S_sw   switch flicker that passes through commutation, at the output
-G      conversion gain as a voltage ratio
+G      conversion gain from the EMF, the port gain times |v_ant / v_emf|
 """
 
 import math
@@ -30,7 +31,8 @@ def commutated_flicker(current, gate_density, slope, period, load, baseband_gain
 
     Each of the eight handovers a period shifts by v_n / S, moving the
     node current I for that time: 8 (2 I v_n / (S T))^2 RL^2 G_bb^2.
-    gate_density is v_n^2 in V^2/Hz.
+    gate_density is v_n^2 in V^2/Hz, and slope is S, the slope of the
+    difference of the two gates that hand over.
     """
     for name, value in (("current", current), ("gate_density", gate_density), ("slope", slope),
                         ("period", period), ("load", load), ("baseband_gain", baseband_gain)):
@@ -40,15 +42,30 @@ def commutated_flicker(current, gate_density, slope, period, load, baseband_gain
     return 8 * noise_current ** 2 * load ** 2 * baseband_gain ** 2
 
 
-def noise_figure_db(rf_density, baseband_density, switch_density, gain, source):
+def noise_shares(rf_density, baseband_density, switch_density, port_gain, port_ratio, source):
+    """F - 1 of the RF path, baseband and switch flicker, in units of the source.
+
+    port_gain is the conversion gain from the port (v_ant) as a ratio, and
+    port_ratio is |v_ant / v_emf|, so that the output terms are referred to
+    the EMF like S_rf and S_src.
+    """
     for name, value in (("rf_density", rf_density), ("baseband_density", baseband_density),
-                        ("gain", gain), ("source", source)):
+                        ("port_gain", port_gain), ("source", source)):
         if not value > 0:
             raise MeasureError(f"{name} {value!r} is not positive")
+    if not 0 < port_ratio <= 1:
+        raise MeasureError(f"port ratio {port_ratio!r} is outside (0, 1]")
     if switch_density < 0:
         raise MeasureError("switch density is negative")
-    factor = rf_density / source + (baseband_density + switch_density) / (2 * gain ** 2 * source)
-    return 10 * math.log10(factor)
+    gain = port_gain * port_ratio
+    return {"rf": rf_density / source - 1,
+            "baseband": baseband_density / (2 * gain ** 2 * source),
+            "switch": switch_density / (2 * gain ** 2 * source)}
+
+
+def noise_figure_db(rf_density, baseband_density, switch_density, port_gain, port_ratio, source):
+    shares = noise_shares(rf_density, baseband_density, switch_density, port_gain, port_ratio, source)
+    return 10 * math.log10(1 + sum(shares.values()))
 
 
 def summary_density(contributions, leave_out):

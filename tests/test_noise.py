@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from measure.noise import (commutated_flicker, noise_figure_db, source_density,
+from measure.noise import (commutated_flicker, noise_figure_db, noise_shares, source_density,
                            summary_density)
 from measure.wave import MeasureError
 
@@ -19,22 +19,40 @@ def test_source_at_290_kelvin():
 
 def test_noiseless_receiver_is_0_db():
     source = source_density()
-    assert noise_figure_db(source, 1e-30, 0.0, 100.0, source) == pytest.approx(0.0, abs=1e-9)
+    assert noise_figure_db(source, 1e-30, 0.0, 100.0, 1.0, source) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_baseband_share_is_double_sideband():
     # baseband noise equal to 2 G^2 S_src adds exactly one source's worth
     source = source_density()
     gain = 1000.0
-    figure = noise_figure_db(source, 2 * gain ** 2 * source, 0.0, gain, source)
+    figure = noise_figure_db(source, 2 * gain ** 2 * source, 0.0, gain, 1.0, source)
     assert figure == pytest.approx(10 * math.log10(2), abs=1e-9)
+
+
+def test_matched_port_refers_output_to_the_emf():
+    # a matched port carries half the EMF, so the gain from the EMF is half
+    # the port gain and a baseband density of 2 (G/2)^2 S_src adds one source
+    source = source_density()
+    port_gain = 400.0
+    baseband = 2 * (port_gain / 2) ** 2 * source
+    figure = noise_figure_db(source, baseband, 0.0, port_gain, 0.5, source)
+    assert figure == pytest.approx(10 * math.log10(2), abs=1e-9)
+    shares = noise_shares(source, baseband, baseband, port_gain, 0.5, source)
+    assert shares == pytest.approx({"rf": 0.0, "baseband": 1.0, "switch": 1.0})
 
 
 def test_switch_term_adds_like_baseband():
     source = source_density()
     gain = 300.0
-    both = noise_figure_db(source, gain ** 2 * source, gain ** 2 * source, gain, source)
+    both = noise_figure_db(source, gain ** 2 * source, gain ** 2 * source, gain, 1.0, source)
     assert both == pytest.approx(10 * math.log10(2), abs=1e-9)
+
+
+def test_rf_share_against_the_source():
+    source = source_density()
+    shares = noise_shares(3 * source, 1e-30, 0.0, 100.0, 0.5, source)
+    assert shares["rf"] == pytest.approx(2.0)
 
 
 def test_commutated_flicker_known():
@@ -52,7 +70,13 @@ def test_commutated_flicker_rejects_zero():
 
 def test_noise_figure_rejects_negative():
     with pytest.raises(MeasureError):
-        noise_figure_db(-1.0, 1e-15, 0.0, 100.0, source_density())
+        noise_figure_db(-1.0, 1e-15, 0.0, 100.0, 0.5, source_density())
+
+
+def test_noise_figure_rejects_port_ratio_out_of_range():
+    for ratio in (0.0, -0.5, 2.0):
+        with pytest.raises(MeasureError):
+            noise_figure_db(source_density(), 1e-15, 0.0, 100.0, ratio, source_density())
 
 
 SUMMARY = {

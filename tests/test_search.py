@@ -80,7 +80,8 @@ def test_adjacent_crossing_level_and_slope():
     level, slope = adjacent_crossings(time, phases, 5e-9, 45e-9)
     # cosines 45 degrees apart meet at cos(22.5 deg) of their amplitude
     assert level == pytest.approx(0.9 + 0.5 * math.cos(math.radians(22.5)), abs=1e-3)
-    expected = 0.5 * 2 * math.pi * 200e6 * math.sin(math.radians(22.5))
+    # the difference of the two gates moves twice as fast as either gate
+    expected = 2 * 0.5 * 2 * math.pi * 200e6 * math.sin(math.radians(22.5))
     assert slope == pytest.approx(expected, rel=1e-3)
 
 
