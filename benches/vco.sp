@@ -41,15 +41,15 @@ xload   mix_ip mix_in mix_qp mix_qn vdd vss mixer_load
 vrf     rf_src   vss      0.45
 rrf     rf_src   rf       500
 
-* LO bus as in rxfe
-clo0    lo0      vss      25f
-clo1    lo1      vss      25f
-clo2    lo2      vss      25f
-clo3    lo3      vss      25f
-clo4    lo4      vss      25f
-clo5    lo5      vss      25f
-clo6    lo6      vss      25f
-clo7    lo7      vss      25f
+* LO runs from the VCO to the core, as in rxfe
+clo0    lo0      vss      12f
+clo1    lo1      vss      12f
+clo2    lo2      vss      12f
+clo3    lo3      vss      12f
+clo4    lo4      vss      12f
+clo5    lo5      vss      12f
+clo6    lo6      vss      12f
+clo7    lo7      vss      12f
 
 * ----------------------------------------------------------------------------
 * Start-up kick

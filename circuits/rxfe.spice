@@ -37,27 +37,38 @@ xmux   pk_out pk_ref bb_ip bb_in bb_qp bb_qn mix_ip vctrl
 +      tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 tsel7 atest vdd vss test_mux
 
 * ----------------------------------------------------------------------------
-* Wire load estimates
+* Wire load estimates between blocks
 * ----------------------------------------------------------------------------
 
-* LO bus, about 300 um a phase on metal 2 and 3
-clo0   lo0     vss 25f
-clo1   lo1     vss 25f
-clo2   lo2     vss 25f
-clo3   lo3     vss 25f
-clo4   lo4     vss 25f
-clo5   lo5     vss 25f
-clo6   lo6     vss 25f
-clo7   lo7     vss 25f
+* The extraction of mixer_core holds its own wiring (the LO bus, gp, gn, sp,
+* sn and the mixer outputs inside the core), so only the runs between blocks
+* are estimated here.
 
+* LO from the VCO to the core's bus, about 150 um a phase on metal 2 and 3
+clo0   lo0     vss 12f
+clo1   lo1     vss 12f
+clo2   lo2     vss 12f
+clo3   lo3     vss 12f
+clo4   lo4     vss 12f
+clo5   lo5     vss 12f
+clo6   lo6     vss 12f
+clo7   lo7     vss 12f
+
+* LNA output to the coupling capacitor and the detector
 clna   lna_out vss 15f
+
+* coupling capacitor to the core, bleed sources to the core
 cgp    gp      vss 5f
 csp    sp      vss 5f
 csn    sn      vss 5f
+
+* core to the loads and the baseband inputs
 cmip   mix_ip  vss 10f
 cmin   mix_in  vss 10f
 cmqp   mix_qp  vss 10f
 cmqn   mix_qn  vss 10f
+
+* detector to the mux
 cpko   pk_out  vss 5f
 cpkr   pk_ref  vss 5f
 

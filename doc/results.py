@@ -2,11 +2,11 @@
 # ----------------------------------------------------------------------------
 # results.py    README results table from a sign-off report
 # ----------------------------------------------------------------------------
-"""Usage: python3 doc/results.py REPORT RUN
+"""Usage: python3 doc/results.py RUN REPORT [REPORT ...]
 
-REPORT is build/signoff/rxfe/report.json of a whole `signoff run`, and RUN
-names that run in the table. The table between the results markers of
-README.md is replaced.
+Each REPORT is build/signoff/NAME/report.json of a whole `signoff run` of
+one configuration, and RUN names those runs in the text. The tables between
+the results markers of README.md are replaced, one for each configuration.
 """
 
 import csv
@@ -22,17 +22,31 @@ STOP = "<!-- end of results -->"
 MEASURED = re.compile(r"^(?P<value>[-+0-9.eE]+) ?(?P<unit>[^(]*?) ?\((?P<limit>[^)]*)\) at (?P<where>[^;]+)")
 
 
-def benches():
-    """Bench of every row, from the configuration and the limits it includes."""
+def benches(config):
+    """Bench of every row, from a configuration and the limits it includes."""
     found = {}
-    for name in ("signoff/rxfe.toml", "signoff/rxfe.limits.toml"):
+    text = tomllib.loads((ROOT / config).read_text())
+    for name in (config, text["include"]):
         for row in tomllib.loads((ROOT / name).read_text()).get("spec", []):
             found[row["name"]] = row["figure"].split(".")[0]
     return found
 
 
-def rows(report, netlists):
-    bench = benches()
+def drawn(report):
+    """DRC, LVS and extraction items of a drawn configuration."""
+    for check in ("drc", "lvs", "pex"):
+        if check not in report["checks"]:
+            continue
+        for item in report["checks"][check]["items"]:
+            status = {"pass": "met", "fail": "missed"}.get(item["status"], item["status"])
+            if "pending" in item:
+                status += ", pending"
+            yield (f"{check} {item['name']}", "", item["text"], "", "extracted" if check == "pex" else "layout",
+                   status, check)
+
+
+def rows(report, netlists, config):
+    bench = benches(config)
     spec = report["checks"]["spec"]["items"]
     for item in spec:
         name, text = item["name"], item["text"]
@@ -53,28 +67,35 @@ def rows(report, netlists):
             yield match[1], "stretch", "", "", "", match[2], bench.get(match[1], "")
 
 
-def main():
-    if len(sys.argv) != 3:
-        sys.exit(__doc__)
-    report_path = Path(sys.argv[1])
+def table(report_path):
     report = json.loads(report_path.read_text())
+    config = f"signoff/{report['name']}.toml"
     netlists = {}
     values = report_path.parent / "spec" / "values.csv"
     if values.exists():
         with open(values) as handle:
             for line in csv.DictReader(handle):
                 netlists[line["row"]] = line["netlist"]
-
-    lines = [START, "",
-             f"The table below gives every row of the sign-off, from {sys.argv[2]}.",
-             "Worst is the value nearest its limit over every corner, channel and sample,",
-             "and Run names the bench that printed it.",
-             "",
+    lines = [f"Configuration {config}, verdict {report['verdict']}:", "",
              "| Row | Limit | Worst | Where | Netlist | Status | Run |",
              "|---|---|---|---|---|---|---|"]
-    for row in rows(report, netlists):
+    for row in list(drawn(report)) + list(rows(report, netlists, config)):
         lines.append("| " + " | ".join(row) + " |")
-    lines += ["", STOP]
+    return lines + [""]
+
+
+def main():
+    if len(sys.argv) < 3:
+        sys.exit(__doc__)
+    lines = [START, "",
+             f"The tables below give every row of the sign-off, from {sys.argv[1]}.",
+             "Worst is the value nearest its limit over every corner, channel and sample,",
+             "Netlist says whether it came from the schematic or the extracted layout,",
+             "and Run names the bench or check that printed it.",
+             ""]
+    for path in sys.argv[2:]:
+        lines += table(Path(path))
+    lines += [STOP]
 
     readme = ROOT / "README.md"
     text = readme.read_text()
