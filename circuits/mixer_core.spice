@@ -13,9 +13,10 @@ xgp     sp    gp    cs    vss   sky130_fd_pr__nfet_01v8 w=60  l=0.3 nf=12 ad=8.7
 xgn     sn    gn    cs    vss   sky130_fd_pr__nfet_01v8 w=60  l=0.3 nf=12 ad=8.7   as=10.15 pd=63.48 ps=74.06
 
 * 22 to 1 from 25 uA. The two extra fingers make up for the low vds of the
-* tail, and the width keeps its vdsat well under the 0.16 V tail node.
-xtail   cs    tail  vss   vss   sky130_fd_pr__nfet_01v8 w=440 l=1   nf=88 ad=63.8  as=65.25 pd=465.52 ps=476.1
-xdiode  tail  tail  vss   vss   sky130_fd_pr__nfet_01v8 w=20  l=1   nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
+* tail. L of 0.5 um keeps its vdsat well under the 0.16 V tail node, where
+* 1 um left 25 mV of margin at ff_hot.
+xtail   cs    tail  vss   vss   sky130_fd_pr__nfet_01v8 w=440 l=0.5 nf=88 ad=63.8  as=65.25 pd=465.52 ps=476.1
+xdiode  tail  tail  vss   vss   sky130_fd_pr__nfet_01v8 w=20  l=0.5 nf=4  ad=2.9   as=4.35  pd=21.16 ps=31.74
 
 * ----------------------------------------------------------------------------
 * I switches

@@ -49,6 +49,7 @@ BUS_PITCH  = 0.80
 GAP        = 0.60    # between the track stacks of two rows
 RISER_X    = 19.5
 RING_X     = 22.0
+TAIL_LENGTH = 0.5     # tail and its diode, for a low vdsat at the 0.16 V tail node
 
 
 def snap(value):
@@ -342,9 +343,9 @@ def draw():
     for index, kind in enumerate(["tail", "tail", "diode", "tail", "tail"]):
         y_ref = below + index * row_pitch
         if kind == "tail":
-            tail_tracks.append(tail_row(drawing, y_ref, 22, 1.0))
+            tail_tracks.append(tail_row(drawing, y_ref, 22, TAIL_LENGTH))
         else:
-            diode = tail_row(drawing, y_ref, 4, 1.0)
+            diode = tail_row(drawing, y_ref, 4, TAIL_LENGTH)
         tap_strip(drawing, y_ref + (row_pitch + FINGER + ENDCAP + BAR[0]) / 2)
     top_of_tail = below + 4 * row_pitch + above
 

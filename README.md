@@ -7,7 +7,9 @@ differential ring VCO runs at half the channel frequency, and its eight
 phases drive frequency-doubling switch pairs in an I/Q mixer whose I and Q
 switch arrays share one gm pair. No signal at the channel frequency exists
 outside the switches, so LO leakage is set by mismatch alone. Every block is
-hand-written SPICE on the sky130A PDK.
+hand-written SPICE on the sky130A PDK, and the mixer core, whose gm pair and
+switch arrays must match, is drawn by a klayout.db script and simulated from
+its extraction.
 
 ## 1 Block Diagram
 
@@ -26,13 +28,13 @@ The signal path and the test path are shown below.
 |---|---|
 | lna | resistive-feedback cascode common source, PMOS load, 25 pF input DC block |
 | vco | four latched differential stages, V-to-I plus floor current, per-phase RC |
-| mixer_core | gm pair, tail mirror, 16 doubling switches |
+| mixer_core | gm pair, tail mirror, 16 doubling switches, drawn and extracted |
 | mixer_bias | gm gate bias, coupling and AC-ground capacitors, PMOS bleed sources |
 | mixer_load | load resistors, common-mode resistors, I and Q filter capacitors |
 | bb_amp | NMOS pair of 200 um2 a device, resistor loads, 200 kHz pole (two instances) |
 | peak_detector | AC-coupled follower rectifier with replica, hold capacitors, reset |
 | test_mux | eight transmission gates onto atest, one-hot select |
-| rxfe | top level, wiring and wire-load estimates |
+| rxfe | top level, wiring and wire-load estimates between blocks |
 
 ## 2 Results
 
@@ -97,32 +99,71 @@ NMOS diode, and every digital input is a 1.8 V level.
 
 ## 4 Getting Started
 
-The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3
-and `signoff`, the sign-off tool that judges every figure against the
-specification's limits. signoff is not part of this repository. Two commands
-do all the set-up and run the main job and the tests:
+The project needs ngspice 45, Magic, Netgen, KLayout and its Python module
+(`$PYTHON_EXE`), the sky130A PDK under `$PDK_ROOT`, Python 3 and `signoff`,
+the sign-off tool that judges every figure against the specification's
+limits. signoff is not part of this repository. Two commands do all the
+set-up and run the main job and the tests:
 
 ```
-make receiver      # receiver bench at the typical corner (signoff sim ... --corner tt)
+make receiver      # one nominal receiver run at tt and 418 MHz, each step printed as it goes
 make test          # installs numpy and pytest, runs the measurement tests
 ```
 
-`make lna`, `make vco` and `make testpath` run the other benches, and
-`CORNER=ss_cold make vco` picks another corner.
+`make layout` draws the mixer core into build/layout/mixer_core.gds, which
+the receiver, lna and vco benches simulate after extraction, so it must run
+before them on a fresh clone. `make lna`, `make vco` and `make testpath` run
+the other benches at one corner (`CORNER=ss_cold make vco`), `make signoff`
+runs both whole sign-offs, and `make crossings` runs the crossings beyond the
+signed-off corners on a scratch copy. `make layout_png` renders
+doc/mixer_core_layout.png from the GDS.
 
 ## 5 Sign-off
 
-`signoff run signoff/rxfe.toml` runs every bench at every corner, with the
-fixed-seed mismatch samples, and holds each figure to the limits in
-signoff/rxfe.limits.toml, an exact copy of the locked limits. Its last line is
-the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+Two configurations are signed off. `signoff run signoff/rxfe.toml` runs
+every bench of the front end at the five corners (tt, ss_hot, ss_cold,
+ff_cold, ff_hot) with the fixed-seed mismatch samples, simulating the
+extracted mixer core and the schematics of the other blocks.
+`signoff run signoff/rxfe_core.toml` holds the drawn core alone: zero DRC
+markers in the kit's KLayout deck and Magic's full rules, an LVS match by
+Magic and Netgen, and its own I/Q phase with mismatch on the extraction.
+Each includes an exact copy of its locked limits. The last line of each run
+is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending, which names every row
 not yet met with its figure and every part of the specification not yet
-built. `.ci/run` installs what it uses, runs the tests, prints
-signoff/pending and runs the whole sign-off, with the elapsed time of each
-step.
+built. `.ci/run` installs what it uses, builds the layout, runs the tests,
+prints signoff/pending and runs both sign-offs, with the elapsed time of
+each step.
 
-## 6 Verification
+## 6 Layout
+
+The core below is drawn by layout/mixer_core.py, and the picture is
+rendered from its GDS by layout/render.py (`make layout_png`). It measures
+44.9 by 89.7 um and is symmetric about its vertical axis, with the sp half
+on the left and the sn half on the right. From the bottom, the tail stands
+in four rows of 22 fingers with its diode in a middle row, and the gm pair
+is one row of 24 fingers in common centroid (ABBAABBAABBA) with dummies at
+both ends. The Q switches face down and the I switches face up on either
+side of the LO bus, each switch row holding a dummy at both ends and every
+pair mirrored about the axis. The bus runs the eight LO lines on metal 3
+between two vss shields, and every gate reaches it through a metal 2 drop
+of the same length, so each phase sees the same neighbours. A p-tap guard
+ring with tap strips between the rows is the only vss.
+
+![Drawn mixer core](doc/mixer_core_layout.png)
+
+The capacitances below come from the Magic extraction of that layout
+(`signoff extract signoff/rxfe_core.toml mixer_core`), summed over every
+coupling capacitor of a net.
+
+| Net | Capacitance |
+|---|---|
+| lo0 .. lo7 | 12.4 to 12.8 fF |
+| sp, sn | 51.2, 51.1 fF |
+| gp, gn | 9.1, 10.8 fF |
+| mix_ip, mix_in, mix_qp, mix_qn | 18.5 to 18.9 fF |
+
+## 7 Verification
 
 Each bench is a plain ngspice deck or, for the receiver, a script that writes
 and runs its own decks. The measurements they compute live in measure/ and
@@ -178,7 +219,7 @@ Phasors are fitted by least squares with a polynomial baseline, which
 removes the baseband's slow offset tail. The wire loads in rxfe are plain
 capacitors that estimate routing until the layout is extracted.
 
-## 7 Repository
+## 8 Repository
 
 | Folder | Contents |
 |---|---|
