@@ -307,3 +307,64 @@ minimum of vds minus vdsat over the tone window reads 0.117 V at tt and
 tail now come from the receiver transient, and the fixture's own margin is
 printed as fixture_margin_v and fails the run only where the .noise runs
 would be taken in triode.
+
+5.5 Swing sweep on the extracted core
+-------------------------------------
+
+The baseband swing was first taken by a DC sweep of the fixture, 301 points
+a channel. On the extracted core every point needed dynamic gmin stepping,
+and the fixture took about 4.5 minutes in place of a second. The sweep now
+runs on the two baseband amplifiers alone, at the mixer output level of the
+fixture's operating point.
+
+6 Mixer Core
+============
+
+These figures come from the receiver bench on the extracted core at the
+five corners (``signoff sim signoff/rxfe.toml receiver --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0``), from the core bench, and
+from ``signoff run signoff/rxfe_core.toml --only drc,lvs,pex`` while the
+layout was drawn.
+
+6.1 Tail margin at ff_hot
+-------------------------
+
+With a 440/1 um tail the transient margin of the tail read 25 mV at ff_hot
+and 38 mV at ff_cold after extraction, and the gm pair's 41 mV at ss_hot.
+The gate bias replica sets the tail node with a poly resistor, which reads
+low at the fast corners where the tail's vdsat does not fall with it. The
+tail and its diode are now 0.5 um long with the same width, which lowers
+vdsat by about 25 mV and the tail current by about 3 %. The extracted core
+then reads 50 mV for the tail at ff_hot and 46 mV for the gm pair at
+ss_hot, at a cost of 0.4 dB of conversion gain at ff_hot (45.3 dB).
+
+6.2 Dummies left floating in LVS
+--------------------------------
+
+The first drawing's metal 1 bar meant to tie each dummy to vss touched only
+one of its strips, so LVS found 29 nets against 19. The bar now spans every
+strip of a dummy and runs to the guard ring.
+
+6.3 Latch-up spacing
+--------------------
+
+With only the outer guard ring, parts of the tail and switch rows lay more
+than 15 um from a contacted p tap, and Magic's full rules gave 83 LU.2
+markers. Contacted tap strips now run between the rows.
+
+6.4 Uneven LO neighbour coupling
+--------------------------------
+
+An I drop and a Q drop in the same column sat 1 um apart, and the LO lines'
+coupling to their neighbours alternated between 3.79 and 3.18 fF. Spacing
+all 16 drops evenly along the bus brought every neighbour pair to 3.42 to
+3.46 fF. A 2 um gap between the gm row and the Q switch row also brought the
+coupling of mix_qn to sn and to sp within 0.4 fF of each other.
+
+6.5 Core bench window
+---------------------
+
+The core bench first fitted its phasors over exactly one period of the
+5 MHz offset, and the sampled window came out a step short of it, so the
+fit refused the run. The transient now runs to 255 ns and the fit takes
+everything from 50 ns on.

@@ -39,8 +39,9 @@ misread.
      - high
      - The fixture holds the switch gates at levels read from the
        transient and prints the saturation margins.
-     - ``receiver.gm_margin_v`` and ``receiver.tail_margin_v`` (project rows,
-       minimum 0 V)
+     - ``receiver.fixture_margin_v``, whose run fails on a negative
+       margin, and the transient margins ``receiver.gm_margin_v`` and
+       ``receiver.tail_margin_v`` (project rows, minimum 0 V)
    * - D3
      - The RF-path noise counted the switches, and the budget after the
        LNA was low.
@@ -95,8 +96,9 @@ misread.
      - One stepped transient serves the search, and the direct 100 kHz run
        is a make target.
      - ``.ci/run`` prints the elapsed time of each step. The LNA fault
-       reruns only the short lna bench. The direct run and the other three
-       faults are not built yet and are listed in signoff/pending.
+       reruns only the short lna bench and the layout fault only LVS. The
+       direct run and the model and controller faults are not built yet
+       and are listed in signoff/pending.
    * - D10
      - The noise source was taken at the corner temperature.
      - low
@@ -166,3 +168,65 @@ The table below gives each, with the simulation or rule that covers it.
        taken and clears ready, and test_en low clears every select, ready
        and done.
      - Not built yet, listed in signoff/pending with the rule.
+
+3 Cases from the review of the first circuit
+============================================
+
+A review of the landed netlists, benches and logs, with the receiver run at
+tt and 434 MHz and 40 peak-detector copies with mismatch, gave four more
+cases. The table below gives each, with its fix and the row, test or run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - C1
+     - Mismatch of the two 2/0.15 um followers spreads pk_out minus pk_ref
+       by 14 mV (1 sigma) with no signal, against about 2 mV to read at
+       -40 dBm at ff_hot, and the testpath rows run no samples.
+     - high
+     - The testpath bench resets the detector and reads it with no tone
+       before the two tone readings, and the figures are the readings less
+       that zero, which cancels the follower offset.
+     - ``testpath.pk_low_mv`` and ``testpath.pk_high_mv`` (peak_low,
+       peak_high at every corner, and peak_low_mismatch,
+       peak_high_mismatch with 10 samples at tt), and
+       ``tests/test_detector.py``
+   * - C2
+     - High-poly resistors at w = 1 and 2 um and MIM plates of 32 to 80 um,
+       which the kit cannot draw.
+     - medium
+     - Every resistor is at a kit width (1.41 or 2.85 um, the 0.35 um
+       resistors kept) with its length recomputed for the
+       same value from the kit's model, heads included, and every large
+       capacitor is repeated units of 30 um or less.
+     - ``tests/test_kit_sizes.py`` on every file in circuits/, and the lna,
+       vco and receiver benches rerun at tt
+   * - C3
+     - The RF noise term is referred to the EMF but the baseband and switch
+       terms to the port, so they read 4.3 times low, and the switch
+       flicker is taken on half the switch and one phase's slope.
+     - medium
+     - Every term is referred to the EMF through the measured port ratio,
+       v_n is taken on the switch as drawn and S is the slope of the gates'
+       difference. nf_dsb_db rose from 7.86 to 8.14 dB at tt and from 9.77
+       to 10.15 dB at ff_hot (434 MHz, schematic core).
+     - ``receiver.nf_dsb_db`` (noise_figure),
+       ``tests/test_noise.py::test_matched_port_refers_output_to_the_emf``
+       and ``tests/test_search.py::test_adjacent_crossing_level_and_slope``
+   * - C4
+     - gm_saturation is read in fixture states the mixer never sits in, and
+       prints 0.139 V where the transient minimum is 0.116 V.
+     - medium
+     - The margins of the gm pair and the tail are the transient minima
+       over the tone window, from the devices found by their gate nets in
+       the schematic or the extraction. The fixture's margin only guards
+       the .noise runs.
+     - ``receiver.gm_margin_v`` and ``receiver.tail_margin_v``
+       (gm_saturation, tail_saturation), ``tests/test_netlist.py``

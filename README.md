@@ -175,6 +175,11 @@ are tested in tests/.
 | vco | vco loaded by mixer_core | f_min_mhz, f_max_mhz, start_ns, lo_top_deg, lo_edge_deg, lo_high_v |
 | receiver | VCO search circuit, rxfe, fixture of the leaf cells | cg_db, cg_whole_db, nf_dsb_db, iq_phase_deg, lo_leak_dbm, power_mw, gm_margin_v, tail_margin_v |
 | testpath | rxfe | atest_error_mv, atest_idle_mv, pk_low_mv, pk_high_mv |
+| core | mixer_core with mixer_bias, mixer_load and two bb_amp, bench eight-phase LO | iq_phase_deg, gain_i_db, gain_q_db |
+
+In signoff/rxfe.toml every bench that holds mixer_core simulates its
+capacitance extraction. The wire loads left in rxfe.spice estimate only the
+wiring between blocks.
 
 The receiver bench works in four steps. One stepped transient of the VCO
 with its mixer load gives the tuning curve, and vctrl for the channel is
@@ -183,9 +188,7 @@ tone and the tone 5 MHz above twice the VCO frequency. A fixture of the leaf
 cells, with the switch gates held at levels read from the transient, gives
 the baseband .ac and the two .noise runs. Last, the run fails when vctrl sits
 at a range limit or twice the VCO frequency misses the channel by more than
-1 MHz.
-
-The figures are defined as follows.
+1 MHz. The figures are defined as follows.
 
 - cg_db is the mixer's differential output at the offset over the port
   amplitude, plus the baseband amplifier's .ac gain at 100 kHz, the worse of
@@ -193,8 +196,12 @@ The figures are defined as follows.
 - cg_whole_db is the baseband output at the offset over the port amplitude,
   corrected by the baseband .ac gain at 100 kHz over that at the offset.
 - nf_dsb_db is F = S_rf / S_src + (S_bb + S_sw) / (2 G^2 S_src), an estimate
-  from .noise because ngspice has no periodic noise analysis. S_sw is the
-  switches' flicker through commutation, 8 (2 I v_n / (S T))^2 RL^2 G_bb^2.
+  from .noise because ngspice has no periodic noise analysis. Every term is
+  referred to the source EMF, so G is cg_db times the measured |v_ant / v_emf|
+  (printed as port_ratio). S_sw is the switches' flicker through
+  commutation, 8 (2 I v_n / (S T))^2 RL^2 G_bb^2, with v_n taken on one
+  switch as drawn and S the slope of the difference of the two gates that
+  hand over.
 - iq_phase_deg is the phase of Q minus I for a tone above the channel,
   wrapped to +-180 degrees and not folded. The convention is +90 degrees, so
   a reversed LO order or crossed Q outputs read -90 degrees and fail.
@@ -202,30 +209,43 @@ The figures are defined as follows.
   tone, as power into the 50 ohm source.
 - power_mw is the mean supply current over the tone window times vdd, with
   the bias currents drawn from vdd.
+- gm_margin_v and tail_margin_v are the lowest vds minus vdsat of a gm
+  device and the tail over the tone window of the transient. The fixture's
+  own margin is printed as fixture_margin_v, and the run fails if it is
+  negative, because the .noise runs would then sit in triode.
+- offset_i_mv and offset_q_mv are the DC offsets at the baseband output
+  pairs, the mixer's DC difference before the tone through the amplifier's
+  DC gain plus the amplifier's own offset, and swing_left_i_mv and
+  swing_left_q_mv the output swing left before 1 dB of compression.
 
-The noise estimate splits as below at tt and 402 MHz (schematic, receiver
-bench, `signoff sim signoff/rxfe.toml receiver --corner tt --samples 0
---at channel_mhz=402`). Each share is F - 1 in units of the source, and
-the RF path holds the LNA, the gm pair, the bleed sources and the loads.
+The noise estimate splits as below at tt and 402 MHz (extracted core,
+receiver bench, `signoff sim signoff/rxfe.toml receiver --corner tt
+--samples 0`). Each share is F - 1 in units of the source, and the RF path
+holds the LNA, the gm pair, the bleed sources and the loads.
 
 | Contributor | F - 1 |
 |---|---|
-| RF path at the channel, one switch on per node | 4.23 |
-| Baseband at 100 kHz, moved flicker left out | 0.20 |
-| Switch flicker through commutation | 0.57 |
-| Total, NF 7.79 dB | 5.00 |
+| RF path at the channel, one switch on per node | 4.24 |
+| Baseband at 100 kHz, moved flicker left out | 0.98 |
+| Switch flicker through commutation | 0.29 |
+| Total, NF 8.14 dB | 5.51 |
 
-Phasors are fitted by least squares with a polynomial baseline, which
-removes the baseband's slow offset tail. The wire loads in rxfe are plain
-capacitors that estimate routing until the layout is extracted.
+The core bench drives the core with eight pulse sources through 10 kohm and
+50 fF a phase, whose shape at the gates lies within the vco bench's LO rows,
+and feeds the channel plus 5 MHz into the coupling capacitor through the
+LNA's 235 ohm output resistance. Phasors are fitted by least squares with a
+polynomial baseline, which removes the baseband's slow offset tail.
+doc/verification.rst records the crossings beyond the signed-off corners
+and the baseband offsets with mismatch.
 
 ## 8 Repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a file, and the top level rxfe |
-| benches/ | benches and their post scripts, and the mixer design bench |
+| benches/ | benches and their post scripts, the crossings script and the mixer design bench |
 | measure/ | measurements used by the benches |
 | tests/ | tests of the measurements, with their inputs in tests/cases/ |
 | signoff/ | configuration, locked limits and the pending list |
-| doc/ | design review and design notes |
+| layout/ | the klayout.db script of the mixer core and its renderer |
+| doc/ | design review, design notes, verification record and the layout picture |
