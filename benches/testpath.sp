@@ -77,7 +77,11 @@ vsel5   sel5s   0       pwl(0 0 {s5+2n} 0 {s5+3n} {vdd} {s6-4n} {vdd} {s6-3n} 0)
 vsel6   sel6s   0       pwl(0 0 {s6+2n} 0 {s6+3n} {vdd} {s7-4n} {vdd} {s7-3n} 0)
 vsel7   sel7s   0       pwl(0 0 {s7+2n} 0 {s7+3n} {vdd} {t_low-4n} {vdd} {t_low-3n} 0)
 vpken   pkens   0       pwl(0 0 5n 0 6n {vdd})
-vpkrst  pkrsts  0       pwl(0 0 1330n 0 1331n {vdd} 1350n {vdd} 1351n 0 1500n 0 1501n {vdd} 1520n {vdd} 1521n 0)
+* One reset before each of the three readings. The zero reading with no tone
+* is taken away from the other two, which cancels the follower offset, near
+* 14 mV (1 sigma) with mismatch against 2 mV of signal at -40 dBm.
+vpkrst  pkrsts  0       pwl(0 0 1160n 0 1161n {vdd} 1180n {vdd} 1181n 0 1330n 0 1331n {vdd} 1350n {vdd} 1351n 0
++                           1500n 0 1501n {vdd} 1520n {vdd} 1521n 0)
 
 rsel0   sel0s   tsel0   200
 rsel1   sel1s   tsel1   200
@@ -107,8 +111,11 @@ meas tran idle_min min v(atest) from=10n to=55n
 * Every reading is an average over seven VCO periods that end before its
 * slot does, so that the LO ripple drops out.
 
-* peak detector, mux idle
+* peak detector, zero with no tone first
 let pk_diff = v(xdut.pk_out) - v(xdut.pk_ref)
+meas tran wzero_from when v(xdut.lo0)=0.6 rise=1 td=1265n
+meas tran wzero_to when v(xdut.lo0)=0.6 rise=8 td=1265n
+meas tran pk_zero avg pk_diff from=$&wzero_from to=$&wzero_to
 meas tran wlow_from when v(xdut.lo0)=0.6 rise=1 td=1435n
 meas tran wlow_to when v(xdut.lo0)=0.6 rise=8 td=1435n
 meas tran pk_low avg pk_diff from=$&wlow_from to=$&wlow_to
@@ -157,19 +164,34 @@ meas tran w1_to when v(xdut.lo0)=0.6 rise=8 td=1955n
 meas tran atest1 avg v(atest) from=$&w1_from to=$&w1_to
 meas tran node1 avg v(xdut.pk_ref) from=$&w1_from to=$&w1_to
 
-* levels for the post script, select k in row k
+* Levels for the post script, select k in row k. Elements are set one by one
+* because compose reads a negative value after another as a subtraction.
 set wr_singlescale
 set wr_vecnames
 let select = vector(8)
-compose selected values $&atest0 $&atest1 $&atest2 $&atest3 $&atest4 $&atest5 $&atest6 $&atest7
-compose nodes values $&node0 $&node1 $&node2 $&node3 $&node4 $&node5 $&node6 $&node7
+let selected = vector(8)
+let nodes = vector(8)
+foreach k 0 1 2 3 4 5 6 7
+  let selected[$k] = atest$k
+  let nodes[$k] = node$k
+end
 setscale select
 wrdata testpath_mux.txt selected nodes
+
 let reading = vector(2)
-compose idle values $&idle_min $&idle_max
-compose detector values $&pk_low $&pk_high
+let idle = vector(2)
+let idle[0] = idle_min
+let idle[1] = idle_max
 setscale reading
-wrdata testpath_levels.txt idle detector
+wrdata testpath_levels.txt idle
+
+let step = vector(3)
+let detector = vector(3)
+let detector[0] = pk_zero
+let detector[1] = pk_low
+let detector[2] = pk_high
+setscale step
+wrdata testpath_detector.txt detector
 .endc
 
 .end

@@ -1,16 +1,25 @@
 * ----------------------------------------------------------------------------
-* test_mux.spice    eight-way transmission-gate mux to atest
+* test_mux.spice    eight-way T-switch mux to atest
 * ----------------------------------------------------------------------------
 
 .subckt test_mux_gate in sel out vdd vss
 
-xinvp   sel_b  sel    vdd   vdd   sky130_fd_pr__pfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xinvn   sel_b  sel    vss   vss   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58
+* select inverter, sized for 128 um of PMOS gate
+xinvp   sel_b  sel    vdd   vdd   sky130_fd_pr__pfet_01v8 w=4   l=0.15 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58
+xinvn   sel_b  sel    vss   vss   sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
-* Wide because near 0.9 V at ss_cold both devices sit close to threshold and
-* the 1 Mohm pin load still draws about 1 uA. The shared drain faces the input.
-xpassn  in     sel    out   vss   sky130_fd_pr__nfet_01v8 w=8   l=0.15 nf=2 ad=1.16  as=2.32  pd=8.58  ps=17.16
-xpassp  in     sel_b  out   vdd   sky130_fd_pr__pfet_01v8 w=32  l=0.15 nf=4 ad=4.64  as=6.96  pd=33.16 ps=49.74
+* Two gates in series, each twice as wide as one gate alone would be, for the
+* same on resistance. Near 0.9 V at ss_cold both devices sit close to
+* threshold and the 1 Mohm pin load still draws about 1 uA.
+xinn    in     sel    mid   vss   sky130_fd_pr__nfet_01v8 w=16  l=0.15 nf=4 ad=2.32  as=3.48  pd=17.16 ps=25.74
+xinp    in     sel_b  mid   vdd   sky130_fd_pr__pfet_01v8 w=64  l=0.15 nf=8 ad=9.28  as=11.6  pd=66.32 ps=82.9
+xoutn   out    sel    mid   vss   sky130_fd_pr__nfet_01v8 w=16  l=0.15 nf=4 ad=2.32  as=3.48  pd=17.16 ps=25.74
+xoutp   out    sel_b  mid   vdd   sky130_fd_pr__pfet_01v8 w=64  l=0.15 nf=8 ad=9.28  as=11.6  pd=66.32 ps=82.9
+
+* Off, the middle node is grounded, so the outer gate sees no drain-source
+* voltage. A single gate leaked 7.5 nA into the pin at ff_hot from mix_ip at
+* 1.51 V, where the off PMOS has its gate only 0.2 V above its source.
+xshunt  mid    sel_b  vss   vss   sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 .ends test_mux_gate
 
