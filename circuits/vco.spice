@@ -42,11 +42,11 @@ xs4     r2    r6    r3    r7    vring vdd   vss   vco_stage
 * Control current
 * ----------------------------------------------------------------------------
 
-* Floor of 42.5 uA from the 10 uA pin sets the frequency at vctrl = 0.3 V.
-* The LO falling edge is set by the RC and shrinks in degrees with the
-* frequency, so a lower floor loses the edge limit at ff_cold.
+* Floor of 50 uA from the 10 uA pin sets the frequency at vctrl = 0.3 V.
+* The LO edge is set by the RC and shrinks in degrees with the frequency,
+* so a lower floor loses the edge limit with slow transistors and low RC.
 xnref   ib    ib    vss   vss   sky130_fd_pr__nfet_01v8 w=8   l=1   nf=4  ad=1.16  as=1.74  pd=9.16   ps=13.74
-xnfloor pd    ib    vss   vss   sky130_fd_pr__nfet_01v8 w=34  l=1   nf=17 ad=5.22  as=5.22  pd=41.22  ps=41.22
+xnfloor pd    ib    vss   vss   sky130_fd_pr__nfet_01v8 w=40  l=1   nf=20 ad=5.8   as=6.38  pd=45.8   ps=51.04
 
 * V-to-I, off below about 0.5 V. The degeneration keeps the tuning curve
 * smooth up to 1.5 V, where the ring itself starts to limit the frequency.
@@ -61,9 +61,10 @@ xpring  vring pd    vdd   vdd   sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=80 ad=46.
 * LO rounding
 * ----------------------------------------------------------------------------
 
-* About 10 kohm into 50 fF plus the switch gates and bus (near 1.2 ns). The
+* About 10 kohm into 40 fF plus the switch gates and bus (near 1 ns). The
 * latch alone leaves the 10 to 90 percent edge near 50 degrees, so every phase
-* is low-pass filtered to hold the LO top and edge limits.
+* is low-pass filtered to hold the LO top and edge limits. A larger capacitor
+* cost LO high level at 1.5 V with fast transistors and high RC.
 xrf0    r0    lo0   vss   sky130_fd_pr__res_high_po w=1.41 l=42.75
 xrf1    r1    lo1   vss   sky130_fd_pr__res_high_po w=1.41 l=42.75
 xrf2    r2    lo2   vss   sky130_fd_pr__res_high_po w=1.41 l=42.75
@@ -73,13 +74,13 @@ xrf5    r5    lo5   vss   sky130_fd_pr__res_high_po w=1.41 l=42.75
 xrf6    r6    lo6   vss   sky130_fd_pr__res_high_po w=1.41 l=42.75
 xrf7    r7    lo7   vss   sky130_fd_pr__res_high_po w=1.41 l=42.75
 
-xcf0    lo0   vss         sky130_fd_pr__cap_mim_m3_1 w=5    l=5
-xcf1    lo1   vss         sky130_fd_pr__cap_mim_m3_1 w=5    l=5
-xcf2    lo2   vss         sky130_fd_pr__cap_mim_m3_1 w=5    l=5
-xcf3    lo3   vss         sky130_fd_pr__cap_mim_m3_1 w=5    l=5
-xcf4    lo4   vss         sky130_fd_pr__cap_mim_m3_1 w=5    l=5
-xcf5    lo5   vss         sky130_fd_pr__cap_mim_m3_1 w=5    l=5
-xcf6    lo6   vss         sky130_fd_pr__cap_mim_m3_1 w=5    l=5
-xcf7    lo7   vss         sky130_fd_pr__cap_mim_m3_1 w=5    l=5
+xcf0    lo0   vss         sky130_fd_pr__cap_mim_m3_1 w=4.5  l=4.5
+xcf1    lo1   vss         sky130_fd_pr__cap_mim_m3_1 w=4.5  l=4.5
+xcf2    lo2   vss         sky130_fd_pr__cap_mim_m3_1 w=4.5  l=4.5
+xcf3    lo3   vss         sky130_fd_pr__cap_mim_m3_1 w=4.5  l=4.5
+xcf4    lo4   vss         sky130_fd_pr__cap_mim_m3_1 w=4.5  l=4.5
+xcf5    lo5   vss         sky130_fd_pr__cap_mim_m3_1 w=4.5  l=4.5
+xcf6    lo6   vss         sky130_fd_pr__cap_mim_m3_1 w=4.5  l=4.5
+xcf7    lo7   vss         sky130_fd_pr__cap_mim_m3_1 w=4.5  l=4.5
 
 .ends vco

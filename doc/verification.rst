@@ -1,5 +1,5 @@
 .. ---------------------------------------------------------------------------
-.. verification.rst    test path records and corner crossings
+.. verification.rst    test path, crossings and offset records
 .. ---------------------------------------------------------------------------
 
 =====================================
@@ -233,3 +233,39 @@ below.
 - test_mux_path reads 8.0 mV at ss_lowrc_cold against 10 mV. The vctrl
   select settles from mix_ip at 1.37 V there, 0.45 V away.
 - peak_low reads 1.8 mV at ss_lowrc_hot against 1 mV, about as at ff_hot.
+
+4 Baseband Offset with Mismatch
+===============================
+
+The receiver bench prints the DC offset at each baseband output pair and
+the output swing left before the baseband amplifier reaches 1 dB of
+compression. The offset is the mixer's DC difference over the leakage
+window, which settles within the mixer's pole, times the amplifier's DC
+gain, plus the amplifier's own offset at the fixture's operating point. The
+swing is the smaller side of a DC sweep of one amplifier about the mixer
+output level, and the swing left is that swing less the offset. The ten
+fixed-seed samples of the mismatch rows at tt and 418 MHz, on the extracted
+core, gave the table below (``signoff sim signoff/rxfe.toml receiver
+--corner tt -j 4 --out build/lead/rx_tt_mc2``).
+
+======  ==============  ==============  ===============  =================  =================
+Sample  offset_i_mv     offset_q_mv     Swing, I (mV)    swing_left_i_mv    swing_left_q_mv
+======  ==============  ==============  ===============  =================  =================
+1       -26.0           -77.2           508              482                431
+2       31.4            42.6            524              493                482
+3       35.9            -23.1           535              499                512
+4       -59.4           -44.8           550              491                505
+5       37.7            -50.2           553              516                503
+6       67.9            15.2            546              478                531
+7       -26.1           25.0            555              529                530
+8       -94.4           -33.5           556              462                523
+9       15.6            -15.2           535              519                519
+10      20.8            -6.7            557              536                550
+======  ==============  ==============  ===============  =================  =================
+
+The offsets spread by 48 mV (I) and 35 mV (Q) at one sigma, and the largest
+is 94 mV. At least 431 mV of swing is left in every sample, so the
+baseband amplifier keeps more than 80 % of its linear range without offset
+trim. Without mismatch the
+extracted core reads 0.03 to 0.2 mV on I and 0.55 to 1.06 mV on Q over the
+five corners, from the small asymmetry of the drawn Q outputs.

@@ -174,7 +174,7 @@ are tested in tests/.
 | lna | lna, mixer_bias, mixer_core, mixer_load, peak_detector | s11_db, phase_margin_deg (Tian's method at fb), gain_db, idd_ma |
 | vco | vco loaded by mixer_core | f_min_mhz, f_max_mhz, start_ns, lo_top_deg, lo_edge_deg, lo_high_v |
 | receiver | VCO search circuit, rxfe, fixture of the leaf cells | cg_db, cg_whole_db, nf_dsb_db, iq_phase_deg, lo_leak_dbm, power_mw, gm_margin_v, tail_margin_v |
-| testpath | rxfe | atest_error_mv, atest_idle_mv, pk_low_mv, pk_high_mv |
+| testpath | rxfe | atest_error_mv, atest_idle_mv, pk_zero_mv, pk_low_mv, pk_high_mv (readings less the zero with no tone) |
 | core | mixer_core with mixer_bias, mixer_load and two bb_amp, bench eight-phase LO | iq_phase_deg, gain_i_db, gain_q_db |
 
 In signoff/rxfe.toml every bench that holds mixer_core simulates its
