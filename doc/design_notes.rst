@@ -7,8 +7,10 @@ Receive Front End Design Notes
 =====================================
 
 Each note below records a first cut that failed in simulation, why it
-failed, and what was changed. Every figure is from the schematic. The
-opening paragraph of each section names the runs its figures came from.
+failed, and what was changed. The opening paragraph of each section names
+the runs its figures came from. Sections 1 to 5.2 predate the drawn core
+and come from the schematic, and from section 5.3 on the mixer core is its
+capacitance extraction unless a note says schematic.
 
 1 LNA
 =====
@@ -50,9 +52,10 @@ finds no model bin. Wide devices are repeated instances of 100 um or less.
 2 VCO
 =====
 
-These figures come from the vco bench at the four corners (``signoff sim
-signoff/rxfe.toml vco --corner CORNER``) and from scratch transients of the
-same circuit with vctrl stepped by 0.1 V (sections 2.5 and 2.8).
+These figures come from the vco bench at the corners (``signoff sim
+signoff/rxfe.toml vco --corner CORNER``), from scratch transients of the
+same circuit with vctrl stepped by 0.1 V (sections 2.5 and 2.8), and from
+the crossing corners (section 2.9).
 
 2.1 Latch alone cannot round the LO
 -----------------------------------
@@ -123,6 +126,39 @@ With the V-to-I degeneration at l = 12 um the curve stepped about 40 MHz per
 0.1 V near 200 MHz and went flat above 1.0 V. At l = 20 um the slope is
 about 30 MHz per 0.1 V across the channel range at every corner, which
 suits the receiver bench's interpolated control search.
+
+2.9 LO high level at the fast, high-RC crossing
+-----------------------------------------------
+
+The crossings run (``make crossings``, extracted core) read lo_high at
+1.096 V at ff_highrc_cold (ff, 1.71 V, 0 C, high res and cap) against
+1.1 V. The low phase was lo7 at vctrl = 1.5 V, where the ring runs at
+297 MHz and the per-phase RC, at its largest, takes the most off the swing.
+Three changes were tried on a scratch copy with the crossing corners added,
+each at all nine corners of the vco bench (``signoff sim signoff/rxfe.toml
+vco --corner ...``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - lo_high at ff_highrc_cold
+     - Row that failed
+   * - RC resistor 11 % shorter, floor 50 uA
+     - 1.140 V
+     - vco_high, 208.9 MHz at ss_lowrc_hot
+   * - LO capacitor 4.5 um a side
+     - 1.132 V
+     - lo_edge, 88.6 degrees at ss_lowrc_cold
+   * - LO capacitor 4.5 um a side, floor 50 uA
+     - 1.132 V
+     - none
+
+The third is kept. The higher floor lifts the low end of the tuning curve,
+which widens the edge in degrees there, and the smaller capacitor lifts the
+high level at the top of the range. The thinnest margins left are f_max at
+ss_lowrc_hot (219.4 MHz against 217 MHz) and f_min at ff_highrc_hot
+(192.4 MHz against 201 MHz).
 
 3 Mixer
 =======
@@ -216,6 +252,35 @@ With 1 uA follower sinks the held level took microseconds to recharge the
 The bias PMOS sat in triode at ss_cold with vb at 1.565 V from a 1.71 V
 supply. A wider diode stack (16/0.5 um) puts vb at 1.36 to 1.44 V and pk_ref
 at 0.62 to 0.66 V, with 45 mV of margin.
+
+4.4 Mux leakage at ff_hot
+-------------------------
+
+At ff_hot the idle level on atest read 8.3 mV against 5 mV. The testpath
+bench reads it at the operating point, where mix_ip sits at 1.51 V, and the
+off PMOS of that gate, with its gate only 0.2 V above its source, leaked
+7.5 nA into the 1 Mohm pin load. Every gate is now a T-switch, two
+transmission gates of 16/64 um in series with an NMOS that grounds the node
+between them while the select is low, and the idle level reads 0.037 mV at
+ff_hot (testpath bench).
+
+4.5 Detector offset with mismatch
+---------------------------------
+
+With mismatch the two 2/0.15 um followers spread pk_out minus pk_ref by
+16.3 mV (1 sigma) with no signal, and 4 of 10 samples at tt read below the
+1 mV of peak_low. Larger followers would have loaded lna_out through a
+larger coupling capacitor, so the detector is instead reset and read with
+no tone first, and the tone readings are taken less that zero. All 10
+samples now read 2.96 to 3.45 mV at -40 dBm (``signoff sim
+signoff/rxfe.toml testpath --corner tt --samples 10``).
+
+4.6 Negative readings in the testbench
+--------------------------------------
+
+ngspice's compose read a negative value after another as a subtraction, so
+the detector file went unwritten and one mismatch sample failed. The bench
+now sets the vector elements one at a time.
 
 5 Receiver Bench
 ================
