@@ -158,7 +158,9 @@ The third is kept. The higher floor lifts the low end of the tuning curve,
 which widens the edge in degrees there, and the smaller capacitor lifts the
 high level at the top of the range. The thinnest margins left are f_max at
 ss_lowrc_hot (219.4 MHz against 217 MHz) and f_min at ff_highrc_hot
-(192.4 MHz against 201 MHz).
+(192.4 MHz against 201 MHz). The smaller capacitor also raised the gm pair's
+transient margin at ss_hot and 434 MHz from 46 to 73 mV (receiver bench,
+extracted core).
 
 3 Mixer
 =======

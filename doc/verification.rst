@@ -134,7 +134,7 @@ with one thread each, from the copy's root.
 The receiver bench adds ``--at channel_mhz=434``. Every figure, with its
 row, limit, verdict and command, is collected in build/crossings/figures.csv.
 The script exits non-zero when a run fails or a row is missed. The copy was
-taken from commit d15ce0e with the test path of section 2.
+taken from the circuits and benches of commit 537f9fd.
 
 3.2 LNA
 -------
@@ -153,18 +153,20 @@ idd_ma                                        1.508         1.475          1.474
 3.3 VCO
 -------
 
-The vco bench gave the figures below. lo_high was missed at ff_highrc_cold.
+The vco bench gave the figures below, with the VCO of section 2.9 of the
+design notes (50 uA floor, 4.5 um LO capacitors). Before that change
+lo_high read 1.096 V at ff_highrc_cold, and the row was missed.
 
 ===========  ===========  ============  ============  =============  =============  ==============
 Figure       Row          Limit         ss_lowrc_hot  ss_lowrc_cold  ff_highrc_hot  ff_highrc_cold
 ===========  ===========  ============  ============  =============  =============  ==============
-f_min_mhz    vco_low      at most 201   135.6         127.7          162.1          145.8
-f_max_mhz    vco_high     at least 217  220.2         224.9          287.3          296.5
-start_ns     vco_startup  at most 500   14.83         21.31          13.64          18.92
-lo_top_deg   lo_top       at most 60    35.18         36.01          43.35          40.31
-lo_edge_deg  lo_edge      at least 90   98.35         91.03          110.6          108.5
-lo_high_v    lo_high      at least 1.1  1.375         1.373          1.109          1.096 missed
-idd_ma       vco_current  at most 1     0.631         0.6217         0.6545         0.6457
+f_min_mhz    vco_low      at most 201   158.6         152.1          192.4          178.8
+f_max_mhz    vco_high     at least 217  219.4         224.9          286.1          296.2
+start_ns     vco_startup  at most 500   13.51         17.17          12.4           14.71
+lo_top_deg   lo_top       at most 60    34            34.08          41.26          38.45
+lo_edge_deg  lo_edge      at least 90   101.6         95.47          111.6          109.9
+lo_high_v    lo_high      at least 1.1  1.411         1.409          1.144          1.132
+idd_ma       vco_current  at most 1     0.6348        0.6262         0.6642         0.6566
 ===========  ===========  ============  ============  =============  =============  ==============
 
 3.4 Test Path
@@ -175,64 +177,58 @@ The testpath bench gave the figures below.
 ==============  =============  ===========  ============  =============  =============  ==============
 Figure          Row            Limit        ss_lowrc_hot  ss_lowrc_cold  ff_highrc_hot  ff_highrc_cold
 ==============  =============  ===========  ============  =============  =============  ==============
-atest_error_mv  test_mux_path  at most 10   2.921         8.032          1.363          1.705
-atest_idle_mv   test_mux_idle  at most 5    0.04933       0.04795        0.03732        0.03623
-pk_zero_mv                                  0.000233      0.0004605      9.176e-05      0.0003482
-pk_low_mv       peak_low       at least 1   1.815         2.302          3.395          4.558
-pk_high_mv      peak_high      at least 30  45.89         54.69          74.81          90.02
+atest_error_mv  test_mux_path  at most 10   2.904         8.396          1.355          1.706
+atest_idle_mv   test_mux_idle  at most 5    0.04933       0.04797        0.03732        0.03624
+pk_zero_mv                                  0.0002537     0.0004933      8.976e-05      0.0002998
+pk_low_mv       peak_low       at least 1   1.817         2.303          3.411          4.579
+pk_high_mv      peak_high      at least 30  45.88         54.66          74.99          90.14
 ==============  =============  ===========  ============  =============  =============  ==============
 
 3.5 Receiver
 ------------
 
-The receiver bench at 434 MHz gave the figures below. The rows power and
-receive_typical belong to tt and are shown against their limits for
-reference.
+The receiver bench at 434 MHz gave the figures below. The power row belongs
+to tt and is shown against its limit for reference.
 
-====================  ========================  =======================  ============  =============  =============  ==============
-Figure                Row                       Limit                    ss_lowrc_hot  ss_lowrc_cold  ff_highrc_hot  ff_highrc_cold
-====================  ========================  =======================  ============  =============  =============  ==============
-vctrl_v                                                                  1.238         1.147          0.7105         0.7861
-f_lo_mhz                                                                 217.4         217            217.4          217.4
-lo_leak_dbm           lo_leakage                at most -70              -104.7        -105           -104.8         -105.3
-power_mw              power                     at most 8.5              4.774         4.65           4.459          4.368
-gm_margin_v           gm_saturation             at least 0               0.2539        0.2548         0.02832        0.03911
-tail_margin_v         tail_saturation           at least 0               0.04821       0.05648        0.0848         0.09124
-cg_db                 conversion_gain           at least 28              45.37         48.61          49.44          53.45
-cg_whole_db           receive, receive_typical  at least 28              45.42         48.66          49.52          53.45
-iq_phase_deg          iq_phase                  at least 85, at most 95  90.2          90.34          89.84          89.95
-offset_i_mv                                                              -0.008167     0.0782         -0.1784        -0.0827
-swing_left_i_mv                                                          483.4         475            613.2          600.8
-offset_q_mv                                                              0.5183        0.6135         0.7844         0.9835
-swing_left_q_mv                                                          482.8         474.5          612.6          599.9
-fixture_margin_v                                                         0.04982       0.05828        0.03593        0.0574
-port_ratio                                                               0.5056        0.4676         0.5385         0.491
-nf_dsb_db             noise_figure              at most 15               10.39         8.462          9.405          7.247
-noise_rf_share                                                           6.904         4.45           5.03           3.185
-noise_baseband_share                                                     2.474         1.34           1.655          0.7726
-noise_switch_share                                                       0.5652        0.2284         1.035          0.3479
-====================  ========================  =======================  ============  =============  =============  ==============
+====================  ===============  =======================  ============  =============  =============  ==============
+Figure                Row              Limit                    ss_lowrc_hot  ss_lowrc_cold  ff_highrc_hot  ff_highrc_cold
+====================  ===============  =======================  ============  =============  =============  ==============
+vctrl_v                                                         1.246         1.124          0.6053         0.6968
+f_lo_mhz                                                        217.3         217.4          217.2          217.3
+lo_leak_dbm           lo_leakage       at most -70              -103.5        -103.8         -104.5         -105.1
+power_mw              power            at most 8.5              4.788         4.657          4.466          4.374
+gm_margin_v           gm_saturation    at least 0               0.2815        0.2819         0.05226        0.06421
+tail_margin_v         tail_saturation  at least 0               0.0487        0.05688        0.08636        0.09257
+cg_db                 conversion_gain  at least 28              45.45         48.7           50.24          54.12
+cg_whole_db           receive          at least 28              45.5          48.72          50.33          54.11
+iq_phase_deg          iq_phase         at least 85, at most 95  90.26         90.39          89.9           90.02
+offset_i_mv                                                     0.02976       0.1348         -0.1598        -0.03284
+swing_left_i_mv                                                 483.3         474.9          613.2          600.7
+offset_q_mv                                                     0.5957        0.7014         0.9334         1.125
+swing_left_q_mv                                                 482.7         474.3          612.4          599.6
+fixture_margin_v                                                0.05029       0.05871        0.06235        0.08509
+port_ratio                                                      0.5056        0.4676         0.5373         0.4899
+nf_dsb_db             noise_figure     at most 15               10.36         8.436          9.107          7.079
+noise_rf_share                                                  6.9           4.448          4.985          3.17
+noise_baseband_share                                            2.434         1.314          1.386          0.6671
+noise_switch_share                                              0.528         0.2137         0.7704         0.2661
+====================  ===============  =======================  ============  =============  =============  ==============
 
 3.6 Findings
 ------------
 
-One row was missed and several were met with a thin margin. They are listed
-below.
+Every row was met at the four crossings. The thin margins are listed below.
 
-- lo_high reads 1.096 V at ff_highrc_cold against 1.1 V, and 1.109 V at
-  ff_highrc_hot. The low level is at vctrl = 1.5 V, where the ring runs at
-  297 MHz and the per-phase RC, with its resistor high, takes the most off
-  the swing (lo7 1.096 V, the other phases 1.101 to 1.102 V). At
-  vctrl = 0.3 V every phase reaches 1.19 V or more. No signed-off corner
-  joins fast transistors with high resistance. The miss remains open.
-- vco_high reads 220.2 MHz at ss_lowrc_hot, 1.5 % above its 217 MHz limit,
-  and 224.9 MHz at ss_lowrc_cold.
-- lo_edge reads 91.0 degrees at ss_lowrc_cold against 90 degrees.
-- gm_saturation leaves 28 mV at ff_highrc_hot and 39 mV at ff_highrc_cold,
-  and tail_saturation 48 mV at ss_lowrc_hot.
-- test_mux_path reads 8.0 mV at ss_lowrc_cold against 10 mV. The vctrl
-  select settles from mix_ip at 1.37 V there, 0.45 V away.
+- vco_high reads 219.4 MHz at ss_lowrc_hot, 1.1 % above its 217 MHz limit,
+  and the receiver there finds 434 MHz at vctrl = 1.246 V.
+- vco_low reads 192.4 MHz at ff_highrc_hot against 201 MHz.
+- lo_high reads 1.132 V at ff_highrc_cold against 1.1 V, at vctrl = 1.5 V.
+- test_mux_path reads 8.4 mV at ss_lowrc_cold against 10 mV. The vctrl
+  select settles from mix_ip, about 0.45 V away, through gates close to
+  threshold.
 - peak_low reads 1.8 mV at ss_lowrc_hot against 1 mV, about as at ff_hot.
+- tail_saturation leaves 49 mV at ss_lowrc_hot and gm_saturation 52 mV at
+  ff_highrc_hot.
 
 4 Baseband Offset with Mismatch
 ===============================
