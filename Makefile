@@ -22,17 +22,17 @@ CHANNEL ?= 418
 RECEIVER_OUT := build/receiver
 RECEIVER_LOG := $(RECEIVER_OUT)/spec/receiver/$(CORNER)_channel_mhz_$(CHANNEL).0/command.log
 
-receiver:
+receiver: layout
 	mkdir -p build
 	signoff sim $(CONFIG) receiver --corner $(CORNER) --samples 0 --at channel_mhz=$(CHANNEL) \
 	    --out $(RECEIVER_OUT) > $(RECEIVER_OUT).txt 2>&1 & pid=$$!; \
 	tail -F --pid=$$pid $(RECEIVER_LOG) 2>/dev/null; \
 	wait $$pid; status=$$?; cat $(RECEIVER_OUT).txt; exit $$status
 
-lna vco testpath:
+lna vco testpath: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 

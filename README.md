@@ -111,8 +111,8 @@ make test          # installs numpy and pytest, runs the measurement tests
 ```
 
 `make layout` draws the mixer core into build/layout/mixer_core.gds, which
-the receiver, lna and vco benches simulate after extraction, so it must run
-before them on a fresh clone. `make lna`, `make vco` and `make testpath` run
+the receiver, lna and vco benches simulate after extraction, and every bench
+target runs it first. `make lna`, `make vco` and `make testpath` run
 the other benches at one corner (`CORNER=ss_cold make vco`), `make signoff`
 runs both whole sign-offs, and `make crossings` runs the crossings beyond the
 signed-off corners on a scratch copy. `make layout_png` renders
