@@ -20,7 +20,8 @@ from measure.netlist import (LO_NETS, core_devices, device_path, flicker_pattern
                              subcircuit_lines)
 from measure.noise import (commutated_flicker, noise_figure_db, noise_shares,  # noqa: E402
                            source_density, summary_density)
-from measure.search import check_channel, control_for, local_slope, tuning_curve  # noqa: E402
+from measure.search import (check_channel, control_for, corrected_control, local_slope,  # noqa: E402
+                            tuning_curve)
 from measure.spectral import dbm, tone, whole_periods  # noqa: E402
 from measure.wave import MeasureError, column, figure, read_print, read_table  # noqa: E402
 
@@ -43,6 +44,7 @@ LEAK_START = 150e-9
 LEAK_PERIODS = 20
 TONE_SETTLE = 40e-9
 TONE_PERIODS = 2
+CORRECTIONS = 2
 STEP = 20e-12
 
 BASEBAND_SPOT = 100e3
@@ -397,8 +399,9 @@ def main():
     curve, vctrl = search(folder, header, netlist, vdd, channel)
     slope = local_slope(curve, vctrl)
 
-    # 2. whole receiver, with one correction if the ring sits off channel
-    for attempt in range(2):
+    # 2. whole receiver, with corrections while the ring sits off channel
+    trials = []
+    for attempt in range(CORRECTIONS + 1):
         tone_frequency = channel + OFFSET
         step(f"receiver transient at vctrl {vctrl:.4f} V")
         table, leak, signal = receiver(folder, header, netlist, vdd, vctrl, tone_frequency, devices)
@@ -407,9 +410,10 @@ def main():
         lo_frequency = frequency(time, phases[0] - phases[4], leak[0], leak[1])
         miss = 2 * lo_frequency - channel
         step(f"vctrl {vctrl:.4f} V gives {lo_frequency / 1e6:.3f} MHz")
-        if abs(miss) <= 1e6 or attempt:
+        trials.append((vctrl, lo_frequency))
+        if abs(miss) <= 1e6 or attempt == CORRECTIONS:
             break
-        vctrl -= miss / 2 / slope
+        vctrl = corrected_control(trials, channel / 2, slope)
 
     # 4. channel check
     check_channel(vctrl, lo_frequency, channel, VCTRL_LOW, VCTRL_HIGH)

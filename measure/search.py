@@ -61,3 +61,25 @@ def check_channel(vctrl, lo_frequency, channel, low, high, tolerance=1e6):
     if miss > tolerance:
         raise MeasureError(f"twice the VCO frequency misses the channel by {miss / 1e6:.2f} MHz")
     return miss
+
+
+def corrected_control(trials, target, slope):
+    """Next control voltage from the receiver runs made so far.
+
+    trials holds (vctrl, LO frequency) of each run in order. After one run
+    the search curve's local slope gives the step, and after two or more
+    the secant through the last two runs does, which follows a knee of the
+    tuning curve that the coarse search steps cut across.
+    """
+    if not trials:
+        raise MeasureError("no receiver run to correct from")
+    if any(not (np.isfinite(v) and np.isfinite(f)) for v, f in trials):
+        raise MeasureError("a trial is not a finite number")
+    vctrl, lo_frequency = trials[-1]
+    if len(trials) >= 2:
+        last_vctrl, last_frequency = trials[-2]
+        if vctrl != last_vctrl and (lo_frequency - last_frequency) / (vctrl - last_vctrl) > 0:
+            slope = (lo_frequency - last_frequency) / (vctrl - last_vctrl)
+    if not slope > 0:
+        raise MeasureError(f"tuning slope {slope!r} is not positive")
+    return vctrl - (lo_frequency - target) / slope

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from measure.lo import adjacent_crossings, frequency, levels
-from measure.search import check_channel, control_for, local_slope, tuning_curve
+from measure.search import check_channel, control_for, corrected_control, local_slope, tuning_curve
 from measure.wave import MeasureError
 
 
@@ -110,3 +110,33 @@ def test_local_slope():
     assert local_slope(curve, 1.2) == pytest.approx(200e6)
     with pytest.raises(MeasureError):
         local_slope(curve, 1.6)
+
+
+def test_first_correction_uses_the_curve_slope():
+    # 0.6735 V gave 204.31 MHz for a 209 MHz target at 250 MHz/V
+    assert corrected_control([(0.6735, 204.31e6)], 209e6, 250e6) == pytest.approx(0.6735 + 4.69e6 / 250e6)
+
+
+def test_later_corrections_use_the_secant():
+    # a sample whose curve bends at the channel: 0.6735 V gave 204.31 MHz and
+    # 0.6933 V gave 209.647 MHz, so the secant is 269.5 MHz/V
+    trials = [(0.6735, 204.31e6), (0.6933, 209.647e6)]
+    secant = (209.647e6 - 204.31e6) / (0.6933 - 0.6735)
+    expected = 0.6933 - 0.647e6 / secant
+    assert corrected_control(trials, 209e6, 500e6) == pytest.approx(expected, abs=1e-6)
+    # the same two runs in the other order land on the same control
+    assert corrected_control(trials[::-1], 209e6, 500e6) == pytest.approx(expected, abs=1e-6)
+
+
+def test_falling_secant_keeps_the_curve_slope():
+    trials = [(0.70, 210e6), (0.72, 209.5e6)]
+    assert corrected_control(trials, 209e6, 300e6) == pytest.approx(0.72 - 0.5e6 / 300e6)
+
+
+def test_correction_rejects_garbage():
+    with pytest.raises(MeasureError):
+        corrected_control([], 209e6, 300e6)
+    with pytest.raises(MeasureError):
+        corrected_control([(0.7, float("nan"))], 209e6, 300e6)
+    with pytest.raises(MeasureError):
+        corrected_control([(0.7, 210e6)], 209e6, -300e6)
