@@ -384,6 +384,18 @@ and the fixture took about 4.5 minutes in place of a second. The sweep now
 runs on the two baseband amplifiers alone, at the mixer output level of the
 fixture's operating point.
 
+5.6 Channel missed at the tuning knee
+-------------------------------------
+
+With the 50 uA VCO floor of section 2.9, 418 MHz lies near the knee where
+the V-to-I turns on, and the whole sign-off run (``signoff run
+signoff/rxfe.toml`` on a clean clone) failed two of the ten mismatch
+samples at tt. In sample 3 the search's interpolation gave 0.6735 V and
+204.31 MHz, and its one correction from the search curve's slope gave
+0.6933 V and 209.65 MHz, still 1.29 MHz off the channel. The bench now
+makes up to two corrections, the later ones from the secant through its
+last two runs, and the final check still fails the run beyond 1 MHz.
+
 6 Mixer Core
 ============
 
