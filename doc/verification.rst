@@ -242,26 +242,28 @@ swing is the smaller side of a DC sweep of one amplifier about the mixer
 output level, and the swing left is that swing less the offset. The ten
 fixed-seed samples of the mismatch rows at tt and 418 MHz, on the extracted
 core, gave the table below (``signoff sim signoff/rxfe.toml receiver
---corner tt -j 4 --out build/lead/rx_tt_mc2``).
+--corner tt -j 8 --out build/lead/rx_tt_mc3``).
 
 ======  ==============  ==============  ===============  =================  =================
 Sample  offset_i_mv     offset_q_mv     Swing, I (mV)    swing_left_i_mv    swing_left_q_mv
 ======  ==============  ==============  ===============  =================  =================
-1       -26.0           -77.2           508              482                431
-2       31.4            42.6            524              493                482
-3       35.9            -23.1           535              499                512
-4       -59.4           -44.8           550              491                505
-5       37.7            -50.2           553              516                503
-6       67.9            15.2            546              478                531
-7       -26.1           25.0            555              529                530
-8       -94.4           -33.5           556              462                523
-9       15.6            -15.2           535              519                519
-10      20.8            -6.7            557              536                550
+1       -26.3           -78.1           508              482                430
+2       31.8            43.2            524              492                481
+3       36.4            -23.2           535              499                512
+4       -60.2           -45.3           550              490                505
+5       38.2            -50.5           553              515                503
+6       68.7            15.4            546              477                531
+7       -26.3           25.4            555              528                529
+8       -95.5           -33.8           556              460                522
+9       15.8            -15.3           535              519                519
+10      21.1            -6.7            557              536                550
 ======  ==============  ==============  ===============  =================  =================
 
 The offsets spread by 48 mV (I) and 35 mV (Q) at one sigma, and the largest
-is 94 mV. At least 431 mV of swing is left in every sample, so the
+is 96 mV. At least 430 mV of swing is left in every sample, so the
 baseband amplifier keeps more than 80 % of its linear range without offset
-trim. Without mismatch the
-extracted core reads 0.03 to 0.2 mV on I and 0.55 to 1.06 mV on Q over the
-five corners, from the small asymmetry of the drawn Q outputs.
+trim. Without mismatch the extracted core read 0.03 to 0.2 mV on I and
+0.55 to 1.06 mV on Q over the five corners (``signoff sim signoff/rxfe.toml
+receiver --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0``, before
+the VCO change of section 3.3), from the small asymmetry of the drawn Q
+outputs.
