@@ -57,6 +57,8 @@ def rows(report, netlists, config):
                 status += ", pending"
             yield (name, match["limit"], f"{float(match['value']):.4g} {match['unit']}".strip(),
                    match["where"].strip(), netlists.get(name, ""), status, bench.get(name, ""))
+        elif item["status"] == "pass" and "pending" not in item:
+            yield name, "", text, "", "", "met", ""
         else:
             reason = item.get("pending", text)
             status = "open" if "pending" in item else "not measured"
@@ -67,15 +69,31 @@ def rows(report, netlists, config):
             yield match[1], "stretch", "", "", "", match[2], bench.get(match[1], "")
 
 
+def netlist_label(label, drawn):
+    """Netlist words of values.csv in the README's terms.
+
+    In a configuration of kind models values.csv says schematic for every
+    row, while each cell with a layout is simulated from its extraction, so
+    the label names those cells.
+    """
+    if label == "layout":
+        return "extracted"
+    if label == "schematic" and drawn:
+        return f"{', '.join(drawn)} extracted, other blocks schematic"
+    return label
+
+
 def table(report_path):
     report = json.loads(report_path.read_text())
     config = f"signoff/{report['name']}.toml"
+    drawn_cells = [cell["name"] for cell in tomllib.loads((ROOT / config).read_text()).get("cell", [])
+             if cell.get("layout")]
     netlists = {}
     values = report_path.parent / "spec" / "values.csv"
     if values.exists():
         with open(values) as handle:
             for line in csv.DictReader(handle):
-                netlists[line["row"]] = line["netlist"]
+                netlists[line["row"]] = netlist_label(line["netlist"], drawn_cells)
     lines = [f"Configuration {config}, verdict {report['verdict']}:", "",
              "| Row | Limit | Worst | Where | Netlist | Status | Run |",
              "|---|---|---|---|---|---|---|"]
