@@ -232,15 +232,15 @@ rcontrol control vctrl 10k
     waves += [f"v(xdut.{name})" for name in LO_NAMES]
 
     # vds and vdsat of one gm device a side and the tail, for their margins
-    saved, margins = list(waves), []
-    for role in ("gm_p", "gm_n", "tail"):
+    saved = list(waves)
+    for role in MARGIN_ROLES:
         path = device_path("xdut.xcore", devices[role][0])
         saved += [f"@{path}[vds]", f"@{path}[vdsat]"]
-        margins.append(f"let margin_{role} = @{path}[vds]-@{path}[vdsat]")
     circuit += "\n".join(f".save {vector}" for vector in saved) + "\n"
+    names = [f"margin_{role}" for role in MARGIN_ROLES]
     control = f"""tran {STEP} {stop} 0 {STEP}
-{chr(10).join(margins)}
-wrdata receiver.txt {' '.join(waves)} margin_gm_p margin_gm_n margin_tail"""
+{margins(devices, "xdut.xcore", names)}
+wrdata receiver.txt {' '.join(waves)} {' '.join(names)}"""
     run(folder, "receiver", deck("receiver transient", header, netlist, circuit, control))
     table = read_table(folder / "receiver.txt")
     return table, (LEAK_START, leak_stop), (tone_start + TONE_SETTLE, stop - 5e-9)
@@ -280,11 +280,15 @@ vhold hold 0 0.9
 """
 
 
-def margins(devices):
-    """Saturation margins of the gm pair and the tail at the operating point."""
+MARGIN_ROLES = ("gm_p", "gm_n", "tail")
+FIXTURE_MARGINS = ("gpm", "gnm", "tlm")
+
+
+def margins(devices, prefix, names):
+    """Lines that set each name to vds minus vdsat of one device of its role."""
     lines = []
-    for name, role in (("gpm", "gm_p"), ("gnm", "gm_n"), ("tlm", "tail")):
-        path = device_path("xcore", devices[role][0])
+    for name, role in zip(names, MARGIN_ROLES, strict=True):
+        path = device_path(prefix, devices[role][0])
         lines.append(f"let {name} = @{path}[vds]-@{path}[vdsat]")
     return "\n".join(lines)
 
@@ -292,7 +296,7 @@ def margins(devices):
 def fixture_baseband(folder, header, netlist, vdd, crossing, offset, devices):
     gates = [crossing] * 8
     control = f"""op
-{margins(devices)}
+{margins(devices, "xcore", FIXTURE_MARGINS)}
 let switches = i(vsenseip)+i(vsensein)+i(vsenseqp)+i(vsenseqn)
 let vsp = v(sp)
 let vmix = v(mix_ip)
@@ -326,7 +330,7 @@ wrdata fixture_load.txt v(mix_ip)-v(mix_in)"""
 def fixture_rf(folder, header, netlist, vdd, high, low, channel, devices):
     gates = [high] + [low] * 7
     control = f"""op
-{margins(devices)}
+{margins(devices, "xcore", FIXTURE_MARGINS)}
 wrdata fixture_rf_op.txt gpm gnm tlm
 noise v(sp,sn) vsource lin 1 {channel} {channel} 1
 print inoise_spectrum > fixture_noise_rf.txt"""
@@ -449,8 +453,7 @@ def main():
     figures.append(("power_mw", -np.trapezoid(supply[keep], time[keep]) / (stop - start) * vdd * 1e3))
 
     # saturation of the gm pair and the tail over the tone window
-    figures.append(("gm_margin_v", min(column(table, "margin_gm_p")[keep].min(),
-                                       column(table, "margin_gm_n")[keep].min())))
+    figures.append(("gm_margin_v", min(column(table, f"margin_{role}")[keep].min() for role in ("gm_p", "gm_n"))))
     figures.append(("tail_margin_v", column(table, "margin_tail")[keep].min()))
 
     # 3. fixture
@@ -471,7 +474,8 @@ def main():
     operating = read_table(folder / "fixture_op.txt")
     dc_levels = read_table(folder / "fixture_offset.txt")
     at_dc = read_table(folder / "fixture_ac_dc.txt")
-    swing = baseband_swing(folder, header, netlist, vdd, column(operating, "vmix")[0])
+    mix_level = column(operating, "vmix")[0]
+    swing = baseband_swing(folder, header, netlist, vdd, mix_level)
     for index, side in enumerate(("i", "q")):
         gain_dc = column(at_dc, f"v(bb_{side}p)-v(bb_{side}n)")[0].real
         own = column(dc_levels, f"bb_{side}_dc")[0] - gain_dc * column(dc_levels, f"mix_{side}_dc")[0]
@@ -480,17 +484,16 @@ def main():
         figures.append((f"swing_left_{side}_mv", (swing - abs(output_offset)) * 1e3))
 
     # the noise runs hold only while the fixture keeps the pair saturated
-    fixture_margin = min(column(operating, name)[0] for name in ("gpm", "gnm", "tlm"))
+    fixture_margin = min(column(operating, name)[0] for name in FIXTURE_MARGINS)
     node_current = column(operating, "switches")[0] / 2
     # differential load at 100 kHz, one side's share
     load = abs(column(read_table(folder / "fixture_load.txt"), "v(mix_ip)-v(mix_in)")[0]) / 2
     source_level = column(operating, "vsp")[0]
-    mix_level = column(operating, "vmix")[0]
 
     step("fixture: RF .noise")
     fixture_rf(folder, header, netlist, vdd, high, low, channel, devices)
     rf_operating = read_table(folder / "fixture_rf_op.txt")
-    fixture_margin = min(fixture_margin, *(column(rf_operating, name)[0] for name in ("gpm", "gnm", "tlm")))
+    fixture_margin = min(fixture_margin, *(column(rf_operating, name)[0] for name in FIXTURE_MARGINS))
     figures.append(("fixture_margin_v", fixture_margin))
     if fixture_margin < 0:
         raise BenchError(f"the fixture leaves the gm pair or tail out of saturation ({fixture_margin:.3f} V)")

@@ -303,18 +303,14 @@ def guard_ring(drawing, y1, y2):
         drawing.box(PSDM, box[0] - 0.125, box[1] - 0.125, box[2] + 0.125, box[3] + 0.125)
 
     # contacts along each side, clear of the corners
-    count = int((x2 - x1 - 1.0) / 0.5)
-    for index in range(count):
-        x = x1 + 0.5 + 0.5 * index + 0.25
-        for y in (y1, y2):
-            drawing.square(LICON, x, y, 0.17)
-            drawing.square(MCON, x, y, 0.17)
-    count = int((y2 - y1 - 1.0) / 0.5)
-    for index in range(count):
-        y = y1 + 0.5 + 0.5 * index + 0.25
-        for x in (x1, x2):
-            drawing.square(LICON, x, y, 0.17)
-            drawing.square(MCON, x, y, 0.17)
+    points = []
+    for index in range(int((x2 - x1 - 1.0) / 0.5)):
+        points += [(x1 + 0.75 + 0.5 * index, y) for y in (y1, y2)]
+    for index in range(int((y2 - y1 - 1.0) / 0.5)):
+        points += [(x, y1 + 0.75 + 0.5 * index) for x in (x1, x2)]
+    for x, y in points:
+        drawing.square(LICON, x, y, 0.17)
+        drawing.square(MCON, x, y, 0.17)
     drawing.label(MET1, "vss", x1, (y1 + y2) / 2)
 
 

@@ -76,10 +76,10 @@ def corrected_control(trials, target, slope):
     if any(not (np.isfinite(v) and np.isfinite(f)) for v, f in trials):
         raise MeasureError("a trial is not a finite number")
     vctrl, lo_frequency = trials[-1]
-    if len(trials) >= 2:
-        last_vctrl, last_frequency = trials[-2]
-        if vctrl != last_vctrl and (lo_frequency - last_frequency) / (vctrl - last_vctrl) > 0:
-            slope = (lo_frequency - last_frequency) / (vctrl - last_vctrl)
+    if len(trials) >= 2 and vctrl != trials[-2][0]:
+        secant = (lo_frequency - trials[-2][1]) / (vctrl - trials[-2][0])
+        if secant > 0:
+            slope = secant
     if not slope > 0:
         raise MeasureError(f"tuning slope {slope!r} is not positive")
     return vctrl - (lo_frequency - target) / slope
