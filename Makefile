@@ -7,7 +7,7 @@ CORE_CONFIG := signoff/rxfe_core.toml
 CORNER ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all setup test receiver lna vco testpath signoff mixer_check layout layout_png crossings
+.PHONY: all setup test receiver lna vco testpath model model_fit logic flow signoff mixer_check layout layout_png crossings direct_gain datasheet
 
 all: receiver
 
@@ -31,6 +31,13 @@ receiver: layout
 
 lna vco testpath: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+model model_fit: layout
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# controller testbenches and stock flow, no process corner
+logic flow:
+	signoff sim $(CONFIG) $@
 
 signoff: layout
 	signoff run $(CONFIG)
@@ -65,3 +72,13 @@ layout_png: layout
 # crossings beyond the signed-off corners, on a scratch copy, outside CI
 crossings:
 	python3 benches/crossings.py
+
+# whole-circuit gain at 100 kHz, on a scratch copy, outside CI
+direct_gain:
+	python3 benches/direct_gain.py
+
+# datasheet tables and curves from a sign-off run
+RUN ?= build/signoff/rxfe
+datasheet:
+	python3 doc/datasheet_tables.py $(RUN) build/signoff/rxfe_core
+	python3 doc/plots.py $(RUN)

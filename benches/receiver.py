@@ -158,7 +158,8 @@ set sqrnoise
 # 1. Control search on the VCO with its mixer load
 # ----------------------------------------------------------------------------
 
-def search(folder, header, netlist, vdd, channel):
+def search_schedule():
+    """PWL points of the stepped control, (vctrl, start, stop) of each step, and the end."""
     controls = np.round(np.arange(VCTRL_LOW, VCTRL_HIGH + 1e-9, SEARCH_STEP), 6)
     points, steps = [], []
     start = 0.0
@@ -170,7 +171,11 @@ def search(folder, header, netlist, vdd, channel):
             points.append(f"0 {vctrl:.4f}")
         steps.append((float(vctrl), start + 1e-9, start + length - 1e-9))
         start += length
-    stop = start
+    return points, steps, start
+
+
+def search(folder, header, netlist, vdd, channel):
+    points, steps, stop = search_schedule()
 
     circuit = f"""{supplies(vdd, ("ib_mix", "ib_vco"))}
 vcontrol control 0 pwl({' '.join(points)})
@@ -387,40 +392,56 @@ def step(text):
     print(f"receiver: {text}", file=sys.stderr, flush=True)
 
 
-def main():
+def bench_setup():
+    """Run folder, header, netlist and supply of the run under signoff."""
     folder = Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     vdd = float(environment("SIGNOFF_VDD"))
-    channel = float(environment("SIGNOFF_CHANNEL_MHZ")) * 1e6
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPINIT)
+    return folder, header, netlist, vdd
+
+
+def tuned_receiver(folder, header, netlist, vdd, channel, curve, vctrl, devices):
+    """Receiver transients, with corrections while the ring sits off channel.
+
+    The run fails when vctrl ends at a range limit or twice the VCO frequency
+    still misses the channel by more than 1 MHz.
+    """
+    slope = local_slope(curve, vctrl)
+    trials = []
+    for attempt in range(CORRECTIONS + 1):
+        step(f"receiver transient at vctrl {vctrl:.4f} V")
+        table, leak, signal = receiver(folder, header, netlist, vdd, vctrl, channel + OFFSET, devices)
+        time = column(table, "time")
+        difference = column(table, "v(xdut.lo0)") - column(table, "v(xdut.lo4)")
+        lo_frequency = frequency(time, difference, leak[0], leak[1])
+        step(f"vctrl {vctrl:.4f} V gives {lo_frequency / 1e6:.3f} MHz")
+        trials.append((vctrl, lo_frequency))
+        if abs(2 * lo_frequency - channel) <= 1e6 or attempt == CORRECTIONS:
+            break
+        vctrl = corrected_control(trials, channel / 2, slope)
+    check_channel(vctrl, lo_frequency, channel, VCTRL_LOW, VCTRL_HIGH)
+    return vctrl, lo_frequency, table, leak, signal
+
+
+def main():
+    folder, header, netlist, vdd = bench_setup()
+    channel = float(environment("SIGNOFF_CHANNEL_MHZ")) * 1e6
     devices = core_devices(text_of(netlist))
     figures = []
 
     # 1. control search
     step(f"control search for {channel / 1e6:.0f} MHz")
     curve, vctrl = search(folder, header, netlist, vdd, channel)
-    slope = local_slope(curve, vctrl)
 
-    # 2. whole receiver, with corrections while the ring sits off channel
-    trials = []
-    for attempt in range(CORRECTIONS + 1):
-        tone_frequency = channel + OFFSET
-        step(f"receiver transient at vctrl {vctrl:.4f} V")
-        table, leak, signal = receiver(folder, header, netlist, vdd, vctrl, tone_frequency, devices)
-        time = column(table, "time")
-        phases = [column(table, f"v(xdut.{name})") for name in LO_NAMES]
-        lo_frequency = frequency(time, phases[0] - phases[4], leak[0], leak[1])
-        miss = 2 * lo_frequency - channel
-        step(f"vctrl {vctrl:.4f} V gives {lo_frequency / 1e6:.3f} MHz")
-        trials.append((vctrl, lo_frequency))
-        if abs(miss) <= 1e6 or attempt == CORRECTIONS:
-            break
-        vctrl = corrected_control(trials, channel / 2, slope)
-
-    # 4. channel check
-    check_channel(vctrl, lo_frequency, channel, VCTRL_LOW, VCTRL_HIGH)
+    # 2. whole receiver, and 4. channel check
+    vctrl, lo_frequency, table, leak, signal = tuned_receiver(folder, header, netlist, vdd, channel,
+                                                              curve, vctrl, devices)
+    tone_frequency = channel + OFFSET
+    time = column(table, "time")
+    phases = [column(table, f"v(xdut.{name})") for name in LO_NAMES]
     figures.append(("vctrl_v", vctrl))
     figures.append(("f_lo_mhz", lo_frequency / 1e6))
 

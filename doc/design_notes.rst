@@ -447,3 +447,97 @@ The core bench first fitted its phasors over exactly one period of the
 5 MHz offset, and the sampled window came out a step short of it, so the
 fit refused the run. The transient now runs to 255 ns and the fit takes
 everything from 50 ns on.
+
+7 Test-Mode Controller
+======================
+
+test_ctrl synchronises step and test_en in two stages each, shifts a one-hot
+select, and counts the 16-cycle pk_rst pulse and the 256-cycle wait in one
+8-bit counter.
+
+7.1 Testbench on an older Icarus
+--------------------------------
+
+Icarus 12, the version a package manager installs, rejects ``break`` and a
+``return`` from a task, both of which the first testbench used. The loops
+were rewritten, and the benches now run on Icarus 12 and 13.
+
+7.2 atest checked off channel
+-----------------------------
+
+The first run around the real-number model gave 11 failures, with atest off
+by 11 mV on bb_ip and 43 mV on mix_ip. The testbench held vctrl at 0.9 V,
+which put the model's LO 90 MHz off the channel, so the baseband moved
+faster than atest could follow. The testbench now sets vctrl to the model's
+own control voltage for the channel (VCO_CENTER_V).
+
+7.3 Hold slack at the margin
+----------------------------
+
+With the clock uncertainty of 0.25 ns applied to hold as well as setup, the
+flow added 38 hold buffers and closed at 0.0997 ns of hold slack. Tester
+jitter moves only the next edge, so hold now carries 0.05 ns of uncertainty,
+and the flow adds 22 buffers and closes at 0.157 ns.
+
+8 Real-Number Model
+===================
+
+rxfe_model is fitted at each corner from four block runs: an LNA run with
+its real load and the switch gates held at the LO crossing level, a mixer
+run with the VCO at the channel and a tone fed into the coupling capacitor
+through the LNA's 235 ohm output resistance, a baseband .ac and .dc sweep,
+and a detector run at two port levels. The model bench then compares the
+model's conversion gain with one chain run of rxfe at 418 MHz.
+
+8.1 Fit window below one period
+-------------------------------
+
+The first model_fit run at tt and the first model run at ss_cold stopped
+with a window of 0.99 periods, because the search left the LO 0.2 to 1 MHz
+off the channel and the offset fell below 5 MHz. The large-tone window is
+now 340 ns, which holds a period down to 3 MHz, and the run fails with a
+plain message below that.
+
+8.2 Mixer cubic term moved with its window
+------------------------------------------
+
+The mixer's cubic term went from 35 to 53 when the window grew, because a
+sloped baseline over less than two periods traded against the tone. The
+fit now takes a constant baseline for that window and a 40 mV drive, which
+compresses the gain by 0.9 dB, and the term holds near 50 per square volt.
+
+8.3 Filter form at the 5 MHz offset
+-----------------------------------
+
+The first discrete form of the mixer pole read 0.25 dB low at 5 MHz, where
+the conversion gain is taken. A bilinear one-pole filter is 0.01 dB off
+there and exact at DC.
+
+8.4 Run time
+------------
+
+The mixer run at 40 ps steps in place of 20 ps moved the gain by 0.003 dB
+and cut its run from 117 s to 73 s at tt. The baseband sweep fell from 201
+to 41 points (87 s to 18 s) and the detector run from 55 s to 21 s with
+50 ps steps.
+
+8.5 IIP3 below the stretch target
+---------------------------------
+
+The model gives -32 to -39 dBm of IIP3 over the corners against the
+stretch target of -20 dBm. The baseband amplifier's input pair compresses
+near 0.25 V of differential input, behind 34 dB of LNA and mixer gain, and
+limits it at every corner. Source degeneration in bb_amp, or less mixer
+gain ahead of it, would raise it at the cost of baseband gain (17 dB of
+margin over the 28 dB row remains at ff_hot) and a larger baseband noise
+share. Neither was tried, because the row is a stretch row that gates
+nothing, and the mixer stage's own intercept near -27 dBm would then
+limit it short of -20 dBm.
+
+8.6 Direct gain window
+----------------------
+
+The first launch of the direct 100 kHz run would have failed at its end,
+because its fit window was exactly one period of the offset and came out
+slightly short once clipped to the sample points. A 5 MHz version of the
+same bench showed it. The window now ends two time steps past the period.

@@ -96,9 +96,10 @@ misread.
      - One stepped transient serves the search, and the direct 100 kHz run
        is a make target.
      - ``.ci/run`` prints the elapsed time of each step. The LNA fault
-       reruns only the short lna bench and the layout fault only LVS. The
-       direct run and the model and controller faults are not built yet
-       and are listed in signoff/pending.
+       reruns only the short lna bench, the layout fault only LVS, the
+       model fault only model_fit (no chain run) and the controller fault
+       only the Icarus logic bench. The direct run is ``make direct_gain``,
+       recorded in the datasheet.
    * - D10
      - The noise source was taken at the corner temperature.
      - low
@@ -142,24 +143,28 @@ The table below gives each, with the simulation or rule that covers it.
      - medium
      - The angle is Q minus I, wrapped to +-180 degrees and not folded, for
        a tone above the channel. The convention is +90 degrees.
-     - ``receiver.iq_phase_deg`` (iq_phase), ``tests/test_spectral.py::test_wrap_keeps_sign``.
-       The model is not built yet, and its check against the convention is
-       listed in signoff/pending.
+     - ``receiver.iq_phase_deg`` (iq_phase), ``tests/test_spectral.py::test_wrap_keeps_sign``,
+       and for the model ``tests/test_model.py::test_q_leads_i_above_the_channel``
+       and ``test_q_lags_i_below_the_channel``
    * - R3
      - The peak detector and the test mux are never operated, so a dead
        detector or a wrong select meets every row.
      - medium
      - A short transistor bench selects each mux input on rxfe and reads the
        detector at two port levels.
-     - ``testpath`` bench rows at every corner. The model's detector, mux
-       and atest are not built yet and are listed in signoff/pending.
+     - ``testpath`` bench rows at every corner. The model holds the
+       detector, mux and atest, and the logic bench checks atest against
+       the selected node at every check (logic_bench), with
+       ``tests/test_model.py::test_atest_follows_the_selected_node``.
    * - R4
      - The model's IIP3 leaves out the mixer's switch cut-off and the
        baseband input pair, which limit it.
      - medium
      - Compression terms for the mixer and the baseband pair, fitted from
        large-signal block runs at each corner.
-     - Not built yet, listed in signoff/pending with the rule.
+     - ``model.iip3_dbm`` (iip3, stretch) with the intercept of each stage
+       printed, ``tests/test_intermod.py``. The baseband pair limits it at
+       every corner.
    * - R5
      - The test controller never enables the detector, and its step
        handshake has two readings.
@@ -167,7 +172,10 @@ The table below gives each, with the simulation or rule that covers it.
      - pk_en follows test_en, only a rising edge of step outside the wait is
        taken and clears ready, and test_en low clears every select, ready
        and done.
-     - Not built yet, listed in signoff/pending with the rule.
+     - ``logic.failures`` (logic_bench): a tester holding step high until
+       ready, steps during the pulse and the wait, test_en falling mid-check,
+       and pk_en at every check. The planted fault test_ctrl_step_level
+       takes the level of step and is caught.
 
 3 Cases from the review of the first circuit
 ============================================

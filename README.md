@@ -9,7 +9,10 @@ switch arrays share one gm pair. No signal at the channel frequency exists
 outside the switches, so LO leakage is set by mismatch alone. Every block is
 hand-written SPICE on the sky130A PDK, and the mixer core, whose gm pair and
 switch arrays must match, is drawn by a klayout.db script and simulated from
-its extraction.
+its extraction. A real-number SystemVerilog model, fitted from block runs at
+every corner, stands for the front end in chip simulations, and a
+SystemVerilog test-mode controller steps the production tester through the
+analog test pin. doc/datasheet.rst is the datasheet.
 
 ## 1 Block Diagram
 
@@ -21,7 +24,7 @@ The signal path and the test path are shown below.
                     │  gn ─ AC ground   ▲           └ mix_q ─ bb_amp ─ bb_qp, bb_qn
                     └─ peak_detector    │ lo0..lo7
  vctrl ─────────────────────────────── vco
- test nodes ─ test_mux ─ atest          tsel0..tsel7, pk_en, pk_rst
+ test nodes ─ test_mux ─ atest          tsel0..tsel7, pk_en, pk_rst  <─ test_ctrl
 ```
 
 | Cell | Contents |
@@ -33,8 +36,10 @@ The signal path and the test path are shown below.
 | mixer_load | load resistors, common-mode resistors, I and Q filter capacitors |
 | bb_amp | NMOS pair of 200 um2 a device, resistor loads, 200 kHz pole (two instances) |
 | peak_detector | AC-coupled follower rectifier with replica, hold capacitors, reset |
-| test_mux | eight transmission gates onto atest, one-hot select |
+| test_mux | eight T-switches onto atest, one-hot select |
 | rxfe | top level, wiring and wire-load estimates between blocks |
+| test_ctrl | SystemVerilog test-mode controller, 20 ns tester clock, stock flow on sky130hd |
+| rxfe_model | real-number SystemVerilog model of rxfe, fitted at every corner |
 
 ## 2 Results
 
@@ -115,14 +120,15 @@ NMOS diode, and every digital input is a 1.8 V level.
 ## 4 Getting Started
 
 The project needs ngspice 45, Magic, Netgen, KLayout and its Python module
-(`$PYTHON_EXE`), the sky130A PDK under `$PDK_ROOT`, Python 3 and `signoff`,
+(`$PYTHON_EXE`), Icarus Verilog, Yosys, OpenROAD-flow-scripts under
+`$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, Python 3 and `signoff`,
 the sign-off tool that judges every figure against the specification's
 limits. signoff is not part of this repository. Two commands do all the
 set-up and run the main job and the tests:
 
 ```
 make receiver      # one nominal receiver run at tt and 418 MHz, each step printed as it goes
-make test          # installs numpy and pytest, runs the measurement tests
+make test          # installs numpy, pytest and matplotlib, runs the tests
 ```
 
 `make layout` draws the mixer core into build/layout/mixer_core.gds, which
@@ -131,14 +137,21 @@ target runs it first. `make lna`, `make vco` and `make testpath` run
 the other benches at one corner (`CORNER=ss_cold make vco`), `make signoff`
 runs both whole sign-offs, and `make crossings` runs the crossings beyond the
 signed-off corners on a scratch copy. `make layout_png` renders
-doc/mixer_core_layout.png from the GDS.
+doc/mixer_core_layout.png from the GDS. `make model` and `make model_fit`
+fit the real-number model at one corner, `make logic` runs the controller's
+Icarus testbenches and `make flow` its stock flow. `make direct_gain`
+measures the whole-circuit gain at a 100 kHz offset at tt (about 36 minutes
+on one thread, outside CI), and `make datasheet RUN=build/signoff/rxfe`
+regenerates the datasheet's tables and curves from a sign-off run.
 
 ## 5 Sign-off
 
 Two configurations are signed off. `signoff run signoff/rxfe.toml` runs
 every bench of the front end at the five corners (tt, ss_hot, ss_cold,
 ff_cold, ff_hot) with the fixed-seed mismatch samples, simulating the
-extracted mixer core and the schematics of the other blocks.
+extracted mixer core and the schematics of the other blocks, fits and
+checks the real-number model at each corner, and runs the controller's
+testbenches and stock flow once.
 `signoff run signoff/rxfe_core.toml` holds the drawn core alone: zero DRC
 markers in the kit's KLayout deck and Magic's full rules, an LVS match by
 Magic and Netgen, and its own I/Q phase with mismatch on the extraction.
@@ -191,6 +204,10 @@ are tested in tests/.
 | receiver | VCO search circuit, rxfe, fixture of the leaf cells | cg_db, cg_whole_db, nf_dsb_db, iq_phase_deg, lo_leak_dbm, power_mw, gm_margin_v, tail_margin_v |
 | testpath | rxfe | atest_error_mv, atest_idle_mv, pk_zero_mv, pk_low_mv, pk_high_mv (readings less the zero with no tone) |
 | core | mixer_core with mixer_bias, mixer_load and two bb_amp, bench eight-phase LO | iq_phase_deg, gain_i_db, gain_q_db |
+| model | block runs of benches/model/, rxfe_model in Icarus, one rxfe chain run at 418 MHz | cg_error_db, iip3_dbm, cg_db, transistor_cg_db |
+| model_fit | the same block runs and the model, no chain run | cg_db |
+| logic | test_ctrl driving rxfe_model in Icarus, and a reset test | failures, unknown_outputs |
+| flow | test_ctrl through OpenROAD-flow-scripts on sky130hd, slow and fast corners, 5% derate | route_violations, setup_slack_ns, hold_slack_ns |
 
 In signoff/rxfe.toml every bench that holds mixer_core simulates its
 capacitance extraction. The wire loads left in rxfe.spice estimate only the
@@ -253,6 +270,20 @@ polynomial baseline, which removes the baseband's slow offset tail.
 doc/verification.rst records the crossings beyond the signed-off corners
 and the baseband offsets with mismatch.
 
+The model bench fits rxfe_model at its corner from four block runs in
+benches/model/ (the LNA with its real load, the mixer with the VCO at the
+channel, the baseband amplifier's .ac and .dc sweep, and the detector at
+two port levels), runs the model in Icarus, and runs rxfe once on
+transistors at 418 MHz as the receiver bench does. cg_error_db is the
+absolute difference of the two conversion gains, both by the definition of
+cg_db. iip3_dbm comes from the model, with tones 1.0 and 1.9 MHz above the
+channel at two levels 5 dB apart, and the run fails unless the third-order
+products rise by 3 dB per dB within 0.3. The logic bench drives the model's
+selects from test_ctrl and checks at every step that atest carries the
+selected node and that the handshake rules hold. The flow script takes
+test_ctrl through the stock flow on sky130hd with CORNERS = slow fast and a
+5% derate, and reads its own reports.
+
 ## 8 Repository
 
 | Folder | Contents |
@@ -263,4 +294,7 @@ and the baseband offsets with mismatch.
 | tests/ | tests of the measurements, with their inputs in tests/cases/ |
 | signoff/ | configuration, locked limits and the pending list |
 | layout/ | the klayout.db script of the mixer core and its renderer |
-| doc/ | design review, design notes, verification record and the layout picture |
+| model/ | the real-number model rxfe_model |
+| rtl/ | the test-mode controller test_ctrl |
+| flow/ | the stock-flow script, its settings and constraints |
+| doc/ | datasheet with its tables, curves and their scripts, design review, design notes, verification record |
