@@ -17,7 +17,7 @@ SEQUENCE_BENCH = "benches/logic/test_ctrl_tb.sv"
 RESET_BENCH = "benches/logic/test_ctrl_reset_tb.sv"
 
 # checks that test_ctrl_tb makes when it runs to its end
-EXPECTED_CHECKS = 363
+EXPECTED_CHECKS = 383
 
 # Each testbench stops itself at 2 ms of simulated time. This wall-clock
 # limit only catches a simulator that hangs.

@@ -18,12 +18,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import receiver  # noqa: E402
 from measure.conversion import iq_phase_deg, mixer_gain_db  # noqa: E402
+from measure.direct import direct_gain_db  # noqa: E402
 from measure.intermod import (envelope_intercept, limiting_stage, phasors, power_dbm,  # noqa: E402
                               product_slope, real_intercept, worst_intercept)
 from measure.lo import adjacent_crossings, frequency  # noqa: E402
-from measure.modelfit import (detector_law, envelope_cubic, odd_cubic, one_pole,  # noqa: E402
-                              parameter_lines, pole_hz, settle_time, tuning_fit)
+from measure.modelfit import (approach, detector_law, envelope_cubic, odd_cubic, one_pole,  # noqa: E402
+                              parameter_lines, pole_hz, tuning_table)
 from measure.netlist import core_devices  # noqa: E402
+from measure.search import control_for, local_slope  # noqa: E402
 from measure.spectral import db, tone, whole_periods, wrap_degrees  # noqa: E402
 from measure.wave import MeasureError, column, figure, read_table  # noqa: E402
 
@@ -58,6 +60,12 @@ RF_LEVEL = 0.55
 RF_SMALL = 5e-3
 RF_LARGE = 40e-3
 
+# A mixer pole outside this span is not the load's pole, and the fit fails.
+MIXER_POLE_SPAN = (5e6, 100e6)
+
+# the search's points, 0.3 to 1.5 V, as VCO_HZ_0 .. VCO_HZ_12 of the model
+VCO_POINTS = 13
+
 # LNA levels, EMF peak
 LNA_EMF = (1e-3, 30e-3, 60e-3)
 LNA_STOP = 30e-9
@@ -71,13 +79,18 @@ SWEEP = 0.2
 SWEEP_STEP = 0.01
 ATEST_OHM = 1e6
 
-# detector: no tone, then -40 and -25 dBm available at the port
+# Detector: no tone, then -40 and -25 dBm available at the port. The reading
+# settles with a time constant near 110 ns and a tail of under 1 %, so each
+# level is fitted as an exponential from DETECTOR_SKIP after its step, which
+# gives the settled value that the controller reads 5 us after its reset.
 DETECTOR_LOW_START = 100e-9
-DETECTOR_HIGH_START = 300e-9
-DETECTOR_STOP = 500e-9
+DETECTOR_HIGH_START = 450e-9
+DETECTOR_STOP = 800e-9
 DETECTOR_EMF = (6.32e-3, 35.6e-3)
 DETECTOR_STEP = 50e-12
 DETECTOR_READ = 50e-9
+DETECTOR_SKIP = 60e-9
+DETECTOR_BLOCK_PERIODS = 2
 
 # model runs in Icarus
 MODEL_AMPLITUDE = 1e-3
@@ -206,7 +219,7 @@ def fit_baseband(folder, common, gate, vdd):
     if not 0 < out < into:
         raise MeasureError(f"mux run reads {out:.4f} V from {into:.4f} V")
     return dict(gain=abs(low), pole=pole_hz(low, spot, BASEBAND_SPOT), cubic=cubic,
-                mixer_pole=pole_hz(load_spot, load_high, MIXER_HIGH),
+                mixer_pole=pole_hz(load_spot, load_high, MIXER_HIGH, MIXER_POLE_SPAN),
                 common=float(column(operating, "bb_level")[0]),
                 mixer_common=float(column(operating, "mix_level")[0]),
                 mux_ohm=(into - out) / out * ATEST_OHM)
@@ -232,16 +245,19 @@ def fit_detector(folder, common, gate, channel):
         return float(np.mean(value[keep]))
 
     zero = mean(difference, DETECTOR_LOW_START)
-    readings = [mean(difference, end) - zero for end in (DETECTOR_HIGH_START, DETECTOR_STOP)]
-    amplitudes = []
-    for end in (DETECTOR_HIGH_START, DETECTOR_STOP):
-        start = end - 2 * DETECTOR_READ
-        amplitudes.append(abs(tone(time, column(table, "v(lna_out)"), channel, start,
-                                   whole_periods(start, end, channel), order=1)))
+    block = DETECTOR_BLOCK_PERIODS / channel
+    readings, taus, amplitudes, ports = [], [], [], []
+    for start, end in ((DETECTOR_LOW_START, DETECTOR_HIGH_START), (DETECTOR_HIGH_START, DETECTOR_STOP)):
+        final, tau = approach(time, difference - zero, start + DETECTOR_SKIP, end, block)
+        readings.append(final)
+        taus.append(tau)
+        begin = end - 2 * DETECTOR_READ
+        stop = whole_periods(begin, end, channel)
+        amplitudes.append(abs(tone(time, column(table, "v(lna_out)"), channel, begin, stop, order=1)))
+        ports.append(abs(tone(time, column(table, "v(ant)"), channel, begin, stop, order=1)))
     slope, knee = detector_law(amplitudes[0], readings[0], amplitudes[1], readings[1])
-    rise = settle_time(time, difference, DETECTOR_HIGH_START, DETECTOR_STOP)
     return dict(reference=mean(column(table, "v(pk_ref)"), DETECTOR_LOW_START), slope=slope, knee=knee,
-                tau=rise, readings=readings, amplitudes=amplitudes)
+                tau=taus[1], readings=readings, amplitudes=amplitudes, ports=ports, taus=taus)
 
 
 # ----------------------------------------------------------------------------
@@ -277,15 +293,15 @@ class Model:
         return read_table(path)
 
 
+def vco_table(parameters):
+    """The model's tuning curve as (vctrl, VCO frequency) points."""
+    first, spacing = parameters["VCO_FIRST_V"], parameters["VCO_STEP_V"]
+    return [(first + index * spacing, parameters[f"VCO_HZ_{index}"]) for index in range(VCO_POINTS)]
+
+
 def model_control(parameters, channel):
     """vctrl at which the model's doubled VCO sits on the channel."""
-    target = channel / 2 - parameters["VCO_CENTER_HZ"]
-    slope = parameters["VCO_SLOPE_HZ_PER_V"]
-    curvature = parameters["VCO_CURVE_HZ_PER_V2"]
-    delta = target / slope
-    for _ in range(20):
-        delta -= (slope * delta + curvature * delta ** 2 - target) / (slope + 2 * curvature * delta)
-    return parameters["VCO_CENTER_V"] + delta
+    return control_for(vco_table(parameters), channel / 2)
 
 
 def model_gain(model, vctrl):
@@ -298,16 +314,19 @@ def model_gain(model, vctrl):
     mix_i = tone(time, column(table, "mix_i"), OFFSET, start, stop, order=0)
     mix_q = tone(time, column(table, "mix_q"), OFFSET, start, stop, order=0)
 
+    # the same 100 kHz run gives the whole gain, as direct_gain measures it
     table = model.run([(BASEBAND_SPOT, MODEL_AMPLITUDE)], vctrl, MODEL_SPOT_STOP)
     time = column(table, "time")
     stop = whole_periods(MODEL_SPOT_SETTLE, time[-1], BASEBAND_SPOT)
-    spot = {}
+    spot_port = tone(time, column(table, "ant_re"), BASEBAND_SPOT, MODEL_SPOT_SETTLE, stop, order=0)
+    spot, out = {}, {}
     for side in "iq":
         into = tone(time, column(table, f"mix_{side}"), BASEBAND_SPOT, MODEL_SPOT_SETTLE, stop, order=0)
-        out = tone(time, column(table, f"bb_{side}"), BASEBAND_SPOT, MODEL_SPOT_SETTLE, stop, order=0)
-        spot[side] = out / into
+        out[side] = tone(time, column(table, f"bb_{side}"), BASEBAND_SPOT, MODEL_SPOT_SETTLE, stop, order=0)
+        spot[side] = out[side] / into
     return (mixer_gain_db(port, mix_i, mix_q, spot["i"], spot["q"]),
-            iq_phase_deg(mix_i, mix_q, spot["i"], spot["q"]))
+            iq_phase_deg(mix_i, mix_q, spot["i"], spot["q"]),
+            direct_gain_db(spot_port, out["i"], out["q"]))
 
 
 def model_intercept(model, vctrl, parameters):
@@ -401,7 +420,11 @@ def fit(folder, header, netlist, vdd, channel):
     step("peak detector")
     detector = fit_detector(folder, common, gate, channel)
 
-    _, slope, curvature = tuning_fit(curve, vctrl)
+    first, spacing = receiver.VCTRL_LOW, receiver.SEARCH_STEP
+    table = tuning_table(curve, first, spacing, VCO_POINTS)
+    slope = local_slope(curve, vctrl)
+    # the model's LO at the channel's control against the circuit's in the mixer run
+    lo_error = 2 * (float(np.interp(vctrl, [point[0] for point in curve], table)) - mixer["lo_frequency"])
     (small_drive, small_i, small_q), (large_drive, large_i, large_q) = mixer["levels"]
     # the mixer's gain at DC, its output pole taken out of the offset tone
     correction = one_pole(mixer["offset"], baseband["mixer_pole"])
@@ -416,9 +439,9 @@ def fit(folder, header, netlist, vdd, channel):
         "LNA_PHASE_DEG": math.degrees(np.angle(lna["gain"])),
         "LNA_CUBIC": lna["cubic"],
         "VCO_CENTER_V": vctrl,
-        "VCO_CENTER_HZ": mixer["lo_frequency"],
-        "VCO_SLOPE_HZ_PER_V": slope,
-        "VCO_CURVE_HZ_PER_V2": curvature,
+        "VCO_FIRST_V": first,
+        "VCO_STEP_V": spacing,
+        **{f"VCO_HZ_{index}": value for index, value in enumerate(table)},
         "MIXER_GAIN": mixer_gain,
         "MIXER_GAIN_ERROR_DB": db(abs(small_q) / abs(small_i)),
         "MIXER_PHASE_ERROR_DEG": phase_error,
@@ -443,6 +466,9 @@ def fit(folder, header, netlist, vdd, channel):
     step("LNA gain at the levels " + ", ".join(f"{a * 1e3:.1f} mV {db(g):.2f} dB" for a, g in points))
     step(f"mixer drive {small_drive * 1e3:.2f} and {large_drive * 1e3:.2f} mV, "
          f"compression {db(abs(small_i) / small_drive) - db(abs(large_i) / large_drive):.3f} dB")
+    step("detector settled " + ", ".join(
+        f"{reading * 1e3:.3f} mV at port {port * 1e3:.3f} mV (tau {tau * 1e9:.1f} ns)"
+        for reading, port, tau in zip(detector["readings"], detector["ports"], detector["taus"], strict=True)))
 
     figures = [("lna_gain_db", db(parameters["LNA_GAIN"])),
                ("mixer_gain_db", db(mixer_gain)),
@@ -450,9 +476,13 @@ def fit(folder, header, netlist, vdd, channel):
                ("baseband_gain_db", db(parameters["BASEBAND_GAIN"])),
                ("baseband_pole_khz", parameters["BASEBAND_POLE_HZ"] / 1e3),
                ("vco_slope_mhz_per_v", slope / 1e6),
+               ("lo_error_mhz", lo_error / 1e6),
                ("mixer_gain_error_db", parameters["MIXER_GAIN_ERROR_DB"]),
                ("mixer_phase_error_deg", phase_error),
-               ("mux_on_kohm", parameters["MUX_ON_OHM"] / 1e3)]
+               ("mux_on_kohm", parameters["MUX_ON_OHM"] / 1e3),
+               ("detector_low_mv", detector["readings"][0] * 1e3),
+               ("detector_high_mv", detector["readings"][1] * 1e3),
+               ("detector_tau_ns", parameters["DETECTOR_TAU_NS"])]
     return parameters, figures, curve, vctrl
 
 
@@ -469,8 +499,8 @@ def main():
     step("model in Icarus")
     model = Model(folder, parameters)
     model_vctrl = model_control(parameters, channel)
-    cg, phase = model_gain(model, model_vctrl)
-    figures = [("cg_db", cg), ("iq_phase_deg", phase)] + figures
+    cg, phase, cg_spot = model_gain(model, model_vctrl)
+    figures = [("cg_db", cg), ("cg_spot_db", cg_spot), ("iq_phase_deg", phase)] + figures
 
     if not options.fit_only:
         iip3, slope, stage, stages = model_intercept(model, model_vctrl, parameters)

@@ -248,24 +248,26 @@ at tt.
 The model bench writes the parameters it fitted at its corner into
 model_parameters.svh in its run folder, as defparam lines. A chip
 simulation at another corner includes that file after changing its
-instance path. With the defaults, vctrl of 0.6868 V puts the LO on the
-418 MHz channel. VCO_CENTER_V alone leaves it 0.31 MHz off, because the
-tuning curve is fitted as a quadratic through the search points.
+instance path. With the defaults, vctrl at VCO_CENTER_V (0.6861 V) puts
+the model's LO on the 418 MHz channel, and at that control the circuit's LO
+sits 0.31 MHz below it (lo_error_mhz of the model bench at tt, -1.04 MHz
+at ss_cold).
 
 The model's equations are given below, with the envelope x at the port and
 y at the mixer output. Each stage's cubic term is fitted from a large-signal
-block run at the corner.
+block run at the corner, and beyond the peak of its cubic each stage holds
+its output at that peak.
 
 ===========================  =====================================================================
 Stage                        Equation
 ===========================  =====================================================================
 LNA                          x_lna = LNA_GAIN exp(j LNA_PHASE_DEG) (1 - LNA_CUBIC abs(x)^2) x
-VCO                          f_vco = VCO_CENTER_HZ + slope dv + curvature dv^2, dv = vctrl - VCO_CENTER_V
+VCO                          f_vco linear between VCO_HZ_0 .. VCO_HZ_12 at VCO_FIRST_V + k VCO_STEP_V, held at the ends
 LO error                     baseband rotated by 2 f_vco - CHANNEL_HZ
 Mixer, switch cut-off        y = MIXER_GAIN (1 - MIXER_CUBIC abs(x_lna)^2) x_lna, one pole at MIXER_POLE_HZ
 I and Q                      I = Re y + offset, Q = Q gain error times y turned by 90 degrees plus phase error
 Baseband input pair          BASEBAND_GAIN (1 - BASEBAND_CUBIC v^2) v, one pole at BASEBAND_POLE_HZ
-Peak detector                pk_out = DETECTOR_REF_V + DETECTOR_SLOPE a^2 / (a + DETECTOR_KNEE_V)
+Peak detector                pk_out settles to DETECTOR_REF_V + DETECTOR_SLOPE a^2 / (a + DETECTOR_KNEE_V) with DETECTOR_TAU_NS
 Test mux                     MUX_ON_OHM into 10 pF and 1 Mohm
 ===========================  =====================================================================
 
@@ -278,10 +280,14 @@ Parameter              Value         Meaning
 LNA_GAIN               10.41         V/V, port to lna_out at the channel
 LNA_PHASE_DEG          171.7         degrees
 LNA_CUBIC              71.6          1/V^2 on the port envelope
-VCO_CENTER_V           0.6861        V, control from the search
-VCO_CENTER_HZ          208.84e6      Hz
-VCO_SLOPE_HZ_PER_V     220.9e6       Hz/V
-VCO_CURVE_HZ_PER_V2    180.8e6       Hz/V^2
+VCO_CENTER_V           0.6861        V, control for the channel
+VCO_FIRST_V            0.3           V, first search point
+VCO_STEP_V             0.1           V, search step
+VCO_HZ_0 .. VCO_HZ_12  173.30e6 ..   Hz, VCO frequency at each search
+                       308.29e6      point (173.30, 173.54, 176.04, 188.25,
+                                     212.36, 240.03, 263.11, 278.83,
+                                     289.39, 296.92, 302.54, 306.41 and
+                                     308.29 MHz)
 MIXER_GAIN             4.808         V/V below its pole, I
 MIXER_GAIN_ERROR_DB    -0.121        dB, Q over I
 MIXER_PHASE_ERROR_DEG  0.175         degrees, Q minus I less 90
@@ -295,9 +301,9 @@ BASEBAND_POLE_HZ       210.0e3       Hz
 BASEBAND_CUBIC         21.99         1/V^2 on the differential input
 BASEBAND_COMMON_V      1.341         V
 DETECTOR_REF_V         0.6231        V
-DETECTOR_SLOPE         1.106
-DETECTOR_KNEE_V        0.4162        V
-DETECTOR_TAU_NS        63.1          ns
+DETECTOR_SLOPE         1.204
+DETECTOR_KNEE_V        0.3620        V
+DETECTOR_TAU_NS        105.3         ns
 MUX_ON_OHM             156.6         ohm
 =====================  ============  ======================================
 
@@ -365,6 +371,7 @@ step rises to tsel change, pk_rst high, ready  2 to 3 cycles
 pk_rst high                                    16 cycles
 pk_rst falls to ready and check_id             256 cycles
 step rises to ready                            274 to 275 cycles
+test_en rises to tsel change, step already up  2 to 3 cycles
 test_en change to pk_en                        1 to 2 cycles
 test_en falls to every output low              2 to 3 cycles
 step high and low time                         2 cycles or more
@@ -372,8 +379,12 @@ step high and low time                         2 cycles or more
 
 A rising edge of step is taken only while the controller waits for its
 first step or while ready is high. A step held high through the wait starts
-nothing when ready rises, so the tester may hold step until ready. After
-done, steps are ignored and vctrl stays on atest until test_en falls.
+nothing when ready rises, so the tester may hold step until ready. A step
+that rises while test_en is low is taken as soon as test_en rises, provided
+step is still high then, so the tester may raise step and test_en together.
+A step held high through a reset starts nothing until it falls and rises
+again. After done, steps are ignored and vctrl stays on atest until test_en
+falls.
 After reset, and whenever test_en is low, every output is low. The stock
 flow on sky130hd places test_ctrl in 189 cells (31 flip-flops) on a
 60 by 60 um die; its slack and routing rows are in section 3.2.

@@ -317,7 +317,7 @@ differential impedance at 100 kHz, and the same case reads 9.3 dB.
 The RF term of the noise estimate was referred to the source EMF (the
 .noise run's inoise), while the baseband and switch terms were divided by
 the conversion gain from the port, which carries only about half the EMF
-(|v_ant / v_emf| reads 0.48 at tt and 0.51 at ff_hot). Those two terms read
+(abs(v_ant / v_emf) reads 0.48 at tt and 0.51 at ff_hot). Those two terms read
 4.3 times low. The switch's gate-referred flicker was also taken on a
 10/0.3 um device, half the drawn switch, and the handover slope S was one
 phase's, where the current moves with the difference of the two gates,
@@ -479,6 +479,33 @@ flow added 38 hold buffers and closed at 0.0997 ns of hold slack. Tester
 jitter moves only the next edge, so hold now carries 0.05 ns of uncertainty,
 and the flow adds 22 buffers and closes at 0.157 ns.
 
+7.4 Step held through a reset
+-----------------------------
+
+With test_en and step both high, a reset in the middle of a check started
+check 0 again within four cycles of its release, because the synchroniser
+came out of reset low and saw the held step as a rising edge. The step
+synchroniser now resets high, so a held step starts nothing until it falls
+and rises again.
+
+7.5 Step just ahead of test_en
+------------------------------
+
+A step that rose 1 ns before a clock edge, with test_en 1 ns after it,
+passed its synchroniser a cycle ahead of test_en and was lost, and the
+tester waited for a ready that never came. While test_en is low the edge
+detector now follows only a falling step, so a step raised ahead of test_en
+is taken once test_en has passed its own synchroniser.
+
+7.6 Testbench blind to a stuck pk_rst
+-------------------------------------
+
+The testbench dropped test_en only during the wait, so a controller that
+left pk_rst high when test_en fell inside the pulse passed every check. A
+case with test_en falling inside the pulse now catches it. An ``inside``
+expression in one message stopped Icarus 13 from compiling the new
+testbench and was replaced by plain comparisons.
+
 8 Real-Number Model
 ===================
 
@@ -541,3 +568,44 @@ The first launch of the direct 100 kHz run would have failed at its end,
 because its fit window was exactly one period of the offset and came out
 slightly short once clipped to the sample points. A 5 MHz version of the
 same bench showed it. The window now ends two time steps past the period.
+
+8.7 Detector fitted before it settled
+-------------------------------------
+
+The detector run first held each level for 200 ns, and its readings still
+rose 13 to 17 percent in the last 50 ns, because the 1 pF hold capacitor
+sees the 10 pF atest load through the mux and settles with a time constant
+near 110 ns. Under the controller's own timing the transistors read
+1.742 mV (ff_hot, -40 dBm), 44.38 mV (ff_hot, -25 dBm) and 3.034 mV (tt,
+-40 dBm), and the model 20 percent less. Each level is now held for 350 ns,
+and the settled value and time constant are fitted to the approach. The fit
+fails when the window spans fewer than 1.5 time constants or the reading
+rises without settling. The model now reads 1.741, 44.78 and 3.039 mV under
+the same timing.
+
+8.8 VCO curve outside its fit
+-----------------------------
+
+The tuning curve was a quadratic fitted within 0.25 V of the channel's
+control, and at tt it gave 508 MHz at 1.5 V against the circuit's 308 MHz.
+The model now holds the control search's 13 points and interpolates between
+them, held at the ends. At the channel's control the circuit's LO lies
+0.31 MHz below the model's at tt and 1.04 MHz below at ss_cold, the
+difference between the search's 60 ns steps and the mixer run.
+
+8.9 Output falling past compression
+-----------------------------------
+
+Each stage's cubic was clamped at zero gain, so the model's baseband output
+fell past the cubic's peak and reached zero above about 20 mV at the port.
+Each stage now holds its output at the cubic's peak beyond it. The gain and
+the IIP3 are unchanged.
+
+8.10 Mixer pole hidden from the agreement row
+---------------------------------------------
+
+The mixer gain is fitted at the 5 MHz offset and divided by the pole's
+response there, and the model multiplies it back, so a wrong pole would not
+move cg_error_db. The model now prints its gain at 100 kHz (cg_spot_db),
+which the datasheet compares with the direct transistor measurement, and
+the fit fails for a mixer pole outside 5 to 100 MHz.

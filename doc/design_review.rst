@@ -238,3 +238,74 @@ that covers it.
        the .noise runs.
      - ``receiver.gm_margin_v`` and ``receiver.tail_margin_v``
        (gm_saturation, tail_saturation), ``tests/test_netlist.py``
+
+4 Cases from the review of the model and controller
+===================================================
+
+A review of the real-number model, the controller, its testbench and the
+test sequence, with the detector and mux simulated under the controller's
+timing at ff_hot and tt and the controller's cases run in Icarus, gave
+seven cases. The table below gives each, with its fix and the row, test or
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - M1
+     - Past the peak of each stage's cubic the model's gain term was
+       clamped at zero, so the baseband output fell from 131.6 mV at 3 mV
+       to zero at 200 mV at the port.
+     - medium
+     - Each stage holds its output at the cubic's peak beyond it.
+     - ``tests/test_model.py::test_compression_never_falls``
+   * - M2
+     - The detector law was fitted from readings still rising 13 to 17
+       percent in their last 50 ns, so the model read about 20 percent low
+       under the controller's timing (1.385 against 1.742 mV at ff_hot and
+       -40 dBm).
+     - medium
+     - Longer levels, and the settled value and time constant fitted to the
+       approach, which fails on a window shorter than 1.5 time constants.
+     - ``tests/test_modelfit.py`` approach cases, model_fit at every corner
+   * - M3
+     - The VCO quadratic was used far outside its fit (508.4 against
+       308.3 MHz at 1.5 V, tt).
+     - low
+     - The model holds the search's 13 points, interpolated and held at
+       the ends.
+     - ``tests/test_model.py::test_vco_follows_its_table_and_holds_at_the_ends``,
+       ``model.lo_error_mhz``
+   * - M4
+     - With step and test_en high, a reset mid-check started check 0 with
+       no new step edge.
+     - low
+     - The step synchroniser resets high.
+     - ``logic.failures`` (logic_bench), reset with step held high
+   * - M5
+     - A step rising 1 ns before a clock edge, with test_en 1 ns after it,
+       was lost and the tester waited forever.
+     - low
+     - While test_en is low the edge detector follows only a falling step,
+       so a step raised ahead of test_en is taken once test_en arrives.
+     - ``logic.failures`` (logic_bench), step ahead of test_en
+   * - M6
+     - The testbench passed a controller that leaves pk_rst high when
+       test_en falls inside the pulse.
+     - low
+     - A case with test_en falling inside the pk_rst pulse.
+     - ``logic.failures`` (logic_bench), shown on that controller copy
+   * - M7
+     - The mixer pole cancels out of cg_error_db, so a pole fitted at
+       6 MHz in place of 26.7 MHz would pass and raise the model's gain at
+       100 kHz by 2.1 dB.
+     - low
+     - The model prints its 100 kHz gain, and the fit fails for a pole
+       outside 5 to 100 MHz.
+     - ``model.cg_spot_db`` against the direct run in the datasheet,
+       ``tests/test_modelfit.py`` pole cases

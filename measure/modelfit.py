@@ -68,15 +68,22 @@ def odd_cubic(inputs, outputs, drop=0.1):
     return float(gain), float(product / gain)
 
 
-def pole_hz(low_gain, high_gain, frequency):
-    """One pole from the gain well below it and the gain at frequency."""
+def pole_hz(low_gain, high_gain, frequency, span=(0.0, math.inf)):
+    """One pole from the gain well below it and the gain at frequency.
+
+    A pole outside span (lowest, highest) fails, as does a gain that does
+    not fall toward frequency.
+    """
     low, high = abs(low_gain), abs(high_gain)
     if not (low > 0 and high > 0 and frequency > 0):
         raise MeasureError("pole fit needs positive gains and frequency")
     ratio = low / high
     if not ratio > 1.0 + 1e-9:
         raise MeasureError(f"gain does not fall toward {frequency:g} Hz (ratio {ratio:.6g})")
-    return frequency / math.sqrt(ratio ** 2 - 1)
+    pole = frequency / math.sqrt(ratio ** 2 - 1)
+    if not span[0] <= pole <= span[1]:
+        raise MeasureError(f"pole at {pole:.4g} Hz lies outside {span[0]:g} to {span[1]:g} Hz")
+    return pole
 
 
 def one_pole(frequency, pole):
@@ -102,43 +109,91 @@ def detector_law(low_amplitude, low_reading, high_amplitude, high_reading):
     return r2 * (a2 + knee) / a2 ** 2, knee
 
 
-def settle_time(time, value, start, stop):
-    """Time after start for value to cover 1 - 1/e of its step by stop."""
+def _exponential(time, value, tau):
+    """Least-squares final and step of final - step exp(-(t - t0) / tau)."""
+    matrix = np.column_stack([np.ones_like(time), -np.exp(-(time - time[0]) / tau)])
+    solution, *_ = np.linalg.lstsq(matrix, value, rcond=None)
+    residual = value - matrix @ solution
+    return float(residual @ residual), float(solution[0]), float(solution[1])
+
+
+def approach(time, value, start, stop, block, spans=1.5, residual=0.03):
+    """Settled value and time constant of an exponential approach.
+
+    value is averaged over blocks of length block, which should hold whole
+    carrier periods, and fitted over start to stop as
+    final - step exp(-(t - start) / tau). The fit fails when the window
+    holds fewer than spans time constants, because the settled value is
+    then an extrapolation, or when the RMS residual exceeds residual times
+    the step, because the reading then moves in a way that one exponential
+    does not describe.
+    """
     time = _finite(time, "time")
     value = _finite(value, "value")
     if time.shape != value.shape:
         raise MeasureError("time and value differ in length")
-    keep = (time >= start) & (time <= stop)
-    if np.count_nonzero(keep) < 4:
-        raise MeasureError("too few points after the step")
-    t, v = time[keep], value[keep]
-    initial, final = v[0], v[-1]
-    if final == initial:
+    if not (block > 0 and stop - start >= 8 * block):
+        raise MeasureError("the window holds fewer than eight blocks")
+
+    # block means
+    count = int((stop - start) / block + 1e-9)
+    middles, means = [], []
+    for index in range(count):
+        low = start + index * block
+        keep = (time >= low) & (time < low + block)
+        if np.count_nonzero(keep) < 2:
+            raise MeasureError(f"too few points in the block at {low:g} s")
+        middles.append(low + block / 2)
+        means.append(float(np.mean(value[keep])))
+    t, v = np.array(middles), np.array(means)
+    span = t[-1] - t[0]
+
+    # coarse grid over tau, then golden section on log tau
+    taus = np.geomspace(span / 100, span * 100, 161)
+    costs = [_exponential(t, v, tau)[0] for tau in taus]
+    best = int(np.argmin(costs))
+    if best == len(taus) - 1:
+        raise MeasureError("the reading rises without settling in the window")
+    low = math.log(taus[max(best - 1, 0)])
+    high = math.log(taus[best + 1])
+    golden = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left = high - golden * (high - low)
+        right = low + golden * (high - low)
+        if _exponential(t, v, math.exp(left))[0] < _exponential(t, v, math.exp(right))[0]:
+            high = right
+        else:
+            low = left
+    tau = math.exp((low + high) / 2)
+    cost, final, step = _exponential(t, v, tau)
+
+    if step == 0:
         raise MeasureError("no step in the window")
-    share = (v - initial) / (final - initial)
-    reached = np.nonzero(share >= 1 - math.exp(-1))[0]
-    return float(t[reached[0]] - start)
+    if span < spans * tau:
+        raise MeasureError(f"the window holds {span / tau:.2f} time constants of {tau * 1e9:.1f} ns, "
+                           f"fewer than {spans}")
+    error = math.sqrt(cost / t.size) / abs(step)
+    if error > residual:
+        raise MeasureError(f"the reading leaves one exponential by {100 * error:.1f} % of its step")
+    return final, tau
 
 
-def tuning_fit(curve, vctrl, span=0.25):
-    """Frequency, slope and curvature of the tuning curve about vctrl.
+def tuning_table(curve, first, step, count):
+    """Frequencies of a tuning curve whose controls are first + k step.
 
-    curve holds (vctrl, VCO frequency) points. A quadratic is fitted to
-    the points within span of vctrl.
+    curve holds (vctrl, VCO frequency) points, which must be exactly the
+    count points of that grid in order and rise with the control.
     """
-    if len(curve) < 3:
-        raise MeasureError("tuning curve has fewer than three points")
+    if len(curve) != count:
+        raise MeasureError(f"tuning curve has {len(curve)} points, not {count}")
     controls = _finite([point[0] for point in curve], "controls")
     frequencies = _finite([point[1] for point in curve], "frequencies")
-    near = np.abs(controls - vctrl) <= span + 1e-9
-    if np.count_nonzero(near) < 3:
-        order = np.argsort(np.abs(controls - vctrl))[:3]
-        near = np.zeros_like(near)
-        near[order] = True
-    curvature, slope, centre = np.polyfit(controls[near] - vctrl, frequencies[near], 2)
-    if not slope > 0:
-        raise MeasureError(f"tuning slope {slope:.4g} Hz/V is not positive")
-    return float(centre), float(slope), float(curvature)
+    grid = first + step * np.arange(count)
+    if not np.allclose(controls, grid, rtol=0, atol=1e-6):
+        raise MeasureError(f"tuning curve controls are not {first:g} V in steps of {step:g} V")
+    if np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0:
+        raise MeasureError("tuning curve does not rise with the control")
+    return [float(value) for value in frequencies]
 
 
 def parameter_lines(parameters, instance="tones.dut"):

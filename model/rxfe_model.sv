@@ -5,8 +5,9 @@
 `timescale 1ns/1ps
 
 // Defaults are the typical-corner fit, from bench model_fit at corner tt in
-// run folder model_fit_tt. The port signal is the complex envelope about
-// CHANNEL_HZ, so a tone at the channel plus df enters as A exp(j 2 pi df t).
+// run folder build/model_fix/fit_tt. The port signal is the complex envelope
+// about CHANNEL_HZ, so a tone at the channel plus df enters as
+// A exp(j 2 pi df t).
 
 module rxfe_model #(
     parameter real CHANNEL_HZ            = 418e6,
@@ -16,11 +17,24 @@ module rxfe_model #(
     parameter real LNA_PHASE_DEG         = 171.742,
     parameter real LNA_CUBIC             = 71.6109,       // 1/V2 on the port envelope
 
-    // VCO tuning curve about the search's control for the channel
+    // VCO tuning curve, the control search's points from VCO_FIRST_V in
+    // steps of VCO_STEP_V, and the control that puts the LO on the channel
     parameter real VCO_CENTER_V          = 0.686079,
-    parameter real VCO_CENTER_HZ         = 208.844e6,
-    parameter real VCO_SLOPE_HZ_PER_V    = 220.876e6,
-    parameter real VCO_CURVE_HZ_PER_V2   = 180.802e6,
+    parameter real VCO_FIRST_V           = 0.3,
+    parameter real VCO_STEP_V            = 0.1,
+    parameter real VCO_HZ_0              = 173.3006e6,
+    parameter real VCO_HZ_1              = 173.5434e6,
+    parameter real VCO_HZ_2              = 176.0444e6,
+    parameter real VCO_HZ_3              = 188.2508e6,
+    parameter real VCO_HZ_4              = 212.3556e6,
+    parameter real VCO_HZ_5              = 240.0317e6,
+    parameter real VCO_HZ_6              = 263.1086e6,
+    parameter real VCO_HZ_7              = 278.8262e6,
+    parameter real VCO_HZ_8              = 289.3873e6,
+    parameter real VCO_HZ_9              = 296.9179e6,
+    parameter real VCO_HZ_10             = 302.5390e6,
+    parameter real VCO_HZ_11             = 306.4145e6,
+    parameter real VCO_HZ_12             = 308.2910e6,
 
     // Mixer, lna_out envelope to the differential outputs. The cubic comes
     // from a large tone with the real LO, so it holds the switches' cut-off
@@ -42,9 +56,9 @@ module rxfe_model #(
 
     // peak detector and test mux
     parameter real DETECTOR_REF_V        = 0.623146,
-    parameter real DETECTOR_SLOPE        = 1.1059,
-    parameter real DETECTOR_KNEE_V       = 0.416224,
-    parameter real DETECTOR_TAU_NS       = 63.1104,
+    parameter real DETECTOR_SLOPE        = 1.20371,
+    parameter real DETECTOR_KNEE_V       = 0.362029,
+    parameter real DETECTOR_TAU_NS       = 105.334,
     parameter real MUX_ON_OHM            = 156.63
 ) (
     input  real        ant_re, ant_im,
@@ -64,6 +78,7 @@ module rxfe_model #(
     localparam real PI          = 3.14159265358979;
     localparam real ATEST_FARAD = 10e-12;
     localparam real ATEST_OHM   = 1e6;
+    localparam real VCO_LAST    = 12.0;
 
     // ------------------------------------------------------------------------
     // Internal nodes, test mux inputs included
@@ -88,14 +103,47 @@ module rxfe_model #(
         return ((ratio - 1.0) * state + now + last) / (ratio + 1.0);
     endfunction
 
-    // cubic compression, held at zero gain past its peak
+    // Gain factor of y = x (1 - c x^2). Past the cubic's peak at x^2 = 1/(3c)
+    // the output is held at the peak, 2/3 of the linear output there, so it
+    // never falls as the drive rises.
     function automatic real squeeze(input real cubic, input real square);
-        real factor;
-        factor = 1.0 - cubic * square;
-        return (factor > 0.0) ? factor : 0.0;
+        if (cubic <= 0.0 || 3.0 * cubic * square <= 1.0)
+            return 1.0 - cubic * square;
+        return 2.0 / 3.0 / $sqrt(3.0 * cubic * square);
     endfunction
 
-    // peak detector reading above pk_ref for a carrier of this amplitude
+    // VCO frequency between the table's points, held at its ends
+    function automatic real vco_point(input integer index);
+        case (index)
+            0:  return VCO_HZ_0;
+            1:  return VCO_HZ_1;
+            2:  return VCO_HZ_2;
+            3:  return VCO_HZ_3;
+            4:  return VCO_HZ_4;
+            5:  return VCO_HZ_5;
+            6:  return VCO_HZ_6;
+            7:  return VCO_HZ_7;
+            8:  return VCO_HZ_8;
+            9:  return VCO_HZ_9;
+            10: return VCO_HZ_10;
+            11: return VCO_HZ_11;
+            default: return VCO_HZ_12;
+        endcase
+    endfunction
+
+    function automatic real vco_hz(input real control);
+        real place;
+        integer index;
+        place = (control - VCO_FIRST_V) / VCO_STEP_V;
+        if (place <= 0.0)
+            return VCO_HZ_0;
+        if (place >= VCO_LAST)
+            return VCO_HZ_12;
+        index = $rtoi(place);
+        return vco_point(index) + (place - index) * (vco_point(index + 1) - vco_point(index));
+    endfunction
+
+    // settled peak detector reading above pk_ref for a carrier of this amplitude
     function automatic real detected(input real amplitude);
         return DETECTOR_SLOPE * amplitude * amplitude / (amplitude + DETECTOR_KNEE_V);
     endfunction
@@ -133,8 +181,7 @@ module rxfe_model #(
         lna_im  = gain_re * ant_im + gain_im * ant_re;
 
         // VCO at half the LO; its miss rotates the baseband
-        lo_hz = 2.0 * (VCO_CENTER_HZ + VCO_SLOPE_HZ_PER_V * (vctrl - VCO_CENTER_V)
-                       + VCO_CURVE_HZ_PER_V2 * (vctrl - VCO_CENTER_V) * (vctrl - VCO_CENTER_V));
+        lo_hz = 2.0 * vco_hz(vctrl);
         lo_error_hz = lo_hz - CHANNEL_HZ;
         lo_phase = lo_phase + 2.0 * PI * lo_error_hz * STEP_S;
         lo_phase = lo_phase - 2.0 * PI * $floor(lo_phase / (2.0 * PI));

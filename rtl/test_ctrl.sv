@@ -33,15 +33,19 @@ module test_ctrl (
     logic step_rise, accept, pulse_end, settle_end;
 
     // tester inputs, two-stage synchronisers
+    // The step path resets high so that a step held through reset is not
+    // read as a rising edge. With test_en low, step_last follows only a
+    // falling step, which keeps a step raised just ahead of test_en as an
+    // edge until test_en has passed its own synchroniser.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            step_meta <= 1'b0;
-            step_sync <= 1'b0;
-            step_last <= 1'b0;
+            step_meta <= 1'b1;
+            step_sync <= 1'b1;
+            step_last <= 1'b1;
         end else begin
             step_meta <= step;
             step_sync <= step_meta;
-            step_last <= step_sync;
+            if (enable_sync || !step_sync) step_last <= step_sync;
         end
     end
 

@@ -4,7 +4,7 @@
 
 import pytest
 
-from benches.logic import LogicError, reset_figures, sequence_figures
+from benches.logic import EXPECTED_CHECKS, LogicError, reset_figures, sequence_figures
 
 SEQUENCE = """\
 detector reading 16.76 mV, tone less zero
@@ -33,6 +33,15 @@ def test_counts_not_exchanged():
 def test_short_run_fails():
     with pytest.raises(LogicError, match="only 363 of 364"):
         sequence_figures(SEQUENCE, expected_checks=364)
+
+
+def test_short_run_fails_against_bench_count():
+    short = EXPECTED_CHECKS - 1
+    text = f"checks = {short}\nfailures = 0\ntest_ctrl_tb finished\n"
+    with pytest.raises(LogicError, match=f"only {short} of {EXPECTED_CHECKS}"):
+        sequence_figures(text)
+    full = text.replace(f"checks = {short}", f"checks = {EXPECTED_CHECKS}")
+    assert sequence_figures(full) == (EXPECTED_CHECKS, 0)
 
 
 def test_timed_out_run_fails():

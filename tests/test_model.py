@@ -19,7 +19,8 @@ MODEL = ROOT / "model" / "rxfe_model.sv"
 # a plain parameter set with round numbers
 PLAIN = {
     "LNA_GAIN": 10.0, "LNA_PHASE_DEG": 0.0, "LNA_CUBIC": 0.0,
-    "VCO_CENTER_V": 0.6, "VCO_CENTER_HZ": 209e6, "VCO_SLOPE_HZ_PER_V": 100e6, "VCO_CURVE_HZ_PER_V2": 0.0,
+    "VCO_CENTER_V": 0.6, "VCO_FIRST_V": 0.3, "VCO_STEP_V": 0.1,
+    **{f"VCO_HZ_{index}": 179e6 + 10e6 * index for index in range(13)},
     "MIXER_GAIN": 2.0, "MIXER_GAIN_ERROR_DB": 0.0, "MIXER_PHASE_ERROR_DEG": 0.0, "MIXER_CUBIC": 0.0,
     "MIXER_OFFSET_I_V": 0.0, "MIXER_OFFSET_Q_V": 0.0, "MIXER_POLE_HZ": 25e6, "MIXER_COMMON_V": 1.2,
     "BASEBAND_GAIN": 5.0, "BASEBAND_POLE_HZ": 200e3, "BASEBAND_CUBIC": 0.0, "BASEBAND_COMMON_V": 1.3,
@@ -43,8 +44,9 @@ module bench;
             ant_re = amplitude * $cos(2.0 * 3.14159265358979 * offset * now);
             ant_im = amplitude * $sin(2.0 * 3.14159265358979 * offset * now);
             #10;
-            $display("%.6e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e", $realtime * 1e-9, ant_re,
-                     dut.mix_i, dut.mix_q, bb_ip - bb_in, bb_qp - bb_qn, dut.pk_out, dut.pk_ref, atest);
+            $display("%.6e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e", $realtime * 1e-9, ant_re,
+                     dut.mix_i, dut.mix_q, bb_ip - bb_in, bb_qp - bb_qn, dut.pk_out, dut.pk_ref, atest,
+                     dut.lo_hz);
             #10;
         end
     endtask
@@ -55,7 +57,7 @@ STEPS
     end
 endmodule
 """
-COLUMNS = ("time", "ant", "mix_i", "mix_q", "bb_i", "bb_q", "pk_out", "pk_ref", "atest")
+COLUMNS = ("time", "ant", "mix_i", "mix_q", "bb_i", "bb_q", "pk_out", "pk_ref", "atest", "lo")
 
 
 def simulate(tmp_path, steps, **changes):
@@ -114,6 +116,44 @@ def test_compression_follows_the_cubic(tmp_path):
     run = simulate(tmp_path, "amplitude = 20e-3; drive(3000);", MIXER_CUBIC=2.5)
     gain = abs(fitted(run, "mix_i", 5e6, 1e-6, 3e-6)) / abs(fitted(run, "ant", 5e6, 1e-6, 3e-6))
     assert gain == pytest.approx(0.9 * 20.0 / math.sqrt(1 + 0.04), rel=0.01)
+
+
+def test_compression_never_falls(tmp_path):
+    # cubics near the typical fit, tone 1 MHz above the channel
+    cubics = {"LNA_CUBIC": 70.0, "MIXER_CUBIC": 50.0, "BASEBAND_CUBIC": 22.0}
+    levels = [1e-3, 2e-3, 3e-3, 5e-3, 8e-3, 13.5e-3, 20e-3, 40e-3, 80e-3, 150e-3, 300e-3]
+    hold = 8000
+    steps = "offset = 1e6;\n" + "\n".join(f"amplitude = {level!r}; drive({hold * (index + 1)});"
+                                         for index, level in enumerate(levels))
+    run = simulate(tmp_path, steps, **cubics)
+    outputs = [abs(fitted(run, "bb_i", 1e6, (index + 0.5) * hold * 1e-9, (index + 1) * hold * 1e-9 - 20e-9))
+               for index in range(len(levels))]
+    # the held output may move by a few ppm with the sampling phase
+    assert all(later >= earlier * (1 - 1e-4) for earlier, later in zip(outputs, outputs[1:]))
+    assert outputs[-1] > 1.5 * outputs[0]
+
+    # the 1 mV gain keeps every cubic term, so it is the small-signal gain less each stage's share
+    lna = 10.0 * 1e-3 * (1 - cubics["LNA_CUBIC"] * 1e-6)
+    warped = 50e6 / math.pi * math.tan(math.pi * 1e6 / 50e6)
+    mixer = lna * 2.0 * (1 - cubics["MIXER_CUBIC"] * lna ** 2) / math.sqrt(1 + (warped / 25e6) ** 2)
+    baseband = 5.0 * mixer * (1 - 0.75 * cubics["BASEBAND_CUBIC"] * mixer ** 2)
+    assert outputs[0] == pytest.approx(baseband / math.sqrt(1 + (warped / 200e3) ** 2), rel=2e-3)
+
+
+def test_vco_follows_its_table_and_holds_at_the_ends(tmp_path):
+    # a curved table like the search's, flat at the bottom and bending over at the top
+    table = [173.3, 173.5, 176.0, 188.3, 212.4, 240.0, 263.1, 278.8, 289.4, 296.9, 302.5, 306.4, 308.3]
+    controls = [0.1] + [round(0.3 + 0.05 * index, 3) for index in range(25)] + [1.8]
+    steps = "\n".join(f"vctrl = {value!r}; drive({200 * (index + 1)});" for index, value in enumerate(controls))
+    run = simulate(tmp_path, steps, **{f"VCO_HZ_{index}": value * 1e6 for index, value in enumerate(table)})
+    ends = np.searchsorted(run["time"], [(index + 1) * 200e-9 - 30e-9 for index in range(len(controls))])
+    vco = {value: run["lo"][end] / 2 / 1e6 for value, end in zip(controls, ends, strict=True)}
+    for index, value in enumerate(table):
+        assert vco[round(0.3 + 0.1 * index, 3)] == pytest.approx(value, abs=0.5)
+    # halfway between points, on the chord
+    assert vco[0.65] == pytest.approx((188.3 + 212.4) / 2, abs=0.5)
+    assert vco[0.1] == pytest.approx(table[0], abs=1e-6)
+    assert vco[1.8] == pytest.approx(table[-1], abs=1e-6)
 
 
 def test_control_off_channel_rotates_the_baseband(tmp_path):

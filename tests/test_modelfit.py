@@ -7,8 +7,8 @@ import math
 import numpy as np
 import pytest
 
-from measure.modelfit import (detector_law, envelope_cubic, odd_cubic, one_pole, parameter_lines,
-                              pole_hz, settle_time, tuning_fit)
+from measure.modelfit import (approach, detector_law, envelope_cubic, odd_cubic, one_pole, parameter_lines,
+                              pole_hz, tuning_table)
 from measure.wave import MeasureError
 
 
@@ -75,7 +75,18 @@ def test_pole_needs_falling_gain():
     with pytest.raises(MeasureError):
         pole_hz(1.0, 2.0, 100e3)
     with pytest.raises(MeasureError):
+        pole_hz(1.0, 1.0, 20e6, (5e6, 100e6))
+    with pytest.raises(MeasureError):
         pole_hz(0.0, 1.0, 100e3)
+
+
+def test_pole_outside_its_span_fails_on_both_sides():
+    span = (5e6, 100e6)
+    assert pole_hz(1.0, one_pole(20e6, 26.7e6), 20e6, span) == pytest.approx(26.7e6, rel=1e-9)
+    with pytest.raises(MeasureError):
+        pole_hz(1.0, one_pole(20e6, 3e6), 20e6, span)
+    with pytest.raises(MeasureError):
+        pole_hz(1.0, one_pole(20e6, 300e6), 20e6, span)
 
 
 def test_detector_law_known_in_both_orders():
@@ -96,29 +107,75 @@ def test_detector_law_rejects_exchanged_outputs():
         detector_law(0.024, -0.002, 0.14, -0.046)
 
 
-def test_settle_time_known():
-    time = np.linspace(0, 500e-9, 5001)
-    value = np.where(time < 100e-9, 0.0, 1 - np.exp(-(time - 100e-9) / 60e-9))
-    assert settle_time(time, value, 100e-9, 500e-9) == pytest.approx(60e-9, rel=0.02)
+def carrier_step(tau, final, start=100e-9, stop=450e-9):
+    # an exponential approach with a 418 MHz ripple on it, 50 ps a point
+    time = np.arange(0, stop, 50e-12)
+    value = np.where(time < start, 0.0, final * (1 - np.exp(-(time - start) / tau)))
+    return time, value + 0.002 * final * np.sin(2 * math.pi * 418e6 * time)
+
+
+def test_approach_gives_back_a_known_exponential():
+    for tau, final in ((110e-9, 3.0e-3), (70e-9, -44e-3)):
+        time, value = carrier_step(tau, final)
+        settled, fitted = approach(time, value, 160e-9, 450e-9, 2 / 418e6)
+        assert settled == pytest.approx(final, rel=0.01)
+        assert fitted == pytest.approx(tau, rel=0.01)
+
+
+def test_approach_fails_while_still_rising():
+    # a ramp, and an exponential far slower than the window, both rise at its end
+    time = np.arange(0, 450e-9, 50e-12)
+    with pytest.raises(MeasureError, match="without settling"):
+        approach(time, np.clip(time - 100e-9, 0, None) * 1e5, 160e-9, 450e-9, 2 / 418e6)
+    time, value = carrier_step(400e-9, 3e-3)
+    with pytest.raises(MeasureError, match="time constants"):
+        approach(time, value, 160e-9, 450e-9, 2 / 418e6)
+
+
+def test_approach_fails_off_an_exponential():
+    # a ringing approach settles within the window but is no exponential
+    time = np.arange(0, 450e-9, 50e-12)
+    since = np.clip(time - 100e-9, 0, None)
+    value = 3e-3 * (1 - np.exp(-since / 60e-9) * np.cos(2 * math.pi * since / 150e-9))
+    with pytest.raises(MeasureError, match="leaves one exponential"):
+        approach(time, value, 160e-9, 450e-9, 2 / 418e6)
+
+
+def test_approach_rejects_garbled_input():
+    time, value = carrier_step(110e-9, 3e-3)
     with pytest.raises(MeasureError):
-        settle_time(time, np.zeros_like(time), 100e-9, 500e-9)
+        approach(time, value[:-1], 160e-9, 450e-9, 2 / 418e6)
+    with pytest.raises(MeasureError):
+        approach(time, np.where(time > 300e-9, np.nan, value), 160e-9, 450e-9, 2 / 418e6)
+    with pytest.raises(MeasureError):
+        approach(time, np.zeros_like(time), 160e-9, 450e-9, 2 / 418e6)
+    with pytest.raises(MeasureError):
+        approach(time, value, 500e-9, 900e-9, 2 / 418e6)
 
 
-def test_tuning_fit_known():
-    controls = np.arange(0.3, 1.51, 0.1)
+def test_tuning_table_known():
+    controls = np.round(np.arange(0.3, 1.51, 0.1), 6)
     curve = [(v, 150e6 + 200e6 * (v - 0.3) + 30e6 * (v - 0.3) ** 2) for v in controls]
-    centre, slope, curvature = tuning_fit(curve, 0.7)
-    assert centre == pytest.approx(150e6 + 200e6 * 0.4 + 30e6 * 0.16, rel=1e-9)
-    assert slope == pytest.approx(200e6 + 2 * 30e6 * 0.4, rel=1e-9)
-    assert curvature == pytest.approx(30e6, rel=1e-6)
+    table = tuning_table(curve, 0.3, 0.1, 13)
+    assert len(table) == 13
+    assert table[0] == pytest.approx(150e6, rel=1e-12)
+    assert table[4] == pytest.approx(150e6 + 80e6 + 4.8e6, rel=1e-12)
+    assert table[-1] == pytest.approx(150e6 + 240e6 + 43.2e6, rel=1e-12)
 
 
-def test_tuning_fit_rejects_falling_curve():
-    curve = [(v, 300e6 - 100e6 * v) for v in (0.3, 0.4, 0.5, 0.6)]
+def test_tuning_table_rejects_garbled_curves():
+    controls = np.round(np.arange(0.3, 1.51, 0.1), 6)
+    rising = [(v, 150e6 + 200e6 * v) for v in controls]
     with pytest.raises(MeasureError):
-        tuning_fit(curve, 0.45)
+        tuning_table(rising[:12], 0.3, 0.1, 13)
     with pytest.raises(MeasureError):
-        tuning_fit(curve[:2], 0.35)
+        tuning_table([(v + 0.05, f) for v, f in rising], 0.3, 0.1, 13)
+    with pytest.raises(MeasureError):
+        tuning_table(rising[::-1], 0.3, 0.1, 13)
+    with pytest.raises(MeasureError):
+        tuning_table([(v, 300e6 - 100e6 * v) for v in controls], 0.3, 0.1, 13)
+    with pytest.raises(MeasureError):
+        tuning_table(rising[:12] + [(1.5, float("nan"))], 0.3, 0.1, 13)
 
 
 def test_parameter_lines():

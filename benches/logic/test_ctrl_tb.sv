@@ -205,6 +205,15 @@ module test_ctrl_tb;
         check(pulses == start_pulses, $sformatf("pk_rst pulsed %s", why));
     endtask
 
+    // no check started
+    task automatic check_no_start(input int count, input string why);
+        int start_pulses = pulses;
+        wait_cycles(count);
+        check(tsel === 8'h00, $sformatf("tsel = %b %s", tsel, why));
+        check(ready === 1'b0, $sformatf("ready high %s", why));
+        check(pulses == start_pulses, $sformatf("pk_rst pulsed %s", why));
+    endtask
+
     // atest against the selected node while ready is high
     real worst_excess = -1.0;
     real worst_deviation, worst_allowance;
@@ -232,23 +241,44 @@ module test_ctrl_tb;
     endtask
 
     // One check. The step is a pulse, is held until ready, or comes with a
-    // second pulse inside the reset pulse and the wait.
-    typedef enum {PULSE_STEP, HELD_STEP, STEP_IN_WAIT} style_t;
+    // second pulse inside the reset pulse and the wait. The first check of a
+    // pass may also raise step while test_en is still low, either 2 ns ahead
+    // of test_en across a clock edge or 10 cycles ahead, and then the select
+    // is timed from test_en.
+    typedef enum {PULSE_STEP, HELD_STEP, STEP_IN_WAIT, STEP_WITH_ENABLE, STEP_BEFORE_ENABLE} style_t;
+
+    localparam int EARLY_CYCLES = 10;
 
     task automatic run_check(input int index, input style_t style, output real reading);
         realtime step_time;
         bit      seen;
         int      start_pulses = pulses;
+        bit      early = (style == STEP_WITH_ENABLE || style == STEP_BEFORE_ENABLE);
 
         if (index > 0) check(ready === 1'b1, $sformatf("check %0d: ready low before the step", index));
+        if (style == STEP_WITH_ENABLE) begin
+            @(posedge clk);
+            #(CLOCK_NS - 1.0);
+            step = 1'b1;
+            #2;
+            test_en = 1'b1;
+        end else if (style == STEP_BEFORE_ENABLE) begin
+            step = 1'b1;
+            wait_cycles(EARLY_CYCLES);
+            check(tsel === 8'h00 && pulses == start_pulses,
+                  $sformatf("check %0d: started with test_en low", index));
+            test_en = 1'b1;
+        end else begin
+            step = 1'b1;
+        end
         step_time = $realtime;
-        step = 1'b1;
 
         do
             @(negedge clk);
         while (tsel !== 8'(1 << index) && $realtime - step_time <= LATENCY_CYCLES * CLOCK_NS);
         check(tsel === 8'(1 << index) && $realtime - step_time <= LATENCY_CYCLES * CLOCK_NS,
-              $sformatf("check %0d: tsel = %b, %.0f ns after step", index, tsel, $realtime - step_time));
+              $sformatf("check %0d: tsel = %b, %.0f ns after %s", index, tsel, $realtime - step_time,
+                        early ? "test_en" : "step"));
         check(ready === 1'b0, $sformatf("check %0d: ready not cleared by the step", index));
         check(pk_rst === 1'b1, $sformatf("check %0d: no pk_rst pulse", index));
 
@@ -315,15 +345,13 @@ module test_ctrl_tb;
         check(tsel === 8'h00 && pulses == 0, "step accepted with test_en low");
 
         // detector zero, no tone
-        set_enable(1'b1);
-        run_check(0, PULSE_STEP, zero_out);
+        run_check(0, STEP_WITH_ENABLE, zero_out);
         run_check(1, HELD_STEP, zero_ref);
         set_enable(1'b0);
 
         // tone on, test_en falls inside check 3
         tone_on = 1'b1;
-        set_enable(1'b1);
-        run_check(0, PULSE_STEP, readings[0]);
+        run_check(0, STEP_BEFORE_ENABLE, readings[0]);
         run_check(1, STEP_IN_WAIT, readings[1]);
         run_check(2, PULSE_STEP, readings[2]);
         step = 1'b1;
@@ -335,18 +363,50 @@ module test_ctrl_tb;
         wait_cycles(LATENCY_CYCLES);
         check(tsel === 8'h00 && ready === 1'b0, "step accepted after test_en fell");
 
-        // clean restart, all eight
+        // test_en falls inside the pk_rst pulse, step still high
+        set_enable(1'b1);
+        step = 1'b1;
+        wait_cycles(LATENCY_CYCLES + 2);
+        check(tsel === 8'b0000_0001 && pk_rst === 1'b1, "check 0 pulse not under way");
+        test_en = 1'b0;
+        #(3 * CLOCK_NS);
+        check(pk_rst === 1'b0, "pk_rst high 3 cycles after test_en fell inside the pulse");
+        check(tsel === 8'h00 && ready === 1'b0 && done === 1'b0 && pk_en === 1'b0,
+              $sformatf("3 cycles after test_en fell inside the pulse tsel = %b, ready = %b, pk_en = %b",
+                        tsel, ready, pk_en));
+        check_no_start(RESET_CYCLES + 4, "with test_en low after the cut pulse");
+        step = 1'b0;
+
+        // reset inside check 0, test_en and step held high
         set_enable(1'b1);
         check(tsel === 8'h00 && ready === 1'b0 && done === 1'b0, "restart not clean");
+        step = 1'b1;
+        wait_cycles(LATENCY_CYCLES + 2);
+        check(tsel === 8'b0000_0001 && pk_rst === 1'b1, "check 0 not under way before reset");
+        @(posedge clk);
+        #3 rst_n = 1'b0;
+        #25 rst_n = 1'b1;
+        check_no_start(300, "after a reset with step held high");
+        check(pk_en === 1'b1, "pk_en low after a reset with test_en held high");
+        step = 1'b0;
+        wait_cycles(3);
+
+        // all eight, the first from a new step
         for (int index = 0; index < 8; index++) begin
             run_check(index, index == 1 ? HELD_STEP : index == 2 ? STEP_IN_WAIT : PULSE_STEP,
                       readings[index]);
         end
 
-        // step after done ignored
+        // step after done ignored, also when held across test_en
         pulse_step();
         check_idle_hold(7, 300, "after a step past done");
         check(done === 1'b1, "done dropped after a step past done");
+        step = 1'b1;
+        wait_cycles(LATENCY_CYCLES);
+        set_enable(1'b0);
+        set_enable(1'b1);
+        check_no_start(20, "from a step held across test_en");
+        step = 1'b0;
         set_enable(1'b0);
 
         detector = (readings[0] - readings[1]) - (zero_out - zero_ref);

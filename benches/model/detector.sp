@@ -66,7 +66,7 @@ vpkrst  pk_rst   vss      0
 * wire loads, from rxfe
 @WIRE_LOADS@
 
-.save v(lna_out) v(pk_out) v(pk_ref)
+.save v(ant) v(lna_out) v(pk_out) v(pk_ref)
 
 * ----------------------------------------------------------------------------
 * Analyses
@@ -77,7 +77,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran @STEP@ @STOP@ 0 @STEP@
-wrdata detector.txt v(lna_out) v(pk_out) v(pk_ref)
+wrdata detector.txt v(ant) v(lna_out) v(pk_out) v(pk_ref)
 .endc
 
 .end

@@ -204,8 +204,8 @@ are tested in tests/.
 | receiver | VCO search circuit, rxfe, fixture of the leaf cells | cg_db, cg_whole_db, nf_dsb_db, iq_phase_deg, lo_leak_dbm, power_mw, gm_margin_v, tail_margin_v |
 | testpath | rxfe | atest_error_mv, atest_idle_mv, pk_zero_mv, pk_low_mv, pk_high_mv (readings less the zero with no tone) |
 | core | mixer_core with mixer_bias, mixer_load and two bb_amp, bench eight-phase LO | iq_phase_deg, gain_i_db, gain_q_db |
-| model | block runs of benches/model/, rxfe_model in Icarus, one rxfe chain run at 418 MHz | cg_error_db, iip3_dbm, cg_db, transistor_cg_db |
-| model_fit | the same block runs and the model, no chain run | cg_db |
+| model | block runs of benches/model/, rxfe_model in Icarus, one rxfe chain run at 418 MHz | cg_error_db, iip3_dbm, cg_db, cg_spot_db (model at 100 kHz), transistor_cg_db, lo_error_mhz |
+| model_fit | the same block runs and the model, no chain run | cg_db, cg_spot_db |
 | logic | test_ctrl driving rxfe_model in Icarus, and a reset test | failures, unknown_outputs |
 | flow | test_ctrl through OpenROAD-flow-scripts on sky130hd, slow and fast corners, 5% derate | route_violations, setup_slack_ns, hold_slack_ns |
 
@@ -273,7 +273,8 @@ and the baseband offsets with mismatch.
 The model bench fits rxfe_model at its corner from four block runs in
 benches/model/ (the LNA with its real load, the mixer with the VCO at the
 channel, the baseband amplifier's .ac and .dc sweep, and the detector at
-two port levels), runs the model in Icarus, and runs rxfe once on
+two port levels, whose settled readings and time constant come from a fit
+of its approach), runs the model in Icarus, and runs rxfe once on
 transistors at 418 MHz as the receiver bench does. cg_error_db is the
 absolute difference of the two conversion gains, both by the definition of
 cg_db. iip3_dbm comes from the model, with tones 1.0 and 1.9 MHz above the
