@@ -609,3 +609,16 @@ response there, and the model multiplies it back, so a wrong pole would not
 move cg_error_db. The model now prints its gain at 100 kHz (cg_spot_db),
 which the datasheet compares with the direct transistor measurement, and
 the fit fails for a mixer pole outside 5 to 100 MHz.
+
+8.11 Planted model fault that stopped its own bench
+---------------------------------------------------
+
+The first planted fault for the model_gain row halved the mixer tail
+reference. At four corners model_fit read -84 to -93 dB, but at ss_hot the
+mixer outputs rose to the supply, the baseband amplifier's transfer was
+compressed at its centre, and the fit stopped with too few points before
+compression. A run that stops catches nothing, so the fault was replaced by
+a slip that leaves every operating point in range: the baseband tail mirror
+diode at w = 20 um in place of 2 um. Each baseband tail then carries a
+tenth of its current, and model_fit.cg_db falls by about 18 dB, to 32.8 dB
+at tt and 26.7 dB at ff_hot, where the row fails.

@@ -163,6 +163,17 @@ built. `.ci/run` installs what it uses, builds the layout, runs the tests,
 prints signoff/pending and runs both sign-offs, with the elapsed time of
 each step.
 
+Four planted faults, each a patch applied to a copy of the project, show
+that the sign-off catches a slip that a designer could make. They are listed
+below.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| lna_feedback_length | LNA feedback resistor drawn ten times too long | s11 |
+| layout_lo_swap | lo0 and lo1 exchanged at the outer I and Q switch pairs of the drawn core | LVS of rxfe_core |
+| bb_amp_diode_width | baseband tail mirror diode at w = 20 um in place of 2 um, about 18 dB less baseband gain | model_gain at ff_hot (26.7 dB against 28 dB) |
+| test_ctrl_step_level | test_ctrl takes the level of step in place of its rising edge | logic_bench |
+
 ## 6 Layout
 
 The core below is drawn by layout/mixer_core.py, and the picture is
