@@ -157,7 +157,9 @@ cg_whole_db         51.70 dB    receiver bench
 .. end direct gain result
 
 The direct measurement reads 0.05 dB above cg_db, so the sign-off's split
-of a 5 MHz transient and a 100 kHz .ac holds at tt. Both benches found
+of a 5 MHz transient and a 100 kHz .ac holds at tt. The real-number model's
+own gain at a 100 kHz offset (cg_spot_db of the model bench at tt, sign-off
+run of commit 56d7b51) is 51.44 dB, 0.25 dB below the direct measurement. Both benches found
 vctrl = 0.6861 V for a 208.91 MHz LO. The whole command took 35.6 minutes
 on one ngspice thread, of which the 16.2 us transient took 30.0 minutes
 and the receiver bench 2.8 minutes. The run is kept in build/direct_gain/run
@@ -307,12 +309,29 @@ DETECTOR_TAU_NS        105.3         ns
 MUX_ON_OHM             156.6         ohm
 =====================  ============  ======================================
 
-The IIP3 of the model is set by the baseband amplifier's input pair, which
-compresses near 0.25 V of differential input behind 34 dB of gain. At tt
-the stage intercepts referred to the port are -8.5 dBm for the LNA,
--27.4 dBm for the mixer and -36.2 dBm for the baseband pair, and the whole
-model gives -36.8 dBm against the stretch target of -20 dBm. Section 3.2
-gives the value at every corner.
+The model bench of the sign-off run of commit 56d7b51 gave the figures
+below at each corner. cg_db is the model's conversion gain by the definition
+of receiver.cg_db, transistor cg_db that of the chain run on transistors
+(mixer_core extracted, every other block from its schematic) at 418 MHz,
+and cg_spot_db the model's whole gain at a 100 kHz offset. The IIP3 and the
+stage intercepts, referred to the port, come from the model alone.
+
+=======  ======  ==========  ========  ==========  =======  =======  =======  ========
+Corner   cg_db   transistor  error     cg_spot_db  IIP3     LNA      mixer    baseband
+         (dB)    cg_db (dB)  (dB)      (dB)        (dBm)    (dBm)    (dBm)    (dBm)
+=======  ======  ==========  ========  ==========  =======  =======  =======  ========
+tt       51.28   51.64       0.35      51.44       -36.8    -8.5     -27.4    -36.2
+ss_hot   50.78   51.08       0.30      51.00       -35.7    -8.8     -27.4    -34.8
+ss_cold  53.99   54.62       0.63      54.20       -39.1    -9.4     -29.6    -38.5
+ff_cold  49.41   49.74       0.33      49.52       -36.1    -8.7     -27.5    -35.3
+ff_hot   45.39   45.51       0.13      45.50       -32.1    -7.5     -24.7    -31.0
+=======  ======  ==========  ========  ==========  =======  =======  =======  ========
+
+The IIP3 is set by the baseband amplifier's input pair at every corner. The
+pair compresses near 0.25 V of differential input behind 34 dB of LNA and
+mixer gain, and the model gives -32 to -39 dBm against the stretch target
+of -20 dBm, which is not met. The mixer's own intercept, near -27 dBm,
+would limit it next.
 
 6 Test Mode
 ===========
@@ -413,8 +432,13 @@ items below were not verified by the sign-off, or were verified only in part.
 - Only mixer_core is drawn. The wiring between the other blocks is an
   estimate of wire loads in the top level.
 - The testpath bench resets the detector for 20 ns and reads it about
-  90 ns later, so the controller's 16-cycle reset and 256-cycle wait have
-  not been simulated with the transistor-level detector and mux.
+  90 ns later. The controller's own timing (pk_rst for 320 ns, atest read
+  5.12 us later, then the same for pk_ref) was simulated once outside CI,
+  with the LNA, mixer bias and core, detector and mux as transistors and
+  the LO gates held at their crossing level. The reading less the zero was
+  1.742 mV at -40 dBm and 44.38 mV at -25 dBm at ff_hot, and 3.034 mV at
+  -40 dBm at tt, and the zero at ff_hot was 0.000 mV. The other corners,
+  mismatch and a running VCO were not simulated under that timing.
 - Rows of the table that read not run had no value in the run that
   generated it.
 - Phase noise, supply rejection, blocking, ESD and the pad beyond its 1 pF

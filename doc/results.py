@@ -45,6 +45,18 @@ def drawn(report):
                    status, check)
 
 
+# rows judged on the model, the RTL or the flow rather than on a netlist
+SOURCES = {"model": "model, fitted from {netlist}", "model_fit": "model, fitted from {netlist}",
+           "logic": "RTL in Icarus", "flow": "stock flow on sky130hd"}
+
+
+def source(bench, netlist):
+    """Netlist column of a row, naming the model, RTL or flow where they judge it."""
+    if bench in SOURCES:
+        return SOURCES[bench].format(netlist=netlist)
+    return netlist
+
+
 def rows(report, netlists, config):
     bench = benches(config)
     spec = report["checks"]["spec"]["items"]
@@ -56,7 +68,8 @@ def rows(report, netlists, config):
             if "pending" in item:
                 status += ", pending"
             yield (name, match["limit"], f"{float(match['value']):.4g} {match['unit']}".strip(),
-                   match["where"].strip(), netlists.get(name, ""), status, bench.get(name, ""))
+                   match["where"].strip(), source(bench.get(name), netlists.get(name, "")), status,
+                   bench.get(name, ""))
         elif item["status"] == "pass" and "pending" not in item:
             yield name, "", text, "", "", "met", ""
         else:
@@ -66,7 +79,7 @@ def rows(report, netlists, config):
     for note in report["checks"]["spec"].get("notes", []):
         match = re.match(r"^stretch row (\S+), (.*)$", note)
         if match:
-            yield match[1], "stretch", "", "", "", match[2], bench.get(match[1], "")
+            yield match[1], "stretch", "", "", "model", match[2], bench.get(match[1], "")
 
 
 def netlist_label(label, drawn):
