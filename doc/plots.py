@@ -43,6 +43,13 @@ def corner_order(name):
     return CORNERS.index(name) if name in CORNERS else len(CORNERS)
 
 
+def label_axes(axis, xlabel, ylabel):
+    axis.set_xlabel(xlabel, fontsize=8)
+    axis.set_ylabel(ylabel, fontsize=8)
+    axis.tick_params(labelsize=7)
+    axis.grid(alpha=0.3)
+
+
 def save(figure, path):
     figure.tight_layout()
     buffer = io.BytesIO()
@@ -78,11 +85,8 @@ def gain_noise(run, label, out):
                           label=f"{corner}, mismatch")
         axis.axhline(limit[1], color="grey", linestyle="--", linewidth=1)
         axis.set_title(title, fontsize=9)
-        axis.set_xlabel("channel (MHz)", fontsize=8)
-        axis.set_ylabel("dB", fontsize=8)
+        label_axes(axis, "channel (MHz)", "dB")
         axis.set_xlim(400, 436)
-        axis.tick_params(labelsize=7)
-        axis.grid(alpha=0.3)
     axes[0].legend(fontsize=6, ncol=2)
     figure.suptitle(f"Receiver bench, {NETLIST}\n{label}", fontsize=7)
     save(figure, out / "datasheet_gain_noise.png")
@@ -103,10 +107,7 @@ def s11(run, label, out):
         levels = reflection_db(column(table, "v(ant)"), column(table, "v(emf)"))
         axis.plot(column(table, "frequency").real / 1e6, levels, color=COLOURS.get(corner, "grey"), label=corner)
     axis.axhline(-8, color="grey", linestyle="--", linewidth=1)
-    axis.set_xlabel("frequency (MHz)", fontsize=8)
-    axis.set_ylabel("S11 (dB)", fontsize=8)
-    axis.tick_params(labelsize=7)
-    axis.grid(alpha=0.3)
+    label_axes(axis, "frequency (MHz)", "S11 (dB)")
     axis.legend(fontsize=7)
     axis.set_title(f"S11 at the port with 1 pF pad, lna bench, {NETLIST}\n{label}", fontsize=7)
     save(figure, out / "datasheet_s11.png")
@@ -135,10 +136,7 @@ def vco_tuning(run, label, out):
         axis.plot(controls, np.array(frequencies) / 1e6, "o-", markersize=3, color=COLOURS.get(corner, "grey"),
                   label=corner)
     axis.axhspan(201, 217, color="grey", alpha=0.2, label="201 to 217 MHz")
-    axis.set_xlabel("vctrl (V)", fontsize=8)
-    axis.set_ylabel("VCO frequency (MHz)", fontsize=8)
-    axis.tick_params(labelsize=7)
-    axis.grid(alpha=0.3)
+    label_axes(axis, "vctrl (V)", "VCO frequency (MHz)")
     axis.legend(fontsize=7)
     axis.set_title(f"VCO with its mixer load, receiver control search, {NETLIST}\n{label}", fontsize=7)
     save(figure, out / "datasheet_vco_tuning.png")
@@ -173,12 +171,9 @@ def lo_period(run, label, out):
     for index, phase in enumerate(phases):
         axis.plot((time[keep] - begin) * lo_frequency * 360, phase[keep], label=f"lo{index}",
                   color=plt.cm.viridis(index / 8))
-    axis.set_xlabel("phase of lo0 (degrees)", fontsize=8)
-    axis.set_ylabel("V", fontsize=8)
+    label_axes(axis, "phase of lo0 (degrees)", "V")
     axis.set_xlim(0, 360)
     axis.set_xticks(range(0, 361, 45))
-    axis.tick_params(labelsize=7)
-    axis.grid(alpha=0.3)
     axis.legend(fontsize=6, loc="center left", bbox_to_anchor=(1.0, 0.5))
     axis.set_title(f"LO at the switch gates, tt, {float(channel):g} MHz channel ({lo_frequency / 1e6:.1f} MHz)\n"
                    f"receiver bench, {NETLIST}, {label}", fontsize=7)
