@@ -381,22 +381,15 @@ def transistor_gain(folder, header, netlist, vdd, channel, curve, vctrl):
     devices = core_devices(receiver.text_of(netlist))
     vctrl, lo_frequency, table, leak, signal = receiver.tuned_receiver(folder, header, netlist, vdd, channel,
                                                                        curve, vctrl, devices)
-    tone_frequency = channel + receiver.OFFSET
     time = column(table, "time")
-    phases = [column(table, f"v(xdut.lo{index})") for index in range(8)]
-
+    phases = [column(table, f"v(xdut.{name})") for name in receiver.LO_NAMES]
     crossing, _ = adjacent_crossings(time, phases, leak[0], leak[1])
-    offset = tone_frequency - 2 * lo_frequency
-    start = signal[0]
-    stop = whole_periods(start, signal[1], offset)
-    port = tone(time, column(table, "v(ant)"), tone_frequency, start, stop, order=1)
-    mix_i = tone(time, column(table, "v(xdut.mix_ip)") - column(table, "v(xdut.mix_in)"), offset, start, stop)
-    mix_q = tone(time, column(table, "v(xdut.mix_qp)") - column(table, "v(xdut.mix_qn)"), offset, start, stop)
+    offset, _, _, port, mix_i, mix_q = receiver.mixer_phasors(table, channel + receiver.OFFSET,
+                                                               lo_frequency, signal)
 
     step("chain fixture")
     receiver.fixture_baseband(folder, header, netlist, vdd, crossing, offset, devices)
-    spot = read_table(folder / "fixture_ac_spot.txt")
-    gain_i, gain_q = column(spot, "v(bb_ip)-v(bb_in)")[0], column(spot, "v(bb_qp)-v(bb_qn)")[0]
+    gain_i, gain_q = receiver.baseband_gains(folder / "fixture_ac_spot.txt")
     return mixer_gain_db(port, mix_i, mix_q, gain_i, gain_q), vctrl
 
 

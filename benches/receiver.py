@@ -426,6 +426,24 @@ def tuned_receiver(folder, header, netlist, vdd, channel, curve, vctrl, devices)
     return vctrl, lo_frequency, table, leak, signal
 
 
+def mixer_phasors(table, tone_frequency, lo_frequency, signal):
+    """Offset, window, and the port and mixer phasors over the tone window."""
+    time = column(table, "time")
+    offset = tone_frequency - 2 * lo_frequency
+    start = signal[0]
+    stop = whole_periods(start, signal[1], offset)
+    port = tone(time, column(table, "v(ant)"), tone_frequency, start, stop, order=1)
+    mix_i = tone(time, column(table, "v(xdut.mix_ip)") - column(table, "v(xdut.mix_in)"), offset, start, stop)
+    mix_q = tone(time, column(table, "v(xdut.mix_qp)") - column(table, "v(xdut.mix_qn)"), offset, start, stop)
+    return offset, start, stop, port, mix_i, mix_q
+
+
+def baseband_gains(path):
+    """I and Q differential gains of a fixture .ac file."""
+    table = read_table(path)
+    return column(table, "v(bb_ip)-v(bb_in)")[0], column(table, "v(bb_qp)-v(bb_qn)")[0]
+
+
 def main():
     folder, header, netlist, vdd = bench_setup()
     channel = float(environment("SIGNOFF_CHANNEL_MHZ")) * 1e6
@@ -460,12 +478,7 @@ def main():
               for side in ("i", "q")]
 
     # mixer and baseband phasors at the offset
-    offset = tone_frequency - 2 * lo_frequency
-    start = signal[0]
-    stop = whole_periods(start, signal[1], offset)
-    port = tone(time, column(table, "v(ant)"), tone_frequency, start, stop, order=1)
-    mix_i = tone(time, column(table, "v(xdut.mix_ip)") - column(table, "v(xdut.mix_in)"), offset, start, stop)
-    mix_q = tone(time, column(table, "v(xdut.mix_qp)") - column(table, "v(xdut.mix_qn)"), offset, start, stop)
+    offset, start, stop, port, mix_i, mix_q = mixer_phasors(table, tone_frequency, lo_frequency, signal)
     out_i = tone(time, column(table, "v(bb_ip)") - column(table, "v(bb_in)"), offset, start, stop, order=3)
     out_q = tone(time, column(table, "v(bb_qp)") - column(table, "v(bb_qn)"), offset, start, stop, order=3)
 
@@ -480,10 +493,8 @@ def main():
     # 3. fixture
     step("fixture: baseband .ac and .noise")
     fixture_baseband(folder, header, netlist, vdd, crossing, offset, devices)
-    spot = read_table(folder / "fixture_ac_spot.txt")
-    at_offset = read_table(folder / "fixture_ac_offset.txt")
-    gain_i, gain_q = column(spot, "v(bb_ip)-v(bb_in)")[0], column(spot, "v(bb_qp)-v(bb_qn)")[0]
-    far_i, far_q = column(at_offset, "v(bb_ip)-v(bb_in)")[0], column(at_offset, "v(bb_qp)-v(bb_qn)")[0]
+    gain_i, gain_q = baseband_gains(folder / "fixture_ac_spot.txt")
+    far_i, far_q = baseband_gains(folder / "fixture_ac_offset.txt")
 
     cg = mixer_gain_db(port, mix_i, mix_q, gain_i, gain_q)
     figures.append(("cg_db", cg))
