@@ -7,7 +7,7 @@ CORE_CONFIG := signoff/rxfe_core.toml
 CORNER ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all setup test receiver lna vco testpath model model_fit logic flow signoff mixer_check layout layout_png crossings direct_gain datasheet
+.PHONY: all setup test receiver lna vco testpath model model_fit logic flow signoff mixer_check layout layout_png crossings direct_gain iip3_trials datasheet
 
 all: receiver
 
@@ -76,6 +76,10 @@ crossings:
 # whole-circuit gain at 100 kHz, on a scratch copy, outside CI
 direct_gain:
 	python3 benches/direct_gain.py
+
+# linearity trials of benches/trials at tt, on scratch copies, outside CI
+iip3_trials:
+	python3 benches/iip3_trials.py
 
 # datasheet tables and curves from a sign-off run
 RUN ?= build/signoff/rxfe
