@@ -110,19 +110,25 @@ def run(job):
     return corner, bench, shown, result.returncode, result.stdout
 
 
+def log_figures(log):
+    """Every name = number line of one log."""
+    figures = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return figures
+
+
 def printed_figures(out, bench):
     """Every name = number line of the post script or command logs."""
     figures = {}
     for log in sorted((out / "spec" / bench).glob("*/*.log")):
-        if log.name not in ("post.log", "command.log"):
-            continue
-        for line in log.read_text(errors="replace").splitlines():
-            match = FIGURE_LINE.match(line.strip())
-            if match:
-                try:
-                    figures[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    pass
+        if log.name in ("post.log", "command.log"):
+            figures.update(log_figures(log))
     return figures
 
 

@@ -5,12 +5,15 @@
 
 import csv
 import os
-import re
 import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from crossings import judged_rows, log_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "iip3_trials"
@@ -32,8 +35,6 @@ SUMMARY = {
                  "gm_margin_v", "tail_margin_v", "power_mw"],
 }
 
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
-ROW_LINE = re.compile(r"^row (\w+), (.+?): (.*)$")
 COLUMNS = ["trial", "bench", "point", "figure", "value", "command"]
 
 
@@ -78,16 +79,23 @@ def point_figures(out, bench):
     """Every name = number line of each point's command log, by point folder."""
     points = {}
     for log in sorted((out / "spec" / bench).glob("*/command.log")):
-        figures = {}
-        for line in log.read_text(errors="replace").splitlines():
-            match = FIGURE_LINE.match(line.strip())
-            if match:
-                try:
-                    figures[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    pass
-        points[log.parent.name] = figures
+        points[log.parent.name] = log_figures(log)
     return points
+
+
+def summary(names):
+    """The main figures of each trial and point, or why a point printed none."""
+    for name in names:
+        for bench in BENCHES:
+            out = WORK / name / "runs" / bench
+            for point, figures in point_figures(out, bench).items():
+                shown = ", ".join(f"{figure} {figures[figure]:.4g}" for figure in SUMMARY[bench]
+                                  if figure in figures)
+                if not figures:
+                    log = (out / "spec" / bench / point / "command.log").read_text(errors="replace")
+                    lines = log.strip().splitlines()
+                    shown = "no figures: " + (lines[-1] if lines else "empty log")
+                print(f"{name:36} {point:22} {shown}")
 
 
 # ----------------------------------------------------------------------------
@@ -117,11 +125,9 @@ def main():
             for figure, value in figures.items():
                 lines.append({"trial": name, "bench": bench, "point": point, "figure": f"{bench}.{figure}",
                               "value": f"{value:.6g}", "command": shown})
-        for line in stdout.splitlines():
-            match = ROW_LINE.match(line.strip())
-            if match:
-                lines.append({"trial": name, "bench": bench, "point": "", "figure": f"row {match.group(1)}",
-                              "value": match.group(2).split(" on the ")[0], "command": shown})
+        for row, verdict in judged_rows(stdout).items():
+            lines.append({"trial": name, "bench": bench, "point": "", "figure": f"row {row}",
+                          "value": verdict, "command": shown})
 
     with open(TABLE, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=COLUMNS)
@@ -129,12 +135,7 @@ def main():
         writer.writerows(lines)
 
     print(f"{len(lines)} figures in {TABLE.relative_to(ROOT)}")
-    for name, _ in trials:
-        for bench in BENCHES:
-            for point, figures in point_figures(WORK / name / "runs" / bench, bench).items():
-                shown = ", ".join(f"{figure} {figures[figure]:.4g}" for figure in SUMMARY[bench]
-                                  if figure in figures)
-                print(f"{name:36} {point:22} {shown}")
+    summary([name for name, _ in trials])
     for line in lines:
         if line["figure"].startswith("row ") and line["value"] != "met":
             print(f"{line['value']:10}  {line['trial']:36} {line['figure'][4:]}")

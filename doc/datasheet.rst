@@ -331,7 +331,12 @@ The IIP3 is set by the baseband amplifier's input pair at every corner. The
 pair compresses near 0.25 V of differential input behind 34 dB of LNA and
 mixer gain, and the model gives -32 to -39 dBm against the stretch target
 of -20 dBm, which is not met. The mixer's own intercept, near -27 dBm,
-would limit it next.
+would limit it next. Three trials on scratch copies at tt (baseband source
+degeneration, then less bleed as well) reached -24.0 dBm at best, for
+10.4 dB less gain, with the gm pair then holding the mixer near -21 dBm.
+None was adopted, because each raises the noise that the bleed and the
+baseband gain are sized against. Receive Front End Design Notes, section
+8.5, gives the trials and their figures.
 
 6 Test Mode
 ===========
@@ -419,7 +424,8 @@ items below were not verified by the sign-off, or were verified only in part.
   node and the baseband with the switch gates held at the crossing level,
   and the switches' flicker is added back through a commutation formula.
 - The IIP3 row is a stretch row and comes from the real-number model, not
-  from the transistors.
+  from the transistors. The linearity trials were run at tt only, and the
+  receiver bench gave no figures for the third of them.
 - The crossings of passives against transistors (slow transistors with
   low passives, fast transistors with high passives) are run outside CI.
   Their figures are recorded in section 3 of Receive Front End

@@ -552,14 +552,50 @@ to 41 points (87 s to 18 s) and the detector run from 55 s to 21 s with
 ---------------------------------
 
 The model gives -32 to -39 dBm of IIP3 over the corners against the
-stretch target of -20 dBm. The baseband amplifier's input pair compresses
-near 0.25 V of differential input, behind 34 dB of LNA and mixer gain, and
-limits it at every corner. Source degeneration in bb_amp, or less mixer
-gain ahead of it, would raise it at the cost of baseband gain (17 dB of
-margin over the 28 dB row remains at ff_hot) and a larger baseband noise
-share. Neither was tried, because the row is a stretch row that gates
-nothing, and the mixer stage's own intercept near -27 dBm would then
-limit it short of -20 dBm.
+stretch target of -20 dBm. At tt the stage intercepts, referred to the
+port, are -8.6 dBm for the LNA, -27.4 dBm for the mixer and -36.2 dBm for
+the baseband amplifier's input pair, which compresses near 0.25 V of
+differential input behind 34 dB of LNA and mixer gain.
+
+Three trials move the two limiting stages. Each is a patch in
+benches/trials, and ``make iip3_trials`` (commit 618f9b3) applied each to a
+scratch copy and ran the model and receiver benches at tt. The table gives
+the model's figures and the receiver's at 434 MHz. Noise shares are F - 1
+in units of the source.
+
+=================================  ======  ======  ========  ======  =====  ========  ======  ======
+Trial                              IIP3    Mixer   Baseband  Model   NF     Baseband  Switch  gm
+                                   (dBm)   (dBm)   (dBm)     cg_db   (dB)   share     share   margin
+                                                             (dB)                             (V)
+=================================  ======  ======  ========  ======  =====  ========  ======  ======
+design                             -36.8   -27.4   -36.2     51.3    8.13   0.98      0.29    0.159
+bb_degeneration                    -30.0   -27.5   -26.2     44.1    9.90   4.25      0.29    0.159
+bb_degeneration_half_bleed         -28.1   -21.9   -26.7     44.7    10.24  4.09      1.07    0.115
+strong_degeneration_quarter_bleed  -24.0   -20.9   -20.8     40.9    --     --        --      --
+=================================  ======  ======  ========  ======  =====  ========  ======  ======
+
+The first trial puts about 4 kohm between the baseband pair's sources,
+with one tail a side. The baseband intercept rose 10 dB for 7.5 dB of
+gain, and the resistor's noise raised the baseband share fourfold. The
+second also cuts the bleed from 75 to 50 percent of a gm device, so the
+switches carry 1.9 times their current and cut off later. The mixer
+intercept rose 5.5 dB, and the switch flicker share 3.7 times. The third
+doubles the degeneration and cuts the bleed to 25 percent. The mixer
+moved only 1 dB more, so past switch cut-off the gm pair itself (l = 0.3 um
+at gm/Id near 15, in the drawn core) holds the mixer near -21 dBm. Its
+receiver run stopped, because the baseband output no longer compressed by
+1 dB within the swing sweep, so its noise figure and margins were not
+measured (-- in the table).
+
+With the LNA at -8.6 dBm, -20 dBm needs both the mixer and the baseband
+near -16.5 dBm. That is 4 dB past the third trial in the mixer, which only
+a more linear gm pair could give, at a cost in the RF path's noise share
+that is already three quarters of F - 1. In the baseband it is 4 dB more
+degeneration, about 3 dB less gain and a higher noise share again. The
+bleed of 75 percent and the 18 dB of baseband gain are set by the noise
+budget, so the row is out of reach in this architecture and stays unmet.
+No trial was adopted. The best figure, -24.0 dBm at tt, came from the
+third trial, 12.8 dB above the design's.
 
 8.6 Direct gain window
 ----------------------

@@ -164,7 +164,8 @@ The table below gives each, with the simulation or rule that covers it.
        large-signal block runs at each corner.
      - ``model.iip3_dbm`` (iip3, stretch) with the intercept of each stage
        printed, ``tests/test_intermod.py``. The baseband pair limits it at
-       every corner.
+       every corner. ``make iip3_trials`` runs three linearity trials
+       outside CI (Receive Front End Design Notes, section 8.5).
    * - R5
      - The test controller never enables the detector, and its step
        handshake has two readings.

@@ -142,8 +142,10 @@ doc/mixer_core_layout.png from the GDS. `make model` and `make model_fit`
 fit the real-number model at one corner, `make logic` runs the controller's
 Icarus testbenches and `make flow` its stock flow. `make direct_gain`
 measures the whole-circuit gain at a 100 kHz offset at tt (about 36 minutes
-on one thread, outside CI), and `make datasheet RUN=build/signoff/rxfe`
-regenerates the datasheet's tables and curves from a sign-off run.
+on one thread, outside CI), `make iip3_trials` runs the linearity trials of
+benches/trials on scratch copies at tt (about 30 minutes on three threads,
+outside CI), and `make datasheet RUN=build/signoff/rxfe` regenerates the
+datasheet's tables and curves from a sign-off run.
 
 ## 5 Sign-off
 
@@ -302,7 +304,7 @@ test_ctrl through the stock flow on sky130hd with CORNERS = slow fast and a
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a file, and the top level rxfe |
-| benches/ | benches and their post scripts, the crossings script and the mixer design bench |
+| benches/ | benches and their post scripts, the crossings script, the mixer design bench and the linearity trials |
 | measure/ | measurements used by the benches |
 | tests/ | tests of the measurements, with their inputs in tests/cases/ |
 | signoff/ | configuration, locked limits and the pending list |
