@@ -118,8 +118,8 @@ def main():
     for name, bench, shown, code, stdout in results:
         points = point_figures(WORK / name / "runs" / bench, bench)
         # signoff sim exits non-zero for a missed row too, so a run counts
-        # as failed only where it printed no figure
-        if not any(points.values()):
+        # as failed where a point printed no figure
+        if not points or not all(points.values()):
             failed.append(f"{name} {bench}, exit {code}")
         for point, figures in points.items():
             for figure, value in figures.items():

@@ -576,7 +576,7 @@ strong_degeneration_quarter_bleed  -24.0   -20.9   -20.8     40.9    --     --  
 
 The first trial puts about 4 kohm between the baseband pair's sources,
 with one tail a side. The baseband intercept rose 10 dB for 7.5 dB of
-gain, and the resistor's noise raised the baseband share fourfold. The
+baseband gain, and the resistor's noise raised the baseband share fourfold. The
 second also cuts the bleed from 75 to 50 percent of a gm device, so the
 switches carry 1.9 times their current and cut off later. The mixer
 intercept rose 5.5 dB, and the switch flicker share 3.7 times. The third
@@ -588,10 +588,10 @@ receiver run stopped, because the baseband output no longer compressed by
 measured (-- in the table).
 
 With the LNA at -8.6 dBm, -20 dBm needs both the mixer and the baseband
-near -16.5 dBm. That is 4 dB past the third trial in the mixer, which only
+near -16.7 dBm. That is 4 dB past the third trial in the mixer, which only
 a more linear gm pair could give, at a cost in the RF path's noise share
-that is already three quarters of F - 1. In the baseband it is 4 dB more
-degeneration, about 3 dB less gain and a higher noise share again. The
+that is already three quarters of F - 1. The baseband would need 4 dB more
+intercept, for about 3 dB less gain and a higher noise share again. The
 bleed of 75 percent and the 18 dB of baseband gain are set by the noise
 budget, so the row is out of reach in this architecture and stays unmet.
 No trial was adopted. The best figure, -24.0 dBm at tt, came from the
