@@ -332,8 +332,10 @@ pair compresses near 0.25 V of differential input behind 34 dB of LNA and
 mixer gain, and the model gives -32 to -39 dBm against the stretch target
 of -20 dBm, which is not met. The mixer's own intercept, near -27 dBm,
 would limit it next. Three trials on scratch copies at tt (baseband source
-degeneration, then less bleed as well) reached -24.0 dBm at best, for
-10.4 dB less gain, with the gm pair then holding the mixer near -21 dBm.
+degeneration, then less bleed as well) reached -24.0 dBm at best in the
+model, for 10.4 dB less gain, with the gm pair then holding the mixer
+near -21 dBm. These figures come from ``make iip3_trials`` at commit
+618f9b3.
 None was adopted, because each raises the noise that the bleed and the
 baseband gain are sized against. Receive Front End Design Notes, section
 8.5, gives the trials and their figures.
