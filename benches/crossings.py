@@ -21,15 +21,19 @@ TABLE = WORK / "figures.csv"
 
 CONFIG = "signoff/rxfe.toml"
 LIMITS = "signoff/rxfe.limits.toml"
-WORKERS = 3
+WORKERS = 4
 
-# passives against transistors, both temperatures at the low supply
+# passives against transistors, both temperatures at both supply ends
 CORNERS = [
-    # name             process  vdd   temp  res     cap
-    ("ss_lowrc_hot",   "ss",    1.71, 70,   "low",  "low"),
-    ("ss_lowrc_cold",  "ss",    1.71, 0,    "low",  "low"),
-    ("ff_highrc_hot",  "ff",    1.71, 70,   "high", "high"),
-    ("ff_highrc_cold", "ff",    1.71, 0,    "high", "high"),
+    # name                  process  vdd   temp  res     cap
+    ("ss_lowrc_hot",        "ss",    1.71, 70,   "low",  "low"),
+    ("ss_lowrc_cold",       "ss",    1.71, 0,    "low",  "low"),
+    ("ff_highrc_hot",       "ff",    1.71, 70,   "high", "high"),
+    ("ff_highrc_cold",      "ff",    1.71, 0,    "high", "high"),
+    ("ss_lowrc_hot_1v89",   "ss",    1.89, 70,   "low",  "low"),
+    ("ss_lowrc_cold_1v89",  "ss",    1.89, 0,    "low",  "low"),
+    ("ff_highrc_hot_1v89",  "ff",    1.89, 70,   "high", "high"),
+    ("ff_highrc_cold_1v89", "ff",    1.89, 0,    "high", "high"),
 ]
 
 # longest first, so that the pool ends together
