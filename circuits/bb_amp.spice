@@ -33,4 +33,12 @@ xpoleb5 outn outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xpoleb6 outn outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xpoleb7 outn outp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
+* wire loads
+cwire_inp    inp    vss   3f    $ 30 um metal 1, along the input gates
+cwire_inn    inn    vss   3f    $ 30 um metal 1
+cwire_tail   tail   vss   4f    $ 40 um metal 1, pair sources to the tail
+cwire_ib     ib     vss   2f    $ 20 um metal 1
+cwire_outp   outp   vss   18f   $ 200 um metal 2, drains, load and across the pole array
+cwire_outn   outn   vss   18f   $ 200 um metal 2
+
 .ends bb_amp

@@ -75,4 +75,19 @@ xplb    out    pgate  vdd    vdd   sky130_fd_pr__pfet_01v8 w=76  l=0.5  nf=19 ad
 * feedback, near 500 ohm, no DC current
 xrf     gate   fb     vss          sky130_fd_pr__res_high_po w=2.85 l=3.21
 
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+
+cwire_in     in     vss   5f    $ 60 um metal 4, DC block top plates to the edge
+cwire_gate   gate   vss   11f   $ 120 um metal 2, DC block array along the M1 row
+cwire_casc   casc   vss   8f    $ 80 um metal 1, M1 drains to the M2 row
+cwire_out    out    vss   7f    $ 80 um metal 2, M2 and load drains
+cwire_fb     fb     vss   3f    $ 30 um metal 1, feedback resistor to the output
+cwire_ib     ib     vss   2f    $ 20 um metal 1
+cwire_pref   pref   vss   6f    $ 60 um metal 1, mirror to cascode bias and filter
+cwire_pgate  pgate  vss   5f    $ 50 um metal 1, filter to the load gates
+cwire_vcas   vcas   vss   8f    $ 80 um metal 1, along both M2 devices
+cwire_vrep   vrep   vss   1f    $ 10 um metal 1
+
 .ends lna

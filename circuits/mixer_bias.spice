@@ -48,4 +48,19 @@ xcgna   gn     vss          sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
 xcgnb   gn     vss          sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
 xcgnc   gn     vss          sky130_fd_pr__cap_mim_m3_1 w=28.8 l=28.8
 
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+
+cwire_rf     rf     vss   3f    $ 30 um metal 3, coupling bottom plates
+cwire_gp     gp     vss   4f    $ 40 um metal 2, coupling top plates and gate resistor
+cwire_gn     gn     vss   4f    $ 40 um metal 2, AC-ground plates and gate resistor
+cwire_sp     sp     vss   3f    $ 30 um metal 2, bleed drains to the edge
+cwire_sn     sn     vss   3f    $ 30 um metal 2, bleed drains to the edge
+cwire_tail   tail   vss   2f    $ 20 um metal 1
+cwire_ib     ib     vss   2f    $ 20 um metal 1
+cwire_pref   pref   vss   12f   $ 120 um metal 1, mirror to bleed, tail and replica gates
+cwire_vbias  vbias  vss   5f    $ 50 um metal 1, replica to both gate resistors
+cwire_vrep   vrep   vss   1f    $ 10 um metal 1
+
 .ends mixer_bias

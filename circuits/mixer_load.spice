@@ -28,4 +28,15 @@ xrcmq   vdd    cmq    vss   sky130_fd_pr__res_high_po w=1.41 l=19.48
 xci     mix_ip mix_in       sky130_fd_pr__cap_mim_m3_1 w=10   l=10
 xcq     mix_qp mix_qn       sky130_fd_pr__cap_mim_m3_1 w=10   l=10
 
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+
+cwire_ip     mix_ip vss   3f    $ 30 um metal 1, load to filter capacitor
+cwire_in     mix_in vss   3f    $ 30 um metal 1
+cwire_qp     mix_qp vss   3f    $ 30 um metal 1
+cwire_qn     mix_qn vss   3f    $ 30 um metal 1
+cwire_cmi    cmi    vss   2f    $ 20 um metal 1
+cwire_cmq    cmq    vss   2f    $ 20 um metal 1
+
 .ends mixer_load

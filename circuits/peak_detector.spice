@@ -53,4 +53,21 @@ xchr    pk_ref vss          sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * reset shorts the held level to the replica
 xrst    pk_out rst    pk_ref vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+
+cwire_en     en     vss   3f    $ 30 um metal 1, to the inverter and the four switches
+cwire_en_b   en_b   vss   2f    $ 20 um metal 1
+cwire_ib     ib     vss   2f    $ 20 um metal 1
+cwire_pref   pref   vss   2f    $ 20 um metal 1
+cwire_nsw1   nsw1   vss   0.5f  $ 5 um metal 1
+cwire_vb     vb     vss   4f    $ 40 um metal 1, diode stack to replica and input resistor
+cwire_mid    mid    vss   0.5f  $ 5 um metal 1
+cwire_gate   gate   vss   1f    $ 10 um metal 1, kept short beside the follower
+cwire_pk_out pk_out vss   3f    $ 30 um metal 1, follower, sink, hold and reset
+cwire_pk_ref pk_ref vss   3f    $ 30 um metal 1
+cwire_sko    sko    vss   0.5f  $ 5 um metal 1
+cwire_skr    skr    vss   0.5f  $ 5 um metal 1
+
 .ends peak_detector

@@ -40,9 +40,11 @@ xmux   pk_out pk_ref bb_ip bb_in bb_qp bb_qn mix_ip vctrl
 * Wire load estimates between blocks
 * ----------------------------------------------------------------------------
 
-* The extraction of mixer_core holds its own wiring (the LO bus, gp, gn, sp,
-* sn and the mixer outputs inside the core), so only the runs between blocks
-* are estimated here.
+* Every schematic leaf carries the loads of its own wiring, and the extraction
+* of mixer_core holds the core's (the LO bus, gp, gn, sp, sn and the mixer
+* outputs inside it), so only the runs between blocks are estimated here.
+* benches/receiver.py reads the lines below as they stand, so each stays one
+* capacitor to vss on one line.
 
 * LO from the VCO to the core's bus, about 150 um a phase on metal 2 and 3
 clo0   lo0     vss 12f
@@ -57,10 +59,12 @@ clo7   lo7     vss 12f
 * LNA output to the coupling capacitor and the detector
 clna   lna_out vss 15f
 
-* coupling capacitor to the core, bleed sources to the core
+* coupling and AC-ground capacitors, bleed sources and tail bias to the core
 cgp    gp      vss 5f
+cgn    gn      vss 5f
 csp    sp      vss 5f
 csn    sn      vss 5f
+ctail  tail    vss 5f
 
 * core to the loads and the baseband inputs
 cmip   mix_ip  vss 10f

@@ -21,6 +21,11 @@ xoutp   out    sel_b  mid   vdd   sky130_fd_pr__pfet_01v8 w=64  l=0.15 nf=8 ad=9
 * 1.51 V, where the off PMOS has its gate only 0.2 V above its source.
 xshunt  mid    sel_b  vss   vss   sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
 
+* wire loads
+cwire_sel_b  sel_b  vss   4f    $ 40 um metal 1, inverter to both PMOS and the shunt
+cwire_mid    mid    vss   2f    $ 20 um metal 1, between the gates and the shunt
+cwire_in     in     vss   1f    $ 10 um metal 1
+
 .ends test_mux_gate
 
 .subckt test_mux in0 in1 in2 in3 in4 in5 in6 in7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 out vdd vss
@@ -33,5 +38,8 @@ xgate4  in4    sel4   out   vdd   vss   test_mux_gate
 xgate5  in5    sel5   out   vdd   vss   test_mux_gate
 xgate6  in6    sel6   out   vdd   vss   test_mux_gate
 xgate7  in7    sel7   out   vdd   vss   test_mux_gate
+
+* wire load, the output runs past all eight gates
+cwire_out    out    vss   18f   $ 200 um metal 2
 
 .ends test_mux
