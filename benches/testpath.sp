@@ -8,23 +8,24 @@ testpath, mux scan and peak detector on rxfe
 .param f_rf   = 418e6
 .param a_low  = 6.32m
 .param a_high = 35.6m
-.param t_low  = 1320n
-.param t_high = 1490n
+.param t_low  = 860n
+.param t_high = 1030n
 
-* Select slots. The baseband inputs come first, before the tone disturbs the
-* baseband, and pk_out and pk_ref last with the -25 dBm tone still on, so
-* that a swap of the two shows as an atest error. The
-* bb_ip and vctrl slots are long because atest crosses the mid-rail region,
-* where the mux is slowest at ss_cold.
+* Select slots. The baseband inputs and mix_ip come first, before the tone
+* disturbs them, and pk_out and pk_ref last with the -25 dBm tone still on,
+* so that a swap of the two shows as an atest error. The vctrl slot runs
+* while the detector is read with the tone on. The bb_ip and vctrl slots are
+* long because the 10 pF on atest pulls the selected node, which recovers
+* only through its own source (the baseband pole, the 10 kohm vctrl feed).
 .param s2     = 60n
 .param s3     = 460n
 .param s4     = 580n
-.param s5     = 700n
-.param s6     = 820n
-.param s7     = 920n
-.param s0     = 1660n
-.param s1     = 1860n
-.param s8     = 2010n
+.param s5     = 670n
+.param s6     = 760n
+.param s7     = 860n
+.param s0     = 1260n
+.param s1     = 1460n
+.param s8     = 1610n
 
 * ----------------------------------------------------------------------------
 * Device
@@ -75,13 +76,15 @@ vsel3   sel3s   0       pwl(0 0 {s3+2n} 0 {s3+3n} {vdd} {s4-4n} {vdd} {s4-3n} 0)
 vsel4   sel4s   0       pwl(0 0 {s4+2n} 0 {s4+3n} {vdd} {s5-4n} {vdd} {s5-3n} 0)
 vsel5   sel5s   0       pwl(0 0 {s5+2n} 0 {s5+3n} {vdd} {s6-4n} {vdd} {s6-3n} 0)
 vsel6   sel6s   0       pwl(0 0 {s6+2n} 0 {s6+3n} {vdd} {s7-4n} {vdd} {s7-3n} 0)
-vsel7   sel7s   0       pwl(0 0 {s7+2n} 0 {s7+3n} {vdd} {t_low-4n} {vdd} {t_low-3n} 0)
+vsel7   sel7s   0       pwl(0 0 {s7+2n} 0 {s7+3n} {vdd} {s0-4n} {vdd} {s0-3n} 0)
 vpken   pkens   0       pwl(0 0 5n 0 6n {vdd})
 * One reset before each of the three readings. The zero reading with no tone
 * is taken away from the other two, which cancels the follower offset, near
-* 14 mV (1 sigma) with mismatch against 2 mV of signal at -40 dBm.
-vpkrst  pkrsts  0       pwl(0 0 1160n 0 1161n {vdd} 1180n {vdd} 1181n 0 1330n 0 1331n {vdd} 1350n {vdd} 1351n 0
-+                           1500n 0 1501n {vdd} 1520n {vdd} 1521n 0)
+* 14 mV (1 sigma) with mismatch against 2 mV of signal at -40 dBm. The zero
+* pass runs during the bb_ip slot, since the detector has settled from its
+* enable by 200 ns.
+vpkrst  pkrsts  0       pwl(0 0 300n 0 301n {vdd} 320n {vdd} 321n 0 870n 0 871n {vdd} 890n {vdd} 891n 0
++                           1040n 0 1041n {vdd} 1060n {vdd} 1061n 0)
 
 rsel0   sel0s   tsel0   200
 rsel1   sel1s   tsel1   200
@@ -98,11 +101,16 @@ rpkrst  pkrsts  pk_rst  200
 * Run and figures
 * ----------------------------------------------------------------------------
 
+* Truncation-error tolerance of 20 against the default 7. The ring's edges
+* made about a third of the timesteps fail and be retried, while every figure
+* here is a level averaged over whole LO periods.
+.option trtol=20
+
 .control
 set num_threads=1
 save v(atest) v(xdut.pk_out) v(xdut.pk_ref) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 +    v(xdut.mix_ip) v(vctrl) v(xdut.lo0)
-tran 0.1n 2010n 0 0.1n
+tran 0.1n 1610n 0 0.1n
 
 * mux idle with every node at its rest level
 meas tran idle_max max v(atest) from=10n to=55n
@@ -113,14 +121,14 @@ meas tran idle_min min v(atest) from=10n to=55n
 
 * peak detector, zero with no tone first
 let pk_diff = v(xdut.pk_out) - v(xdut.pk_ref)
-meas tran wzero_from when v(xdut.lo0)=0.6 rise=1 td=1265n
-meas tran wzero_to when v(xdut.lo0)=0.6 rise=8 td=1265n
+meas tran wzero_from when v(xdut.lo0)=0.6 rise=1 td=405n
+meas tran wzero_to when v(xdut.lo0)=0.6 rise=8 td=405n
 meas tran pk_zero avg pk_diff from=$&wzero_from to=$&wzero_to
-meas tran wlow_from when v(xdut.lo0)=0.6 rise=1 td=1435n
-meas tran wlow_to when v(xdut.lo0)=0.6 rise=8 td=1435n
+meas tran wlow_from when v(xdut.lo0)=0.6 rise=1 td=975n
+meas tran wlow_to when v(xdut.lo0)=0.6 rise=8 td=975n
 meas tran pk_low avg pk_diff from=$&wlow_from to=$&wlow_to
-meas tran whigh_from when v(xdut.lo0)=0.6 rise=1 td=1605n
-meas tran whigh_to when v(xdut.lo0)=0.6 rise=8 td=1605n
+meas tran whigh_from when v(xdut.lo0)=0.6 rise=1 td=1145n
+meas tran whigh_to when v(xdut.lo0)=0.6 rise=8 td=1145n
 meas tran pk_high avg pk_diff from=$&whigh_from to=$&whigh_to
 
 * atest against the selected node
@@ -134,33 +142,33 @@ meas tran w3_to when v(xdut.lo0)=0.6 rise=8 td=525n
 meas tran atest3 avg v(atest) from=$&w3_from to=$&w3_to
 meas tran node3 avg v(bb_in) from=$&w3_from to=$&w3_to
 
-meas tran w4_from when v(xdut.lo0)=0.6 rise=1 td=645n
-meas tran w4_to when v(xdut.lo0)=0.6 rise=8 td=645n
+meas tran w4_from when v(xdut.lo0)=0.6 rise=1 td=625n
+meas tran w4_to when v(xdut.lo0)=0.6 rise=8 td=625n
 meas tran atest4 avg v(atest) from=$&w4_from to=$&w4_to
 meas tran node4 avg v(bb_qp) from=$&w4_from to=$&w4_to
 
-meas tran w5_from when v(xdut.lo0)=0.6 rise=1 td=765n
-meas tran w5_to when v(xdut.lo0)=0.6 rise=8 td=765n
+meas tran w5_from when v(xdut.lo0)=0.6 rise=1 td=715n
+meas tran w5_to when v(xdut.lo0)=0.6 rise=8 td=715n
 meas tran atest5 avg v(atest) from=$&w5_from to=$&w5_to
 meas tran node5 avg v(bb_qn) from=$&w5_from to=$&w5_to
 
-meas tran w6_from when v(xdut.lo0)=0.6 rise=1 td=865n
-meas tran w6_to when v(xdut.lo0)=0.6 rise=8 td=865n
+meas tran w6_from when v(xdut.lo0)=0.6 rise=1 td=805n
+meas tran w6_to when v(xdut.lo0)=0.6 rise=8 td=805n
 meas tran atest6 avg v(atest) from=$&w6_from to=$&w6_to
 meas tran node6 avg v(xdut.mix_ip) from=$&w6_from to=$&w6_to
 
-meas tran w7_from when v(xdut.lo0)=0.6 rise=1 td=1265n
-meas tran w7_to when v(xdut.lo0)=0.6 rise=8 td=1265n
+meas tran w7_from when v(xdut.lo0)=0.6 rise=1 td=1205n
+meas tran w7_to when v(xdut.lo0)=0.6 rise=8 td=1205n
 meas tran atest7 avg v(atest) from=$&w7_from to=$&w7_to
 meas tran node7 avg v(vctrl) from=$&w7_from to=$&w7_to
 
-meas tran w0_from when v(xdut.lo0)=0.6 rise=1 td=1805n
-meas tran w0_to when v(xdut.lo0)=0.6 rise=8 td=1805n
+meas tran w0_from when v(xdut.lo0)=0.6 rise=1 td=1405n
+meas tran w0_to when v(xdut.lo0)=0.6 rise=8 td=1405n
 meas tran atest0 avg v(atest) from=$&w0_from to=$&w0_to
 meas tran node0 avg v(xdut.pk_out) from=$&w0_from to=$&w0_to
 
-meas tran w1_from when v(xdut.lo0)=0.6 rise=1 td=1955n
-meas tran w1_to when v(xdut.lo0)=0.6 rise=8 td=1955n
+meas tran w1_from when v(xdut.lo0)=0.6 rise=1 td=1555n
+meas tran w1_to when v(xdut.lo0)=0.6 rise=8 td=1555n
 meas tran atest1 avg v(atest) from=$&w1_from to=$&w1_to
 meas tran node1 avg v(xdut.pk_ref) from=$&w1_from to=$&w1_to
 
