@@ -49,6 +49,75 @@ drop, which leaves M1 and M2 0.33 to 0.43 V each.
 With the PDK's .lib flow, an nfet_01v8 instance wider than 100 um in total
 finds no model bin. Wide devices are repeated instances of 100 um or less.
 
+1.5 Wire loads
+--------------
+
+Every schematic leaf carries a capacitor to vss for each run of its own
+wiring, with the run's length and metal beside it in the netlist. The runs
+are costed from the nominal area and fringe capacitances of the PDK's Magic
+tech file (sky130A.tech). A 0.5 um line gives 94 aF/um on metal 1, 84 aF/um
+on metal 2 and 88 aF/um on metal 3, and a 1 um line of metal 4 gives
+82 aF/um, so the estimates take 0.1 fF/um on metal 1, 0.09 fF/um on metals 2
+and 3 and 0.08 fF/um on metal 4. Local nodes are given 5 to 20 um, nodes that
+run along a row of devices 30 to 120 um, and nodes that pass a whole
+capacitor array (the baseband outputs) or all eight mux gates 200 um. The top
+level rxfe keeps only the runs between blocks, to which the gn and tail runs
+from mixer_bias to the core were added at 5 fF each. The LNA's loads are
+listed below.
+
+=====  =====  ======  =====  ======================================
+Node   Load   Run     Metal  Path
+=====  =====  ======  =====  ======================================
+in     5 fF   60 um   4      DC block top plates to the edge
+gate   11 fF  120 um  2      DC block array along the M1 row
+casc   8 fF   80 um   1      M1 drains to the M2 row
+out    7 fF   80 um   2      M2 and load drains
+fb     3 fF   30 um   1      feedback resistor to the output
+ib     2 fF   20 um   1      bias pin to the mirror
+pref   6 fF   60 um   1      mirror to the cascode bias and filter
+pgate  5 fF   50 um   1      filter to the load gates
+vcas   8 fF   80 um   1      along both M2 devices
+vrep   1 fF   10 um   1      replica
+=====  =====  ======  =====  ======================================
+
+The lna bench gave the figures below without and with the loads of every
+block (``signoff sim signoff/rxfe.toml lna --corner CORNER --samples 0``,
+mixer core extracted, other blocks schematic). The margin is the distance
+to the limit with the loads.
+
+=============  ===========  =======  ==========  ==========  ==========
+Row            Limit        Corner   Without     With        Margin
+=============  ===========  =======  ==========  ==========  ==========
+s11            at most -8   tt       -21.44 dB   -22.38 dB   14.38 dB
+s11                         ff_cold  -16.08 dB   -16.47 dB   8.47 dB
+s11                         ss_cold  -24.31 dB   -25.50 dB   17.50 dB
+lna_stability  at least 45  tt       122.14 deg  121.61 deg  76.61 deg
+lna_stability               ff_cold  117.55 deg  117.11 deg  72.11 deg
+lna_stability               ss_cold  120.74 deg  120.32 deg  75.32 deg
+lna_gain       at least 16  tt       20.33 dB    20.31 dB    4.31 dB
+lna_gain                    ff_cold  19.38 dB    19.39 dB    3.39 dB
+lna_gain                    ss_cold  21.65 dB    21.62 dB    5.62 dB
+=============  ===========  =======  ==========  ==========  ==========
+
+The receiver bench at tt and 418 MHz (``signoff sim signoff/rxfe.toml
+receiver --corner tt --samples 0 --at channel_mhz=418``, mixer core
+extracted, other blocks schematic) gave the figures below. Every row stays
+met, and conversion gain falls by 0.06 dB.
+
+===============  =======================  ===========  ===========  ========
+Row              Limit                    Without      With         Margin
+===============  =======================  ===========  ===========  ========
+conversion_gain  at least 28 dB           51.64 dB     51.57 dB     23.57 dB
+noise_figure     at most 15 dB            8.113 dB     8.124 dB     6.876 dB
+iq_phase         85 to 95 degrees         90.178 deg   90.182 deg   4.818 deg
+lo_leakage       at most -70 dBm          -104.85 dBm  -104.89 dBm  34.89 dB
+power            at most 8.5 mW           4.802 mW     4.802 mW     3.698 mW
+receive          at least 28 dB           51.70 dB     51.64 dB     23.64 dB
+receive_typical  at least 28 dB           51.70 dB     51.64 dB     23.64 dB
+gm_saturation    at least 0 V             0.1624 V     0.1625 V     0.1625 V
+tail_saturation  at least 0 V             0.0751 V     0.0751 V     0.0751 V
+===============  =======================  ===========  ===========  ========
+
 2 VCO
 =====
 
