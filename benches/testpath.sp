@@ -24,8 +24,8 @@ testpath, mux scan and peak detector on rxfe
 .param s6     = 760n
 .param s7     = 860n
 .param s0     = 1260n
-.param s1     = 1460n
-.param s8     = 1610n
+.param s1     = 1520n
+.param s8     = 1670n
 
 * ----------------------------------------------------------------------------
 * Device
@@ -101,16 +101,16 @@ rpkrst  pkrsts  pk_rst  200
 * Run and figures
 * ----------------------------------------------------------------------------
 
-* Truncation-error tolerance of 20 against the default 7. The ring's edges
-* made about a third of the timesteps fail and be retried, while every figure
-* here is a level averaged over whole LO periods.
-.option trtol=20
+* Truncation-error tolerance of 30 against the default 7. At the default the
+* ring's edges made 29 % of the timesteps fail and be retried, while every
+* figure here is a level averaged over whole LO periods.
+.option trtol=30
 
 .control
 set num_threads=1
 save v(atest) v(xdut.pk_out) v(xdut.pk_ref) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 +    v(xdut.mix_ip) v(vctrl) v(xdut.lo0)
-tran 0.1n 1610n 0 0.1n
+tran 0.1n 1670n 0 0.1n
 
 * mux idle with every node at its rest level
 meas tran idle_max max v(atest) from=10n to=55n
@@ -162,13 +162,13 @@ meas tran w7_to when v(xdut.lo0)=0.6 rise=8 td=1205n
 meas tran atest7 avg v(atest) from=$&w7_from to=$&w7_to
 meas tran node7 avg v(vctrl) from=$&w7_from to=$&w7_to
 
-meas tran w0_from when v(xdut.lo0)=0.6 rise=1 td=1405n
-meas tran w0_to when v(xdut.lo0)=0.6 rise=8 td=1405n
+meas tran w0_from when v(xdut.lo0)=0.6 rise=1 td=1465n
+meas tran w0_to when v(xdut.lo0)=0.6 rise=8 td=1465n
 meas tran atest0 avg v(atest) from=$&w0_from to=$&w0_to
 meas tran node0 avg v(xdut.pk_out) from=$&w0_from to=$&w0_to
 
-meas tran w1_from when v(xdut.lo0)=0.6 rise=1 td=1555n
-meas tran w1_to when v(xdut.lo0)=0.6 rise=8 td=1555n
+meas tran w1_from when v(xdut.lo0)=0.6 rise=1 td=1615n
+meas tran w1_to when v(xdut.lo0)=0.6 rise=8 td=1615n
 meas tran atest1 avg v(atest) from=$&w1_from to=$&w1_to
 meas tran node1 avg v(xdut.pk_ref) from=$&w1_from to=$&w1_to
 
