@@ -16,7 +16,9 @@ testpath, mux scan and peak detector on rxfe
 * so that a swap of the two shows as an atest error. The vctrl slot runs
 * while the detector is read with the tone on. The bb_ip and vctrl slots are
 * long because the 10 pF on atest pulls the selected node, which recovers
-* only through its own source (the baseband pole, the 10 kohm vctrl feed).
+* only through its own source (the baseband pole, the 10 kohm vctrl feed),
+* and the pk_out slot because atest comes down from vctrl through a follower
+* that sinks only 5 uA.
 .param s2     = 60n
 .param s3     = 460n
 .param s4     = 580n
