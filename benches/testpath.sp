@@ -27,7 +27,7 @@ testpath, mux scan and peak detector on rxfe
 .param s7     = 860n
 .param s0     = 1260n
 .param s1     = 1520n
-.param s8     = 1670n
+.param s8     = 1640n
 
 * ----------------------------------------------------------------------------
 * Device
@@ -103,16 +103,16 @@ rpkrst  pkrsts  pk_rst  200
 * Run and figures
 * ----------------------------------------------------------------------------
 
-* Truncation-error tolerance of 30 against the default 7. At the default the
+* Truncation-error tolerance of 40 against the default 7. At the default the
 * ring's edges made 29 % of the timesteps fail and be retried, while every
 * figure here is a level averaged over whole LO periods.
-.option trtol=30
+.option trtol=40
 
 .control
 set num_threads=1
 save v(atest) v(xdut.pk_out) v(xdut.pk_ref) v(bb_ip) v(bb_in) v(bb_qp) v(bb_qn)
 +    v(xdut.mix_ip) v(vctrl) v(xdut.lo0)
-tran 0.1n 1670n 0 0.1n
+tran 0.1n 1640n 0 0.1n
 
 * mux idle with every node at its rest level
 meas tran idle_max max v(atest) from=10n to=55n
@@ -169,8 +169,8 @@ meas tran w0_to when v(xdut.lo0)=0.6 rise=8 td=1465n
 meas tran atest0 avg v(atest) from=$&w0_from to=$&w0_to
 meas tran node0 avg v(xdut.pk_out) from=$&w0_from to=$&w0_to
 
-meas tran w1_from when v(xdut.lo0)=0.6 rise=1 td=1615n
-meas tran w1_to when v(xdut.lo0)=0.6 rise=8 td=1615n
+meas tran w1_from when v(xdut.lo0)=0.6 rise=1 td=1585n
+meas tran w1_to when v(xdut.lo0)=0.6 rise=8 td=1585n
 meas tran atest1 avg v(atest) from=$&w1_from to=$&w1_to
 meas tran node1 avg v(xdut.pk_ref) from=$&w1_from to=$&w1_to
 
