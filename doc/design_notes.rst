@@ -353,6 +353,152 @@ ngspice's compose read a negative value after another as a subtraction, so
 the detector file went unwritten and one mismatch sample failed. The bench
 now sets the vector elements one at a time.
 
+4.7 Wire loads in the test path
+-------------------------------
+
+The peak detector and the mux carry the wire loads below, costed as in
+section 1.5. The detector's gate node divides the LNA signal against the
+100 fF input capacitor, so its run is kept to 10 um beside the follower.
+
+=============  ======  ======  =====  ============================================
+Node           Load    Run     Metal  Path
+=============  ======  ======  =====  ============================================
+en             3 fF    30 um   1      enable to the inverter and the four switches
+en_b           2 fF    20 um   1      inverter to the bias switch
+ib             2 fF    20 um   1      bias pin to its diode and the sinks
+pref           2 fF    20 um   1      follower bias mirror
+nsw1, mid      0.5 fF  5 um    1      local, each
+vb             4 fF    40 um   1      diode stack to the replica and input resistor
+gate           1 fF    10 um   1      input capacitor to the follower
+pk_out         3 fF    30 um   1      follower, sink, hold capacitor and reset
+pk_ref         3 fF    30 um   1      the same on the replica side
+sko, skr       0.5 fF  5 um    1      local, each
+sel_b          4 fF    40 um   1      each gate, inverter to both PMOS and shunt
+mux mid        2 fF    20 um   1      each gate, between the transmission gates
+mux in         1 fF    10 um   1      each gate, input to the first gate
+mux out        18 fF   200 um  2      past all eight gates to the pin
+=============  ======  ======  =====  ============================================
+
+The testpath bench gave the figures below without and with the loads of
+every block, on the bench of before section 4.8 (``signoff sim
+signoff/rxfe.toml testpath --corner CORNER --samples 0``, mixer core
+extracted, other blocks schematic). peak_low at ff_hot, the row nearest its
+limit, fell by 3 percent to 1.80 mV.
+
+==============  ===========  =======  =========  =========  =========
+Row             Limit        Corner   Without    With       Margin
+==============  ===========  =======  =========  =========  =========
+test_mux_path   at most 10   tt       1.402 mV   1.420 mV   8.580 mV
+test_mux_path                ff_hot   1.516 mV   1.523 mV   8.477 mV
+test_mux_idle   at most 5    tt       0.0678 mV  0.0678 mV  4.932 mV
+test_mux_idle                ff_hot   0.0374 mV  0.0374 mV  4.963 mV
+peak_low        at least 1   tt       3.225 mV   3.185 mV   2.185 mV
+peak_low                     ff_hot   1.853 mV   1.798 mV   0.798 mV
+peak_high       at least 30  tt       71.11 mV   70.35 mV   40.35 mV
+peak_high                    ff_hot   46.01 mV   45.38 mV   15.38 mV
+==============  ===========  =======  =========  =========  =========
+
+4.8 Testbench run time
+----------------------
+
+With the wire loads, one run of the testpath bench took 183 s of CPU at tt
+and 127 s at ff_hot, against 1.5 min in the CI budget. The ring runs through
+the whole sequence and sets the timestep (about 0.05 ns on average at tt,
+with 29 percent of the steps rejected and retried), so the run was shortened
+by a shorter sequence and a looser truncation-error tolerance. Every step of
+the sequence and every figure stays.
+
+The sequence was changed as follows.
+
+- The detector's zero pass, its reset and the reading with no tone, moved
+  from the vctrl slot into the bb_ip slot. pk_out minus pk_ref stays within
+  0.001 mV of its final value from 200 ns to the old reset at 1160 ns, at
+  tt and at ss_cold, so the reading at 405 ns is settled.
+- The vctrl slot moved behind mix_ip, so that it runs while the detector is
+  read with the -40 dBm and -25 dBm tones. The mux stood idle during those
+  passes before. The tone now starts at 860 ns instead of 1320 ns.
+- bb_qp and bb_qn get 90 ns slots, read 45 ns after the select, instead of
+  120 ns read at 65 ns. At tt their atest error settles within 0.1 mV by 20
+  and 44 ns after the select, and their errors stay below that of the worst
+  select at every corner.
+- pk_ref gets 120 ns read at 65 ns, instead of 150 ns read at 95 ns. Its
+  error falls by 0.003 mV/ns there at tt and stays below that of pk_out.
+- The pk_out slot grew from 200 ns to 260 ns. It now follows vctrl with no
+  idle gap, so atest starts about 30 mV higher (ss_cold) and must come down
+  through the follower's 5 uA sink. A 200 ns slot left its error at 1.72 mV
+  at ff_hot, against 1.52 mV before.
+- bb_ip, bb_in, mix_ip and vctrl keep their slots. bb_in read 20 ns
+  earlier gave 1.52 mV at tt, above the worst select. At ss_cold the
+  atest error of bb_ip and vctrl is still falling at the reading, by 0.05
+  to 0.07 mV/ns. The 10 pF on atest pulls the selected node, which then
+  recovers only through its own source, the baseband amplifier's 200 kHz
+  pole or the 10 kohm vctrl feed, while atest lags the node by only about
+  12 ns (error over slope). These slots are set by the node, not by the mux
+  near mid-rail.
+
+The vctrl select now falls within the -40 dBm pass. It lifts vctrl by about
+0.25 V (ss_cold) through the charge on atest, so the ring runs faster during
+that reading (seven periods in 24.9 ns against 26.6 ns at tt). The reading
+is an average over whole periods and moved by under 0.03 mV.
+
+The tolerance was chosen from trial runs of the same deck to 400 ns at tt,
+in plain ngspice on one thread. The table gives the CPU time per simulated
+nanosecond and the shift of the ring period over 50 periods.
+
+==========================  =======  ============
+Setting                     CPU      Ring period
+==========================  =======  ============
+default (trtol 7)           86 ms    reference
+trtol 10                    70 ms    +0.02 %
+trtol 20                    44 ms    +0.25 %
+trtol 20, tmax 0.2 ns       47 ms    +0.24 %
+trtol 30                    39 ms    +0.22 %
+reltol 1e-3                 32 ms    +0.37 %
+method gear                 102 ms   +0.05 %
+==========================  =======  ============
+
+The trials shared the machine with other runs, so their CPU times are good
+to about 15 percent. Every setting moved atest and bb_ip, averaged over 360
+to 395 ns, by under 0.03 mV. mix_ip moved by up to 0.5 mV, because it
+carries LO ripple and this fixed window does not span whole periods.
+
+The bench takes trtol 40. Over the whole sequence at ss_cold, trtol 30
+took 21,300 timesteps (accepted and rejected) against 27,500 at trtol 20
+and changed every figure (atest errors and detector readings) by under
+0.03 mV. At ff_cold, the slowest corner, trtol 40 took 23,600 timesteps and
+moved every figure by under 0.04 mV against trtol 30. reltol 2e-4 with
+trtol 30 took 19,500 timesteps there with the same figures, but reltol was
+left at the project's 1e-4, because it also sets the Newton tolerance of
+the levels that are read. A larger maximum step
+gives nothing, since the truncation error sets the step. The bench already
+saved only the ten vectors that its measures use, and the operating point
+(dynamic gmin stepping) takes under 2 s, so neither was changed.
+
+The figures and CPU times before and after are given below, from ``signoff
+sim signoff/rxfe.toml testpath --corner CORNER --samples 0`` with the wire
+loads of section 4.7 in both (mixer core extracted, other blocks
+schematic).
+
+==============  ===========  =======  =========  =========  =========
+Figure          Limit        Corner   Before     After      Margin
+==============  ===========  =======  =========  =========  =========
+test_mux_path   at most 10   tt       1.420 mV   1.442 mV   8.558 mV
+test_mux_path                ff_hot   1.523 mV   1.505 mV   8.495 mV
+test_mux_idle   at most 5    tt       0.0678 mV  0.0678 mV  4.932 mV
+test_mux_idle                ff_hot   0.0374 mV  0.0374 mV  4.963 mV
+peak_low        at least 1   tt       3.185 mV   3.174 mV   2.174 mV
+peak_low                     ff_hot   1.798 mV   1.805 mV   0.805 mV
+peak_high       at least 30  tt       70.35 mV   70.36 mV   40.36 mV
+peak_high                    ff_hot   45.38 mV   45.44 mV   15.44 mV
+CPU time                     tt       183 s      66 s
+CPU time                     ff_hot   127 s      54 s
+==============  ===========  =======  =========  =========  =========
+
+At the other corners one run took 66 s (ss_cold), 80 s (ff_cold, the
+slowest) and 56 s (ss_hot), and every row was met (Receive Front End
+Verification, section 2.3). Before the pk_ref slot was cut and trtol raised
+from 30 to 40, ff_cold took 93 s.
+
 5 Receiver Bench
 ================
 

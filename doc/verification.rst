@@ -54,48 +54,65 @@ that one gate alone would need, so the pair has the on resistance of one
 The follower offset between pk_out and pk_ref spreads by about 16 mV
 (1 sigma) with mismatch, against a signal of 1.8 to 4.4 mV at -40 dBm.
 Every detector figure is therefore a reading with the tone less a reading
-taken with no tone, after a reset of its own. The testbench follows the
-sequence below, which the production test must also follow.
+taken with no tone, after a reset of its own. The production test must read
+the detector the same way. The testbench interleaves the detector passes
+with the mux selects, in the sequence below. Each reading is the mean over
+seven VCO periods, and the times given are those of the tt run.
 
-=====  ============  ======================================
+=====  ============  ================================================
 Step   Time (ns)     Action
-=====  ============  ======================================
+=====  ============  ================================================
 1      6             pk_en asserted
-2      1160 to 1180  pk_rst pulse, no tone
-3      1269 to 1297  zero reading, pk_zero_mv
-4      1320          -40 dBm tone applied
-5      1330 to 1350  pk_rst pulse
-6      1438 to 1466  -40 dBm reading, pk_low_mv
-7      1490          -25 dBm tone applied
-8      1500 to 1520  pk_rst pulse
-9      1607 to 1636  -25 dBm reading, pk_high_mv
-=====  ============  ======================================
+2      10 to 55      every select low, atest_idle_mv
+3      62 to 457     bb_ip selected, read 407 to 434
+4      300 to 320    pk_rst pulse, no tone
+5      407 to 434    zero reading, pk_zero_mv
+6      462 to 577    bb_in selected, read 525 to 552
+7      582 to 667    bb_qp selected, read 628 to 655
+8      672 to 757    bb_qn selected, read 715 to 742
+9      762 to 857    mix_ip selected, read 807 to 833
+10     860           -40 dBm tone applied
+11     862 to 1257   vctrl selected, read 1205 to 1232
+12     870 to 890    pk_rst pulse
+13     976 to 1001   -40 dBm reading, pk_low_mv
+14     1030          -25 dBm tone applied
+15     1040 to 1060  pk_rst pulse
+16     1149 to 1175  -25 dBm reading, pk_high_mv
+17     1262 to 1517  pk_out selected, read 1468 to 1495
+18     1522 to 1637  pk_ref selected, read 1587 to 1614
+=====  ============  ================================================
 
-Each reading is the mean of pk_out minus pk_ref over seven VCO periods (the
-times given are at tt), and
-pk_low_mv and pk_high_mv are printed after the zero is taken away.
+pk_low_mv and pk_high_mv are printed after the zero is taken away, and
+atest_error_mv is the worst difference between atest and the selected node
+over steps 3 to 18. The bb_ip, vctrl and pk_out selects are long because
+the 10 pF pin load pulls the selected node, which recovers only through its
+own source. The sequence was shortened to this form from one of 2010 ns
+(Receive Front End Design Notes, section 4.8), and one run takes 54 to
+80 s of CPU.
 
 2.3 Results at the Sign-off Corners
 -----------------------------------
 
-The testpath bench gave the figures below, from ``signoff sim
-signoff/rxfe.toml testpath -j 1 --corner CORNER --samples 0 --out
-build/crossings_work/tp6_CORNER``. Every row was met.
+The testpath bench gave the figures below with the wire loads of every
+block, from ``signoff sim signoff/rxfe.toml testpath --corner CORNER
+--samples 0``. Every row was met. The last column is the CPU time of the
+run on one thread.
 
-=========  ===============  ===============  ===========  ==========  ==========
-Corner     atest_error_mv   atest_idle_mv    pk_zero_mv   pk_low_mv   pk_high_mv
-=========  ===============  ===============  ===========  ==========  ==========
+=========  ===============  ===============  ===========  ==========  ===========  ========
+Corner     atest_error_mv   atest_idle_mv    pk_zero_mv   pk_low_mv   pk_high_mv   CPU
+=========  ===============  ===============  ===========  ==========  ===========  ========
 Limit      at most 10       at most 5                     at least 1  at least 30
-tt         1.422            0.06781          0.0002238    3.223       70.98
-ss_hot     2.646            0.04926          0.0001294    3.458       76.15
-ss_cold    5.703            0.04795          0.0003961    4.364       88.33
-ff_cold    1.089            0.09295          0.0004355    2.675       60.04
-ff_hot     1.517            0.03741          0.0001929    1.857       46.03
-=========  ===============  ===============  ===========  ==========  ==========
+tt         1.442            0.06781          0.0001459    3.174       70.36        66 s
+ss_hot     2.668            0.04925          0.0001168    3.421       75.61        56 s
+ss_cold    5.564            0.04794          0.0003004    4.282       87.75        66 s
+ff_cold    1.156            0.09295          0.0002831    2.630       59.33        80 s
+ff_hot     1.505            0.03740          0.0001697    1.805       45.44        54 s
+=========  ===============  ===============  ===========  ==========  ===========  ========
 
-The worst atest_error_mv, at ss_cold, is the vctrl select, where atest
-settles from mix_ip near 1.23 V to vctrl near 0.91 V through gates close to
-threshold.
+The worst atest_error_mv, at ss_cold, is the vctrl select. The 10 pF pin
+load lifts vctrl by about 0.25 V when it is selected, and vctrl then
+recovers through its 10 kohm feed, which atest follows with a lag of about
+12 ns.
 
 2.4 Mismatch
 ------------
