@@ -48,8 +48,8 @@ at 1.51 V. Each gate of the pair is 16/64 um (NMOS/PMOS), twice the width
 that one gate alone would need, so the pair has the on resistance of one
 8/32 um gate.
 
-2.2 Peak Detector Reading
--------------------------
+2.2 Test Sequence
+-----------------
 
 The follower offset between pk_out and pk_ref spreads by about 16 mV
 (1 sigma) with mismatch, against a signal of 1.8 to 4.4 mV at -40 dBm.
@@ -118,18 +118,19 @@ recovers through its 10 kohm feed, which atest follows with a lag of about
 ------------
 
 Ten fixed-seed mismatch samples at tt were run with ``signoff sim
-signoff/rxfe.toml testpath -j 3 --corner tt --samples 10 --out
-build/crossings_work/tp_mc``. They are held by the rows peak_low_mismatch
-and peak_high_mismatch, and every sample met both. The spread is given
-below.
+signoff/rxfe.toml testpath --corner tt --samples 10 -j 2``, on the sequence
+and wire loads of sections 2.2 and 2.3. They are held by the rows
+peak_low_mismatch and peak_high_mismatch, and every sample met both. The
+spread is given below. The 11 runs took 691 s of CPU, 63 s a run.
 
-===========  ==========  =========  ========  =======
-Figure       Least       Greatest   Mean      Sigma
-===========  ==========  =========  ========  =======
-pk_zero_mv   -42.57      21.19      -4.06     16.63
-pk_low_mv    2.960       3.451      3.164     0.153
-pk_high_mv   66.11       74.71      69.78     2.68
-===========  ==========  =========  ========  =======
+==============  ==========  =========  ========  =======
+Figure          Least       Greatest   Mean      Sigma
+==============  ==========  =========  ========  =======
+pk_zero_mv      -42.57      21.19      -4.06     16.63
+pk_low_mv       2.927       3.430      3.125     0.156
+pk_high_mv      65.54       74.08      69.17     2.67
+atest_error_mv  1.248       1.935      1.471     0.235
+==============  ==========  =========  ========  =======
 
 3 Crossings
 ===========
