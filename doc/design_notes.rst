@@ -118,6 +118,12 @@ gm_saturation    at least 0 V             0.1624 V     0.1625 V     0.1625 V
 tail_saturation  at least 0 V             0.0751 V     0.0751 V     0.0751 V
 ===============  =======================  ===========  ===========  ========
 
+With the loads the receiver was also run at 434 MHz at ff_hot and ss_hot,
+where the sign-off put the lowest conversion gain and the lowest gm
+saturation margin. Every row was met. ff_hot gave 45.31 dB of conversion
+gain, 10.26 dB of noise figure and 0.0503 V of tail margin, and ss_hot gave
+0.0730 V of gm margin.
+
 2 VCO
 =====
 
