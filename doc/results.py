@@ -32,7 +32,8 @@ def benches(config):
     """Bench of every row, from a configuration and the limits it includes."""
     found = {}
     text = tomllib.loads((ROOT / config).read_text())
-    for name in (config, text["include"]):
+    included = text["include"] if isinstance(text["include"], list) else [text["include"]]
+    for name in [config, *included]:
         for row in tomllib.loads((ROOT / name).read_text()).get("spec", []):
             found[row["name"]] = row["figure"].split(".")[0]
     return found
