@@ -7,9 +7,11 @@
 Each REPORT is build/signoff/NAME/report.json of a whole `signoff run` of
 one configuration, and RUN names those runs in the text. The tables between
 the results markers of README.md are replaced, one for each configuration.
+The netlist of each row is read from the cells.spice of every run of its
+bench (spec/BENCH/RUN/cells.spice beside the report), so a run folder whose
+bench runs lack it is refused.
 """
 
-import csv
 import json
 import re
 import sys
@@ -22,11 +24,16 @@ STOP = "<!-- end of results -->"
 MEASURED = re.compile(r"^(?P<value>[-+0-9.eE]+) ?(?P<unit>[^(]*?) ?\((?P<limit>[^)]*)\) at (?P<where>[^;]+)")
 
 
+class ResultsError(RuntimeError):
+    pass
+
+
 def benches(config):
     """Bench of every row, from a configuration and the limits it includes."""
     found = {}
     text = tomllib.loads((ROOT / config).read_text())
-    for name in (config, text["include"]):
+    included = text["include"] if isinstance(text["include"], list) else [text["include"]]
+    for name in [config, *included]:
         for row in tomllib.loads((ROOT / name).read_text()).get("spec", []):
             found[row["name"]] = row["figure"].split(".")[0]
     return found
@@ -79,34 +86,124 @@ def rows(report, netlists, config):
     for note in report["checks"]["spec"].get("notes", []):
         match = re.match(r"^stretch row (\S+), (.*)$", note)
         if match:
-            yield match[1], "stretch", "", "", "model", match[2], bench.get(match[1], "")
+            netlist = source(bench.get(match[1]), netlists[match[1]]) if match[1] in netlists else "model"
+            yield match[1], "stretch", "", "", netlist, match[2], bench.get(match[1], "")
 
 
-def netlist_label(label, drawn):
-    """Netlist words of values.csv in the README's terms.
+# ----------------------------------------------------------------------------
+# Netlist of each row
+# ----------------------------------------------------------------------------
 
-    In a configuration of kind models values.csv says schematic for every
-    row, while each cell with a layout is simulated from its extraction, so
-    the label names those cells.
+# benches that simulate no netlist, so their runs hold no cells.spice
+NO_NETLIST = ("logic", "flow")
+
+CELLS_TITLE = re.compile(r"^\* The cells of bench (?P<bench>\S+)$")
+CELL_TITLE = re.compile(r"^\* (?P<cell>[A-Za-z_]\w*)(?:, (?P<source>.+))?$")
+EXTRACTED = "extracted by Magic"
+
+
+def read_cells(path):
+    """Bench name and {cell: extracted} of one run's cells.spice.
+
+    signoff writes a comment line before each cell's subcircuits, which
+    ends in ", extracted by Magic" where the cell came from its layout.
+    Helper subcircuits (vco_stage) sit under the cell that uses them.
     """
-    if label == "layout":
-        return "extracted"
-    if label == "schematic" and drawn:
-        return f"{', '.join(drawn)} extracted, other blocks schematic"
-    return label
+    try:
+        lines = [line.strip() for line in Path(path).read_text().splitlines()]
+    except (OSError, UnicodeDecodeError) as error:
+        raise ResultsError(f"cannot read {path}: {error}") from None
+    title = CELLS_TITLE.match(lines[0]) if lines else None
+    if title is None:
+        raise ResultsError(f"{path} does not begin with the bench that holds its cells")
 
+    cells, defined = {}, {}
+    cell, inside = None, None
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.lower().split()
+        if inside is None and CELL_TITLE.match(line):
+            match = CELL_TITLE.match(line)
+            if match["source"] not in (None, EXTRACTED):
+                raise ResultsError(f"{path} line {number}: unknown source {match['source']!r}")
+            cell = match["cell"]
+            if cell in cells:
+                raise ResultsError(f"{path} line {number}: {cell} given twice")
+            cells[cell] = match["source"] == EXTRACTED
+            defined[cell] = False
+        elif words[:1] == [".subckt"]:
+            if inside is not None:
+                raise ResultsError(f"{path} line {number}: subcircuit opened inside {inside}")
+            if cell is None or len(words) < 2:
+                raise ResultsError(f"{path} line {number}: subcircuit outside a cell")
+            inside = words[1]
+            defined[cell] = defined[cell] or inside == cell
+        elif words[:1] == [".ends"]:
+            if inside is None:
+                raise ResultsError(f"{path} line {number}: .ends with no subcircuit")
+            inside = None
+    if inside is not None:
+        raise ResultsError(f"{path} ends inside subcircuit {inside}")
+    if not cells:
+        raise ResultsError(f"{path} names no cell")
+    missing = [name for name, found in defined.items() if not found]
+    if missing:
+        raise ResultsError(f"{path} has no subcircuit for {', '.join(missing)}")
+    return title["bench"], cells
+
+
+def netlist_words(cells):
+    """Netlist column for one set of cells, naming those Magic extracted."""
+    extracted = sorted(name for name, drawn in cells.items() if drawn)
+    if not extracted:
+        return "schematic"
+    return "extracted " + " and ".join(extracted)
+
+
+def bench_netlist(folder, bench):
+    """Netlist words of a bench, from the cells.spice of each of its runs."""
+    runs = sorted(path for path in (Path(folder) / "spec" / bench).glob("*") if path.is_dir())
+    if not runs:
+        raise ResultsError(f"{folder} holds no run of bench {bench}")
+    labels = set()
+    for run in runs:
+        path = run / "cells.spice"
+        if not path.exists():
+            raise ResultsError(f"run {run} has no cells.spice")
+        named, cells = read_cells(path)
+        if named != bench:
+            raise ResultsError(f"{path} holds the cells of bench {named}, not {bench}")
+        labels.add(netlist_words(cells))
+    if len(labels) > 1:
+        raise ResultsError(f"runs of bench {bench} simulated different netlists: {', '.join(sorted(labels))}")
+    return labels.pop()
+
+
+def row_netlists(report, folder, config):
+    """Netlist words of every measured row, keyed by row."""
+    bench = benches(config)
+    spec = report["checks"]["spec"]
+    measured = [item["name"] for item in spec["items"] if MEASURED.match(item["text"])]
+    measured += [match[1] for match in (re.match(r"^stretch row (\S+), ", note) for note in spec.get("notes", []))
+                 if match]
+    found, netlists = {}, {}
+    for row in measured:
+        name = bench.get(row)
+        if name is None or name in NO_NETLIST:
+            continue
+        if name not in found:
+            found[name] = bench_netlist(folder, name)
+        netlists[row] = found[name]
+    return netlists
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
 
 def table(report_path):
     report = json.loads(report_path.read_text())
     config = f"signoff/{report['name']}.toml"
-    drawn_cells = [cell["name"] for cell in tomllib.loads((ROOT / config).read_text()).get("cell", [])
-             if cell.get("layout")]
-    netlists = {}
-    values = report_path.parent / "spec" / "values.csv"
-    if values.exists():
-        with open(values) as handle:
-            for line in csv.DictReader(handle):
-                netlists[line["row"]] = netlist_label(line["netlist"], drawn_cells)
+    netlists = row_netlists(report, report_path.parent, config)
     lines = [f"Configuration {config}, verdict {report['verdict']}:", "",
              "| Row | Limit | Worst | Where | Netlist | Status | Run |",
              "|---|---|---|---|---|---|---|"]
@@ -120,12 +217,16 @@ def main():
         sys.exit(__doc__)
     lines = [START, "",
              f"The tables below give every row of the sign-off, from {sys.argv[1]}.",
-             "Worst is the value nearest its limit over every corner, channel and sample,",
-             "Netlist says whether it came from the schematic or the extracted layout,",
-             "and Run names the bench or check that printed it.",
+             "Worst is the value nearest its limit over every corner, channel and sample.",
+             "Netlist names the cells that the row's bench simulated from their Magic extraction,",
+             "as the cells.spice of its runs gives them, and every other cell came from its schematic.",
+             "Run names the bench or check that printed it.",
              ""]
-    for path in sys.argv[2:]:
-        lines += table(Path(path))
+    try:
+        for path in sys.argv[2:]:
+            lines += table(Path(path))
+    except (OSError, KeyError, json.JSONDecodeError, ResultsError) as error:
+        sys.exit(f"results: {error}")
     lines += [STOP]
 
     readme = ROOT / "README.md"
