@@ -59,8 +59,10 @@ vpkrst  pk_rst   vss      0
 * wire loads as in rxfe
 clna    lna_out  vss      15f
 cgp     gp       vss      5f
+cgn     gn       vss      5f
 csp     sp       vss      5f
 csn     sn       vss      5f
+ctail   tail     vss      5f
 cmip    mix_ip   vss      10f
 cmin    mix_in   vss      10f
 cmqp    mix_qp   vss      10f
