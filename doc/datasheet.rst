@@ -437,8 +437,9 @@ items below were not verified by the sign-off, or were verified only in part.
 - Mismatch was run with ten fixed-seed samples at tt only. The baseband
   offsets with mismatch are recorded in section 4 of Receive Front End
   Verification and are held by no row.
-- Only mixer_core is drawn. The wiring between the other blocks is an
-  estimate of wire loads in the top level.
+- Only mixer_core is drawn. The other blocks carry estimated wire loads
+  on their own nodes, and the runs between blocks are estimated in the top
+  level.
 - The testpath bench resets the detector for 20 ns and reads it about
   90 ns later. The controller's own timing (pk_rst for 320 ns, atest read
   5.12 us later, then the same for pk_ref) was simulated once outside CI,
