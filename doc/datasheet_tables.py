@@ -224,19 +224,16 @@ def grid(header, lines, widths):
     return text
 
 
-def source_of(bench, config):
-    """Netlist words for a bench's figures in one configuration."""
+def source_of(folder, bench):
+    """Netlist words for a bench's figures, from the cells.spice of its runs."""
     if bench in SOURCES:
         return SOURCES[bench]
-    text = tomllib.loads((ROOT / config).read_text())
-    limits = tomllib.loads((ROOT / text["include"]).read_text())
-    drawn = [cell["name"] for cell in text.get("cell", []) if cell.get("layout")]
-    if limits.get("kind") == "analog":
-        drawn = text.get("library", {}).get("cells", [])
-        return f"the extracted {', '.join(drawn)} with its bench neighbours as schematics"
-    if drawn:
-        return f"the extracted {', '.join(drawn)} and the schematics of every other block"
-    return "the schematics"
+    if not (Path(folder) / "spec" / bench).is_dir():
+        return "no run of that bench"
+    netlist = results.bench_netlist(folder, bench)
+    if netlist == "schematic":
+        return "the schematics"
+    return f"the {netlist} and the schematics of the other blocks in its bench"
 
 
 def configuration_of(folder, report, given):
@@ -269,7 +266,7 @@ def configuration_tables(folder, given=None):
 
     text = []
     for bench, rows in groups.items():
-        source = source_of(bench, config)
+        source = source_of(folder, bench)
         lines = []
         for row in rows:
             points = by_row.get(row["name"], [])
@@ -315,7 +312,7 @@ def noise_table(folder, config):
         least, typical, greatest, place, _ = spread(points)
         lines.append([words, number(least), number(typical), number(greatest), place])
     return ["The noise figure splits into the shares below, each F - 1 in units of the source, "
-            f"from the receiver runs without mismatch, taken from {source_of('receiver', config)}.",
+            f"from the receiver runs without mismatch, taken from {source_of(folder, 'receiver')}.",
             "", *grid(["Contributor", "Min", "Typ", "Max", "Largest at"], lines, [46, 9, 9, 9, 22]), ""]
 
 

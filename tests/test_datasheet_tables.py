@@ -99,3 +99,18 @@ def test_configuration_from_report_or_given(tmp_path):
     assert configuration_of(tmp_path, None, "signoff/rxfe.toml") == "signoff/rxfe.toml"
     with pytest.raises(TableError):
         configuration_of(tmp_path, None, None)
+
+
+def test_source_names_the_extracted_cells(tmp_path):
+    from datasheet_tables import source_of
+    cases = Path(__file__).resolve().parent / "cases"
+    for bench, case in (("receiver", "cells_extracted.spice"), ("lna", "cells_schematic.spice")):
+        run = tmp_path / "spec" / bench / "tt"
+        run.mkdir(parents=True)
+        (run / "cells.spice").write_text((cases / case).read_text())
+    assert source_of(tmp_path, "receiver").startswith("the extracted mixer_core and")
+    assert source_of(tmp_path, "lna") == "the schematics"
+    assert source_of(tmp_path, "tuning") == "no run of that bench"
+    (tmp_path / "spec" / "vco" / "tt").mkdir(parents=True)
+    with pytest.raises(Exception, match="no cells.spice"):
+        source_of(tmp_path, "vco")
