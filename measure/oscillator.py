@@ -77,6 +77,34 @@ def cycle_mean(t, v, reference, level=0.0):
     return float(area / (marks[-1] - marks[0]))
 
 
+def band_gain(controls, frequencies, low, high):
+    """Steepest slope of a stepped tuning curve over the steps that cross
+    the band from low to high, in frequency per unit of control."""
+    controls = np.asarray(controls, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if controls.ndim != 1 or controls.shape != frequencies.shape:
+        raise MeasureError("controls and frequencies differ in shape")
+    if len(controls) < 2:
+        raise MeasureError("too few steps")
+    if not (np.all(np.isfinite(controls)) and np.all(np.isfinite(frequencies))):
+        raise MeasureError("nan or inf in the tuning curve")
+    if np.any(np.diff(controls) <= 0):
+        raise MeasureError("controls do not increase")
+    if not low < high:
+        raise MeasureError("empty band")
+
+    slopes = []
+    for k in range(len(controls) - 1):
+        bottom, top = sorted(frequencies[k:k + 2])
+        if bottom <= high and top >= low:
+            slopes.append((frequencies[k + 1] - frequencies[k]) / (controls[k + 1] - controls[k]))
+    if not slopes:
+        raise MeasureError("the tuning curve never crosses the band")
+    if min(slopes) <= 0:
+        raise MeasureError("the tuning curve falls within the band")
+    return max(slopes)
+
+
 # ----------------------------------------------------------------------------
 # Start-up
 # ----------------------------------------------------------------------------

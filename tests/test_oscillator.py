@@ -7,7 +7,7 @@ import os
 import numpy as np
 import pytest
 
-from measure.oscillator import crossings, cycle_mean, frequency, shape, start_time, worst_shape
+from measure.oscillator import band_gain, crossings, cycle_mean, frequency, shape, start_time, worst_shape
 from measure.wave import MeasureError, column, read_table
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
@@ -184,3 +184,58 @@ def test_nan_fails():
     v[100] = np.nan
     with pytest.raises(MeasureError):
         shape(T, v)
+
+
+# ----------------------------------------------------------------------------
+# Gain across the band
+# ----------------------------------------------------------------------------
+
+STEPS = np.round(np.arange(0.3, 1.51, 0.1), 2)
+
+
+def test_band_gain_of_a_straight_curve():
+    assert band_gain(STEPS, 100.0 + 150.0 * STEPS, 201, 217) == pytest.approx(150.0, rel=1e-9)
+
+
+def curve_through_band(before, after):
+    """Curve at 209 MHz on step 6, with the given slopes into and out of it
+    and 50 MHz/V elsewhere."""
+    curve = np.empty(len(STEPS))
+    curve[6] = 209.0
+    curve[5] = curve[6] - 0.1 * before
+    curve[7] = curve[6] + 0.1 * after
+    for k in range(4, -1, -1):
+        curve[k] = curve[k + 1] - 5.0
+    for k in range(8, len(STEPS)):
+        curve[k] = curve[k - 1] + 5.0
+    return curve
+
+
+def test_band_gain_takes_the_steeper_step_in_either_order():
+    assert band_gain(STEPS, curve_through_band(100.0, 300.0), 201, 217) == pytest.approx(300.0, rel=1e-9)
+    assert band_gain(STEPS, curve_through_band(300.0, 100.0), 201, 217) == pytest.approx(300.0, rel=1e-9)
+
+
+def test_band_gain_ignores_steps_outside_the_band():
+    curve = np.where(STEPS < 0.75, 150.0 + 100.0 * STEPS, 150.0 + 100.0 * STEPS + 400.0 * (STEPS - 0.75))
+    assert band_gain(STEPS, curve, 201, 217) == pytest.approx(100.0, rel=1e-9)
+
+
+def test_band_gain_fails_when_the_band_is_missed():
+    with pytest.raises(MeasureError):
+        band_gain(STEPS, 100.0 + 50.0 * STEPS, 201, 217)
+
+
+def test_band_gain_fails_on_a_falling_curve():
+    with pytest.raises(MeasureError):
+        band_gain(STEPS, 400.0 - 150.0 * STEPS, 201, 217)
+
+
+def test_band_gain_fails_on_garbled_input():
+    curve = 100.0 + 150.0 * STEPS
+    with pytest.raises(MeasureError):
+        band_gain(STEPS[:-1], curve, 201, 217)
+    with pytest.raises(MeasureError):
+        band_gain(STEPS, np.where(STEPS > 0.6, np.nan, curve), 201, 217)
+    with pytest.raises(MeasureError):
+        band_gain(STEPS[::-1], curve, 201, 217)
