@@ -79,12 +79,12 @@ set wr_vecnames
 save v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) i(vivco)
 
 * supply ramp at both control ends
-tran 10p 250n
-wrdata vco_ramp_low.txt v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7)
+tran 20p 110n
+wrdata vco_ramp_low.txt v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) i(vivco)
 
 alterparam vc=1.5
 reset
-tran 10p 250n
+tran 20p 110n
 wrdata vco_ramp_high.txt v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) i(vivco)
 
 * both latched patterns at both control ends, supply up
@@ -93,24 +93,24 @@ alterparam vc=0.3
 alterparam odd=1
 alterparam even=0
 reset
-tran 10p 150n
+tran 20p 90n
 wrdata vco_latch_low_a.txt v(lo0) v(lo4)
 
 alterparam odd=0
 alterparam even=1
 reset
-tran 10p 150n
+tran 20p 90n
 wrdata vco_latch_low_b.txt v(lo0) v(lo4)
 
 alterparam vc=1.5
 reset
-tran 10p 150n
+tran 20p 90n
 wrdata vco_latch_high_b.txt v(lo0) v(lo4)
 
 alterparam odd=1
 alterparam even=0
 reset
-tran 10p 150n
+tran 20p 90n
 wrdata vco_latch_high_a.txt v(lo0) v(lo4)
 .endc
 
