@@ -8,13 +8,14 @@
 
 .subckt vco_stage inp inn outp outn vring vdd vss
 
-* Input inverters. The long channel lifts the starved rail and so the LO high
-* level. The NMOS is kept narrow because a strong pull-down drags the LO mean,
-* and with it the high level at 1.5 V, down.
+* Input inverters. The long NMOS lifts the starved rail and so the LO high
+* level, and it is kept narrow because a strong pull-down drags the LO mean,
+* and with it the high level at 1.5 V, down. The PMOS at l = 0.5 um sets the
+* top of the range with slow devices and low passives.
 xnip    outn  inp   vss   vss   sky130_fd_pr__nfet_01v8 w=3   l=0.6 nf=1  ad=0.87  as=0.87  pd=6.58   ps=6.58
-xpip    outn  inp   vring vdd   sky130_fd_pr__pfet_01v8 w=12  l=0.6 nf=2  ad=1.74  as=3.48  pd=12.58  ps=25.16
+xpip    outn  inp   vring vdd   sky130_fd_pr__pfet_01v8 w=12  l=0.5 nf=2  ad=1.74  as=3.48  pd=12.58  ps=25.16
 xnin    outp  inn   vss   vss   sky130_fd_pr__nfet_01v8 w=3   l=0.6 nf=1  ad=0.87  as=0.87  pd=6.58   ps=6.58
-xpin    outp  inn   vring vdd   sky130_fd_pr__pfet_01v8 w=12  l=0.6 nf=2  ad=1.74  as=3.48  pd=12.58  ps=25.16
+xpin    outp  inn   vring vdd   sky130_fd_pr__pfet_01v8 w=12  l=0.5 nf=2  ad=1.74  as=3.48  pd=12.58  ps=25.16
 
 * Latch. A latch at a quarter of the inverter size left the p = n state stable
 * at ss_hot and vctrl = 1.5 V. This one makes it unstable at every corner and
@@ -42,18 +43,30 @@ xs4     r2    r6    r3    r7    vring vdd   vss   vco_stage
 * Control current
 * ----------------------------------------------------------------------------
 
-* Floor of 50 uA from the 10 uA pin sets the frequency at vctrl = 0.3 V.
-* The LO edge is set by the RC and shrinks in degrees with the frequency,
-* so a lower floor loses the edge limit with slow transistors and low RC.
+* Floor of 21.25 uA from the 10 uA pin. Most of the current at vctrl = 0.3 V
+* is this fixed floor, which keeps the low end close from corner to corner.
 xnref   ib    ib    vss   vss   sky130_fd_pr__nfet_01v8 w=8   l=1   nf=4  ad=1.16  as=1.74  pd=9.16   ps=13.74
-xnfloor pd    ib    vss   vss   sky130_fd_pr__nfet_01v8 w=40  l=1   nf=20 ad=5.8   as=6.38  pd=45.8   ps=51.04
+xnfloor pd    ib    vss   vss   sky130_fd_pr__nfet_01v8 w=17  l=1   nf=17 ad=2.61  as=2.61  pd=23.22  ps=23.22
 
-* V-to-I, off below about 0.5 V. The degeneration keeps the tuning curve
-* smooth up to 1.5 V, where the ring itself starts to limit the frequency.
-xnvc    pd    vctrl sv    vss   sky130_fd_pr__nfet_01v8 w=20  l=0.5 nf=2  ad=2.9   as=5.8   pd=20.58  ps=41.16
-xrvc    sv    vss   vss   sky130_fd_pr__res_high_po w=1.41 l=28.65
+* Offset reference, two NMOS diodes at 20 uA near 1.5 V
+xnvr    pvr   ib    vss   vss   sky130_fd_pr__nfet_01v8 w=16  l=1   nf=8  ad=2.32  as=2.9   pd=18.32  ps=22.9
+xpvr    pvr   pvr   vdd   vdd   sky130_fd_pr__pfet_01v8 w=8   l=1   nf=2  ad=1.16  as=2.32  pd=8.58   ps=17.16
+xpvo    vref  pvr   vdd   vdd   sky130_fd_pr__pfet_01v8 w=8   l=1   nf=2  ad=1.16  as=2.32  pd=8.58   ps=17.16
+xnd1    vref  vref  vmid  vss   sky130_fd_pr__nfet_01v8 w=8   l=1   nf=4  ad=1.16  as=1.74  pd=9.16   ps=13.74
+xnd2    vmid  vmid  vss   vss   sky130_fd_pr__nfet_01v8 w=8   l=1   nf=4  ad=1.16  as=1.74  pd=9.16   ps=13.74
 
-* 1:8 mirror onto the rail, wide so that the rail reaches 1.6 V at 1.71 V
+* V-to-I. The divider halves vctrl onto vref, so the gate sits at about
+* vctrl / 2 + 0.75 V and the device conducts from 0.3 V while its source stays
+* low enough for the mirror up to 1.5 V. The divider draws up to 3 uA from
+* vctrl, which moves the pin by 30 mV behind the 10 kohm source.
+xra     vctrl g     vss   sky130_fd_pr__res_high_po w=0.35 l=215
+xrb     g     vref  vss   sky130_fd_pr__res_high_po w=0.35 l=215
+xnvc    pd    g     sv    vss   sky130_fd_pr__nfet_01v8 w=16  l=1   nf=8  ad=2.32  as=2.9   pd=18.32  ps=22.9
+xrvc    sv    vss   vss   sky130_fd_pr__res_high_po w=1.41 l=49
+
+* 1:8 mirror onto the rail. An LVT mirror linearised the top of the range
+* but spread the low end by 1.5 times between the fast hot and slow cold
+* crossings, so the mirror stays standard Vt.
 xpd     pd    pd    vdd   vdd   sky130_fd_pr__pfet_01v8 w=40  l=0.5 nf=10 ad=5.8   as=6.96  pd=42.9   ps=51.48
 xpring  vring pd    vdd   vdd   sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=80 ad=46.4  as=47.56 pd=343.2  ps=351.78
 
@@ -61,10 +74,11 @@ xpring  vring pd    vdd   vdd   sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=80 ad=46.
 * LO rounding
 * ----------------------------------------------------------------------------
 
-* About 10 kohm into 40 fF plus the switch gates and bus (near 1 ns). The
+* About 10 kohm into 50 fF plus the switch gates and bus (near 1 ns). The
 * latch alone leaves the 10 to 90 percent edge near 50 degrees, so every phase
-* is low-pass filtered to hold the LO top and edge limits. A larger capacitor
-* cost LO high level at 1.5 V with fast transistors and high RC.
+* is low-pass filtered to hold the LO top and edge limits. The edge is
+* shortest at vctrl = 0.3 V with slow devices and low RC, and a larger
+* capacitor costs LO high level at 1.5 V with fast devices and high RC.
 xrf0    r0    lo0   vss   sky130_fd_pr__res_high_po w=1.41 l=42.75
 xrf1    r1    lo1   vss   sky130_fd_pr__res_high_po w=1.41 l=42.75
 xrf2    r2    lo2   vss   sky130_fd_pr__res_high_po w=1.41 l=42.75
@@ -74,13 +88,47 @@ xrf5    r5    lo5   vss   sky130_fd_pr__res_high_po w=1.41 l=42.75
 xrf6    r6    lo6   vss   sky130_fd_pr__res_high_po w=1.41 l=42.75
 xrf7    r7    lo7   vss   sky130_fd_pr__res_high_po w=1.41 l=42.75
 
-xcf0    lo0   vss         sky130_fd_pr__cap_mim_m3_1 w=4.5  l=4.5
-xcf1    lo1   vss         sky130_fd_pr__cap_mim_m3_1 w=4.5  l=4.5
-xcf2    lo2   vss         sky130_fd_pr__cap_mim_m3_1 w=4.5  l=4.5
-xcf3    lo3   vss         sky130_fd_pr__cap_mim_m3_1 w=4.5  l=4.5
-xcf4    lo4   vss         sky130_fd_pr__cap_mim_m3_1 w=4.5  l=4.5
-xcf5    lo5   vss         sky130_fd_pr__cap_mim_m3_1 w=4.5  l=4.5
-xcf6    lo6   vss         sky130_fd_pr__cap_mim_m3_1 w=4.5  l=4.5
-xcf7    lo7   vss         sky130_fd_pr__cap_mim_m3_1 w=4.5  l=4.5
+xcf0    lo0   vss         sky130_fd_pr__cap_mim_m3_1 w=5    l=5
+xcf1    lo1   vss         sky130_fd_pr__cap_mim_m3_1 w=5    l=5
+xcf2    lo2   vss         sky130_fd_pr__cap_mim_m3_1 w=5    l=5
+xcf3    lo3   vss         sky130_fd_pr__cap_mim_m3_1 w=5    l=5
+xcf4    lo4   vss         sky130_fd_pr__cap_mim_m3_1 w=5    l=5
+xcf5    lo5   vss         sky130_fd_pr__cap_mim_m3_1 w=5    l=5
+xcf6    lo6   vss         sky130_fd_pr__cap_mim_m3_1 w=5    l=5
+xcf7    lo7   vss         sky130_fd_pr__cap_mim_m3_1 w=5    l=5
+
+* 100 kohm pull-ups lift the LO mean by about 80 mV, which holds the LO high
+* level with fast devices and high RC at the top of the range.
+xrp0    vdd   lo0   vss   sky130_fd_pr__res_high_po w=0.35 l=108
+xrp1    vdd   lo1   vss   sky130_fd_pr__res_high_po w=0.35 l=108
+xrp2    vdd   lo2   vss   sky130_fd_pr__res_high_po w=0.35 l=108
+xrp3    vdd   lo3   vss   sky130_fd_pr__res_high_po w=0.35 l=108
+xrp4    vdd   lo4   vss   sky130_fd_pr__res_high_po w=0.35 l=108
+xrp5    vdd   lo5   vss   sky130_fd_pr__res_high_po w=0.35 l=108
+xrp6    vdd   lo6   vss   sky130_fd_pr__res_high_po w=0.35 l=108
+xrp7    vdd   lo7   vss   sky130_fd_pr__res_high_po w=0.35 l=108
+
+* ----------------------------------------------------------------------------
+* Wire load estimates
+* ----------------------------------------------------------------------------
+
+* Metal 1 taken at 0.1 fF/um (the PDK gives 25.8 aF/um2 and 40.6 aF/um of
+* fringe to substrate, plus the coupling to neighbours). Each ring node runs
+* between two stages of the folded row and drops to its rounding resistor.
+cwr0    r0    vss   4f       $ 40 um metal 1
+cwr1    r1    vss   4f       $ 40 um metal 1
+cwr2    r2    vss   4f       $ 40 um metal 1
+cwr3    r3    vss   4f       $ 40 um metal 1
+cwr4    r4    vss   4f       $ 40 um metal 1
+cwr5    r5    vss   4f       $ 40 um metal 1
+cwr6    r6    vss   4f       $ 40 um metal 1
+cwr7    r7    vss   4f       $ 40 um metal 1
+cwring  vring vss   20f      $ 100 um strap of metal 2, 3 um wide
+cwpd    pd    vss   3f       $ 30 um metal 1
+cwsv    sv    vss   1f       $ 10 um metal 1
+cwg     g     vss   1f       $ 10 um metal 1
+cwvref  vref  vss   2f       $ 20 um metal 1
+cwvmid  vmid  vss   0.5f     $ 5 um metal 1
+cwpvr   pvr   vss   1f       $ 10 um metal 1
 
 .ends vco
