@@ -1,5 +1,5 @@
 .. ---------------------------------------------------------------------------
-.. verification.rst    test path, crossings and offset records
+.. verification.rst    test path, crossings, offsets and VCO range
 .. ---------------------------------------------------------------------------
 
 =====================================
@@ -267,3 +267,150 @@ trim. Without mismatch the extracted core read 0.03 to 0.2 mV on I and
 receiver --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0``, before
 the VCO change of section 3.3), from the small asymmetry of the drawn Q
 outputs.
+
+5 VCO Range
+===========
+
+The VCO is signed off alone in signoff/rxfe_vco.toml. Until it is drawn,
+its rows run on the schematic with the estimated wire loads of
+circuits/vco.spice, and in every run below the VCO drives mixer_bias, the
+capacitance extraction of the drawn core, mixer_load and 12 fF on each LO
+line. The tuning bench ramps the supply from zero in 10 ns at vctrl = 0.3 V
+and at 1.5 V, behind the 10 kohm control source, and takes the frequency,
+start time and LO shape over the last 60 ns of each 110 ns run. With
+``--at sweep=1`` it adds a run with vctrl stepped from 0.3 to 1.5 V by
+0.1 V every 30 ns and prints kvco_mhz_per_v, the steepest step that
+crosses 201 to 217 MHz. The vco bench of signoff/rxfe.toml makes the same
+two runs and adds four starts from the latched patterns.
+
+5.1 Runs and CPU Time
+---------------------
+
+The runs below were made on the design of section 2.14 of the design
+notes, one ngspice thread each. CPU time is user time from
+``/usr/bin/time``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Corners
+     - CPU a run
+   * - ``signoff sim signoff/rxfe_vco.toml tuning --samples 0``
+     - the five of rxfe_vco
+     - 28.2 to 29.7 s
+   * - ``signoff sim signoff/rxfe_vco.toml tuning --samples 0 --at sweep=1``
+     - the five of rxfe_vco and, on a scratch configuration, the four others of rxfe
+     - 82.8 to 91.3 s
+   * - ``signoff sim signoff/rxfe_vco.toml tuning`` (ten samples)
+     - ff_highrc_hot_1v89, ss_lowrc_hot
+     - 30 s
+   * - ``signoff sim signoff/rxfe.toml vco --samples 0``
+     - the five of rxfe
+     - 74.4 to 84.2 s
+   * - ``signoff sim signoff/rxfe.toml receiver --samples 0 --at channel_mhz=N``
+     - tt, ss_hot, ff_cold
+     - 172 to 183 s
+
+The vco bench ran 250 ns supply ramps and 150 ns latched starts at 10 ps
+before it was shortened to 110 ns and 90 ns at 20 ps. Its old deck took
+214.7 s of CPU on the same netlist at tt in plain ngspice, against 81.4 s
+for the new one under ``signoff sim``. The shortened run reads the
+frequencies 0.8 to 1.1 MHz lower, the LO top 3.2 degrees wider and the
+edge 1.9 degrees shorter at tt, so its shape figures err towards the
+limits. The rxfe_vco samples ran at 331.5 and 333.7 s of CPU for the
+nominal run and ten samples.
+
+5.2 Corners of rxfe_vco
+-----------------------
+
+The tuning bench gave the figures below (``signoff sim
+signoff/rxfe_vco.toml tuning --corner CORNER --samples 0 --at sweep=1``).
+Every row was met on the schematic.
+
+==============  ============  ======  ============  =============  ==============  ==================
+Figure          Limit         tt      ss_lowrc_hot  ss_lowrc_cold  ff_highrc_cold  ff_highrc_hot_1v89
+==============  ============  ======  ============  =============  ==============  ==================
+f_min_mhz       at most 201   162.71  164.18        147.60         149.81          188.00
+f_max_mhz       at least 217  296.60  243.90        237.24         270.82          318.41
+start_ns        at most 500   17.68   17.36         18.51          20.37           16.47
+lo_top_deg      at most 60    43.52   40.96         42.02          44.83           50.97
+lo_edge_deg     at least 90   104.95  101.58        93.40          105.82          109.46
+lo_high_v       at least 1.1  1.2509  1.3708        1.3803         1.1390          1.1659
+idd_ma                        0.682   0.643         0.622          0.577           0.683
+kvco_mhz_per_v                134.0   97.2          108.6          139.3           120.7
+==============  ============  ======  ============  =============  ==============  ==================
+
+5.3 Corners of rxfe
+-------------------
+
+The vco bench gave the figures below (``signoff sim signoff/rxfe.toml vco
+--corner CORNER --samples 0``). The gain comes from the tuning bench with
+``--at sweep=1`` on a scratch configuration whose limits file adds the
+four corners of rxfe, because rxfe_vco does not hold them. Every row was
+met on the schematic.
+
+==============  ============  =======  =======  =======  =======  =======
+Figure          Limit         tt       ss_hot   ss_cold  ff_cold  ff_hot
+==============  ============  =======  =======  =======  =======  =======
+f_min_mhz       at most 201   162.71   161.19   136.34   169.59   178.02
+f_max_mhz       at least 217  296.60   256.48   240.47   337.25   284.68
+start_ns        at most 500   17.68    19.30    21.49    15.33    16.32
+lo_top_deg      at most 60    43.52    46.92    42.65    40.61    42.15
+lo_edge_deg     at least 90   104.95   108.14   102.83   100.64   103.73
+lo_high_v       at least 1.1  1.2509   1.1969   1.2035   1.3157   1.2918
+idd_ma          at most 1     0.682    0.584    0.550    0.796    0.693
+kvco_mhz_per_v                134.0    108.2    113.6    151.1    123.3
+==============  ============  =======  =======  =======  =======  =======
+
+The gain stays at or below 140 MHz/V at every corner but ff_cold, where
+the low passives give the V-to-I 15 % more current for each volt and the
+gain reaches 151.1 MHz/V.
+
+5.4 Mismatch
+------------
+
+The two mismatch rows ran ten fixed-seed samples each (``signoff sim
+signoff/rxfe_vco.toml tuning --corner CORNER``), and every sample met both
+rows and every LO shape row. The spread is given below.
+
+=========  ===================  ======  =========  ======  =====
+Figure     Corner               Least   Greatest   Mean    Sigma
+=========  ===================  ======  =========  ======  =====
+f_min_mhz  ff_highrc_hot_1v89   183.87  192.98     189.06  3.51
+f_max_mhz  ss_lowrc_hot         242.42  245.93     244.35  1.24
+=========  ===================  ======  =========  ======  =====
+
+5.5 Margins
+-----------
+
+The least margin of the range is at its bottom, in sample 4 at
+ff_highrc_hot_1v89 (192.98 MHz, 4.0 % below 201 MHz). Without mismatch
+the bottom keeps 6.5 % (188.00 MHz at ff_highrc_hot_1v89) and the top
+9.3 % (237.24 MHz at ss_lowrc_cold). The 5 % target is therefore held at
+every corner and missed in four of the ten samples at
+ff_highrc_hot_1v89, for the reason given in section 2.15 of the design
+notes. The thinnest LO shape margins are lo_edge at ss_lowrc_cold
+(93.40 degrees, 3.8 %) and lo_high at ff_highrc_cold (1.139 V, 3.5 %).
+
+5.6 Receiver
+------------
+
+The receiver bench was run with the new VCO at three channels
+(``signoff sim signoff/rxfe.toml receiver --corner CORNER --samples 0
+--at channel_mhz=N``), and every receiver row was met.
+
+====================  =======  ========  ========
+Figure                tt 418   ss_hot    ff_cold
+                               434       402
+====================  =======  ========  ========
+vctrl_v               0.6545   0.8067    0.5278
+f_lo_mhz              209.34   217.21    201.25
+cg_db                 51.47    50.51     49.65
+nf_dsb_db             8.21     9.29      8.05
+iq_phase_deg          90.09    89.90     90.27
+lo_leak_dbm           -107.05  -107.64   -105.72
+power_mw              4.860    4.611     5.108
+gm_margin_v           0.1744   0.0796    0.2880
+tail_margin_v         0.0753   0.0847    0.0624
+====================  =======  ========  ========
