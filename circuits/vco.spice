@@ -43,8 +43,8 @@ xs4     r2    r6    r3    r7    vring vdd   vss   vco_stage
 * Control current
 * ----------------------------------------------------------------------------
 
-* Floor of 21.25 uA from the 10 uA pin. Most of the current at vctrl = 0.3 V
-* is this fixed floor, which keeps the low end close from corner to corner.
+* Floor of 21.25 uA from the 10 uA pin, about half the current at
+* vctrl = 0.3 V. A fixed floor keeps the low end close from corner to corner.
 xnref   ib    ib    vss   vss   sky130_fd_pr__nfet_01v8 w=8   l=1   nf=4  ad=1.16  as=1.74  pd=9.16   ps=13.74
 xnfloor pd    ib    vss   vss   sky130_fd_pr__nfet_01v8 w=17  l=1   nf=17 ad=2.61  as=2.61  pd=23.22  ps=23.22
 
@@ -57,8 +57,8 @@ xnd2    vmid  vmid  vss   vss   sky130_fd_pr__nfet_01v8 w=8   l=1   nf=4  ad=1.1
 
 * V-to-I. The divider halves vctrl onto vref, so the gate sits at about
 * vctrl / 2 + 0.75 V and the device conducts from 0.3 V while its source stays
-* low enough for the mirror up to 1.5 V. The divider draws up to 3 uA from
-* vctrl, which moves the pin by 30 mV behind the 10 kohm source.
+* low enough for the mirror up to 1.5 V. The divider draws up to 3.5 uA out
+* of vctrl at 0.3 V, which lifts the pin by up to 35 mV behind 10 kohm.
 xra     vctrl g     vss   sky130_fd_pr__res_high_po w=0.35 l=215
 xrb     g     vref  vss   sky130_fd_pr__res_high_po w=0.35 l=215
 xnvc    pd    g     sv    vss   sky130_fd_pr__nfet_01v8 w=16  l=1   nf=8  ad=2.32  as=2.9   pd=18.32  ps=22.9
