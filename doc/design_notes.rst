@@ -172,7 +172,7 @@ signoff/rxfe_vco.toml tuning --corner CORNER --samples 0``) was first run
 on the VCO of section 2.9, with no wire loads. It read f_min at
 202.6 MHz at ff_highrc_hot_1v89 (ff, 1.89 V, 70 C, high res and cap), so
 vco_drawn_low was already missed there, and f_max at 219.7 MHz at
-ss_lowrc_hot. The other figures agreed with section 2.9 within 0.3 MHz.
+ss_lowrc_hot. The other figures agreed with section 2.9 within 0.7 MHz.
 
 Estimated wire loads were then added to the VCO's own nodes (4 fF on each
 ring node, 20 fF on vring, 3 fF on pd, 1 fF on sv). The figures below, and
