@@ -15,17 +15,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.baseband import linear_swing  # noqa: E402
 from measure.conversion import iq_phase_deg, mixer_gain_db, whole_gain_db  # noqa: E402
+from measure.deck import filled  # noqa: E402
+from measure.deck import wire_loads as deck_wire_loads  # noqa: E402
 from measure.lo import adjacent_crossings, frequency, levels  # noqa: E402
 from measure.netlist import (LO_NETS, core_devices, device_path, flicker_patterns,  # noqa: E402
                              subcircuit_lines)
 from measure.noise import (commutated_flicker, noise_figure_db, noise_shares,  # noqa: E402
                            source_density, summary_density)
-from measure.search import (check_channel, control_for, corrected_control, local_slope,  # noqa: E402
+from measure.search import (check_channel, control_and_gain, corrected_control, settled_control,  # noqa: E402
                             tuning_curve)
 from measure.spectral import dbm, tone, whole_periods  # noqa: E402
 from measure.wave import MeasureError, column, figure, read_print, read_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "receiver"
 
 # ----------------------------------------------------------------------------
 # Bench settings
@@ -46,6 +49,15 @@ TONE_SETTLE = 40e-9
 TONE_PERIODS = 2
 CORRECTIONS = 2
 STEP = 20e-12
+
+# The search takes 40 ps steps, twice the receiver's, because the settled
+# runs take out whatever bias that leaves.
+SEARCH_TIME_STEP = 40e-12
+
+# settled runs, and their misses at the channel
+SETTLED_RUNS = 3
+SETTLED_AIM = 0.25e6
+SETTLED_TRUST = 2e6
 
 BASEBAND_SPOT = 100e3
 BASEBAND_DC = 1e3
@@ -90,15 +102,7 @@ def top_level():
 
 def wire_loads(nodes=None):
     """The top level's wire-load capacitors, on the bench's ground."""
-    lines = []
-    for line in subcircuit_lines(top_level(), "rxfe"):
-        words = line.split()
-        if words[0].startswith("c") and len(words) == 4 and words[2] == "vss":
-            if nodes is None or words[1] in nodes:
-                lines.append(f"{words[0]} {words[1]} 0 {words[3]}")
-    if not lines:
-        raise BenchError("rxfe.spice holds no wire loads for the bench")
-    return "\n".join(lines)
+    return deck_wire_loads(top_level(), nodes)
 
 
 def switch_geometry():
@@ -138,7 +142,13 @@ def run(folder, name, body):
     return text
 
 
+def simulate(folder, name, values, deck_name=None):
+    """Fill benches/receiver/DECK.sp and run it in the folder as NAME.sp."""
+    run(folder, name, filled(DECKS / f"{deck_name or name}.sp", values))
+
+
 def deck(title, header, netlist, circuit, control):
+    """A deck assembled in Python, for benches that build their own."""
     return f"""* {title}
 .include {header}
 .include {netlist}
@@ -152,6 +162,21 @@ set sqrnoise
 .endc
 .end
 """
+
+
+def port_loads():
+    """Receive-mode controls and the pin loads of the architecture."""
+    lines = [f"vtsel{index} tsel{index} 0 0" for index in range(8)]
+    lines += ["vpk_en pk_en 0 0", "vpk_rst pk_rst 0 0"]
+    lines += [f"c{pin} {pin} 0 1p" for pin in ("bb_ip", "bb_in", "bb_qp", "bb_qn")]
+    lines += ["catest atest 0 10p", "ratest atest 0 1meg"]
+    return "\n".join(lines)
+
+
+def bench_ports():
+    selects = " ".join(f"tsel{index}" for index in range(8))
+    return (f"xdut ant vctrl bb_ip bb_in bb_qp bb_qn atest ib_lna ib_mix ib_vco ib_bb ib_pk "
+            f"{selects} pk_en pk_rst vdd 0 rxfe")
 
 
 # ----------------------------------------------------------------------------
@@ -175,115 +200,20 @@ def search_schedule():
 
 
 def search(folder, header, netlist, vdd, channel):
+    """Tuning curve of the small VCO deck, and the channel's control on it."""
     points, steps, stop = search_schedule()
-
-    circuit = f"""{supplies(vdd, ("ib_mix", "ib_vco"))}
-vcontrol control 0 pwl({' '.join(points)})
-rcontrol control vctrl 10k
-xvco vctrl lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 ib_vco vdd 0 vco
-xcore gp gn sp sn lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 mix_ip mix_in mix_qp mix_qn tail 0 mixer_core
-xbias rf gp gn sp sn tail ib_mix vdd 0 mixer_bias
-xload mix_ip mix_in mix_qp mix_qn vdd 0 mixer_load
-vrf rf 0 0.55
-{wire_loads(LO_NAMES)}
-.ic v(lo0)={vdd} v(lo4)=0
-"""
-    control = f"""tran {STEP} {stop} 0 {STEP}
-wrdata search.txt v(lo0)-v(lo4)"""
-    run(folder, "search", deck("receiver control search", header, netlist, circuit, control))
+    simulate(folder, "search", {"HEADER": header, "NETLIST": netlist, "CONTROL_STEPS": " ".join(points),
+                                "STEP": SEARCH_TIME_STEP, "STOP": f"{stop:.6e}"})
     table = read_table(folder / "search.txt")
     time = column(table, "time")
     difference = table[[name for name in table if name != "time"][0]]
     curve = tuning_curve(time, difference, steps, SEARCH_SETTLE)
-    return curve, control_for(curve, channel / 2)
+    return curve, control_and_gain(curve, channel / 2)[0]
 
 
 # ----------------------------------------------------------------------------
-# 2. Whole receiver transient
+# 2. Whole receiver transient, and its settled start
 # ----------------------------------------------------------------------------
-
-def port_loads():
-    """Receive-mode controls and the pin loads of the architecture."""
-    lines = [f"vtsel{index} tsel{index} 0 0" for index in range(8)]
-    lines += ["vpk_en pk_en 0 0", "vpk_rst pk_rst 0 0"]
-    lines += [f"c{pin} {pin} 0 1p" for pin in ("bb_ip", "bb_in", "bb_qp", "bb_qn")]
-    lines += ["catest atest 0 10p", "ratest atest 0 1meg"]
-    return "\n".join(lines)
-
-
-def bench_ports():
-    selects = " ".join(f"tsel{index}" for index in range(8))
-    return (f"xdut ant vctrl bb_ip bb_in bb_qp bb_qn atest ib_lna ib_mix ib_vco ib_bb ib_pk "
-            f"{selects} pk_en pk_rst vdd 0 rxfe")
-
-
-def receiver(folder, header, netlist, vdd, vctrl, tone_frequency, devices):
-    leak_stop = LEAK_START + LEAK_PERIODS / (tone_frequency / 2)
-    tone_start = leak_stop + 10e-9
-    stop = tone_start + TONE_SETTLE + TONE_PERIODS / (OFFSET - 1e6) + 10e-9
-    circuit = f"""{top_level()}
-{supplies(vdd)}
-vsource source 0 sin(0 {EMF_PEAK} {tone_frequency} {tone_start})
-rsource source ant 50
-cpad ant 0 1p
-vcontrol control 0 {vctrl:.5f}
-rcontrol control vctrl 10k
-{port_loads()}
-{bench_ports()}
-.ic v(xdut.lo0)={vdd} v(xdut.lo4)=0
-"""
-    waves = ["v(ant)", "v(xdut.mix_ip)", "v(xdut.mix_in)", "v(xdut.mix_qp)", "v(xdut.mix_qn)",
-             "v(bb_ip)", "v(bb_in)", "v(bb_qp)", "v(bb_qn)", "i(vsupply)"]
-    waves += [f"v(xdut.{name})" for name in LO_NAMES]
-
-    # vds and vdsat of one gm device a side and the tail, for their margins
-    saved = list(waves)
-    for role in MARGIN_ROLES:
-        path = device_path("xdut.xcore", devices[role][0])
-        saved += [f"@{path}[vds]", f"@{path}[vdsat]"]
-    circuit += "\n".join(f".save {vector}" for vector in saved) + "\n"
-    names = [f"margin_{role}" for role in MARGIN_ROLES]
-    control = f"""tran {STEP} {stop} 0 {STEP}
-{margins(devices, "xdut.xcore", names)}
-wrdata receiver.txt {' '.join(waves)} {' '.join(names)}"""
-    run(folder, "receiver", deck("receiver transient", header, netlist, circuit, control))
-    table = read_table(folder / "receiver.txt")
-    return table, (LEAK_START, leak_stop), (tone_start + TONE_SETTLE, stop - 5e-9)
-
-
-# ----------------------------------------------------------------------------
-# 3. Fixture with held switch gates
-# ----------------------------------------------------------------------------
-
-def fixture_circuit(vdd, gates):
-    sources = "\n".join(f"vg{name} {name} 0 {gates[index]:.5f}" for index, name in enumerate(LO_NAMES))
-    return f"""{supplies(vdd)}
-vsource source 0 0 ac 1
-rsource source ant 50 temp={SOURCE_CELSIUS}
-cpad ant 0 1p
-xlna ant lna_out lna_out ib_lna vdd 0 lna
-xbias lna_out gp gn sp sn tail ib_mix vdd 0 mixer_bias
-xcore gp gn sp sn lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 core_ip core_in core_qp core_qn tail 0 mixer_core
-xload mix_ip mix_in mix_qp mix_qn vdd 0 mixer_load
-vsenseip mix_ip core_ip 0
-vsensein mix_in core_in 0
-vsenseqp mix_qp core_qp 0
-vsenseqn mix_qn core_qn 0
-iloadi mix_ip mix_in dc 0 ac 0
-{sources}
-vinjip mix_ip in_ip 0 ac 0.5
-vinjin mix_in in_in 0 ac 0.5 180
-vinjqp mix_qp in_qp 0 ac 0.5
-vinjqn mix_qn in_qn 0 ac 0.5 180
-xbbi in_ip in_in bb_ip bb_in ib_bb vdd 0 bb_amp
-xbbq in_qp in_qn bb_qp bb_qn ib_bb vdd 0 bb_amp
-xpeak lna_out pk_out pk_ref pk_en pk_rst ib_pk vdd 0 peak_detector
-xmux pk_out pk_ref bb_ip bb_in bb_qp bb_qn mix_ip hold {' '.join(f'tsel{i}' for i in range(8))} atest vdd 0 test_mux
-vhold hold 0 0.9
-{port_loads()}
-{wire_loads()}
-"""
-
 
 MARGIN_ROLES = ("gm_p", "gm_n", "tail")
 FIXTURE_MARGINS = ("gpm", "gnm", "tlm")
@@ -298,83 +228,92 @@ def margins(devices, prefix, names):
     return "\n".join(lines)
 
 
+def receiver_timing(tone_frequency):
+    """Leakage window, tone start and the end of the run."""
+    leak_stop = LEAK_START + LEAK_PERIODS / (tone_frequency / 2)
+    tone_start = leak_stop + 10e-9
+    stop = tone_start + TONE_SETTLE + TONE_PERIODS / (OFFSET - 1e6) + 10e-9
+    return leak_stop, tone_start, stop
+
+
+def receiver(folder, header, netlist, vctrl, tone_frequency, devices, name="receiver", stop=None):
+    """One rxfe transient. A given stop ends it early, before the tone."""
+    leak_stop, tone_start, full_stop = receiver_timing(tone_frequency)
+    saves = []
+    for role in MARGIN_ROLES:
+        path = device_path("xdut.xcore", devices[role][0])
+        saves.append(f".save @{path}[vds] @{path}[vdsat]")
+    names = [f"margin_{role}" for role in MARGIN_ROLES]
+    simulate(folder, name, {"HEADER": header, "NETLIST": netlist, "TOP_LEVEL": ROOT / "circuits" / "rxfe.spice",
+                            "EMF_PEAK": EMF_PEAK, "TONE": f"{tone_frequency:.6e}",
+                            "TONE_START": f"{tone_start:.6e}", "VCTRL": f"{vctrl:.5f}",
+                            "MARGIN_SAVES": "\n".join(saves), "MARGINS": margins(devices, "xdut.xcore", names),
+                            "STEP": STEP, "STOP": f"{stop or full_stop:.6e}", "OUTPUT": f"{name}.txt"},
+             "receiver")
+    table = read_table(folder / f"{name}.txt")
+    return table, (LEAK_START, leak_stop), (tone_start + TONE_SETTLE, full_stop - 5e-9)
+
+
+def lo_of(table, leak):
+    time = column(table, "time")
+    difference = column(table, "v(xdut.lo0)") - column(table, "v(xdut.lo4)")
+    return frequency(time, difference, leak[0], leak[1])
+
+
+def settled_lo(folder, header, netlist, vctrl, tone_frequency, devices, index):
+    """LO of the receiver transient at vctrl, from its start alone.
+
+    The run is the receiver deck itself, ended 2 ns after its LO window.
+    Up to there it takes the same steps as the whole transient, and its
+    devices are the same instances, so it draws the same mismatch and
+    reads the same LO.
+    """
+    leak_stop, _, _ = receiver_timing(tone_frequency)
+    table, leak, _ = receiver(folder, header, netlist, vctrl, tone_frequency, devices,
+                              name=f"settled{index}", stop=leak_stop + 2e-9)
+    return lo_of(table, leak)
+
+
+# ----------------------------------------------------------------------------
+# 3. Fixture with held switch gates
+# ----------------------------------------------------------------------------
+
+def fixture_values(header, netlist, gates, devices):
+    values = {"HEADER": header, "NETLIST": netlist, "MARGINS": margins(devices, "xcore", FIXTURE_MARGINS)}
+    values.update({f"GATE{index}": f"{gate:.5f}" for index, gate in enumerate(gates)})
+    return values
+
+
 def fixture_baseband(folder, header, netlist, vdd, crossing, offset, devices):
-    gates = [crossing] * 8
-    control = f"""op
-{margins(devices, "xcore", FIXTURE_MARGINS)}
-let switches = i(vsenseip)+i(vsensein)+i(vsenseqp)+i(vsenseqn)
-let vsp = v(sp)
-let vmix = v(mix_ip)
-wrdata fixture_op.txt gpm gnm tlm switches vsp vmix
-let bb_i_dc = v(bb_ip)-v(bb_in)
-let bb_q_dc = v(bb_qp)-v(bb_qn)
-let mix_i_dc = v(mix_ip)-v(mix_in)
-let mix_q_dc = v(mix_qp)-v(mix_qn)
-wrdata fixture_offset.txt bb_i_dc bb_q_dc mix_i_dc mix_q_dc
-ac lin 1 {BASEBAND_DC} {BASEBAND_DC}
-wrdata fixture_ac_dc.txt v(bb_ip)-v(bb_in) v(bb_qp)-v(bb_qn)
-ac lin 1 {BASEBAND_SPOT} {BASEBAND_SPOT}
-wrdata fixture_ac_spot.txt v(bb_ip)-v(bb_in) v(bb_qp)-v(bb_qn)
-ac lin 1 {offset} {offset}
-wrdata fixture_ac_offset.txt v(bb_ip)-v(bb_in) v(bb_qp)-v(bb_qn)
-noise v(bb_ip,bb_in) vsource lin 1 {BASEBAND_SPOT} {BASEBAND_SPOT} 1
-print all > fixture_noise_i.txt
-noise v(bb_qp,bb_qn) vsource lin 1 {BASEBAND_SPOT} {BASEBAND_SPOT} 1
-print all > fixture_noise_q.txt
-alter @vinjip[acmag] = 0
-alter @vinjin[acmag] = 0
-alter @vinjqp[acmag] = 0
-alter @vinjqn[acmag] = 0
-alter @iloadi[acmag] = 1
-ac lin 1 {BASEBAND_SPOT} {BASEBAND_SPOT}
-wrdata fixture_load.txt v(mix_ip)-v(mix_in)"""
-    run(folder, "fixture_baseband",
-        deck("receiver fixture, baseband", header, netlist, fixture_circuit(vdd, gates), control))
+    values = fixture_values(header, netlist, [crossing] * 8, devices)
+    values.update(BASEBAND_DC=BASEBAND_DC, BASEBAND_SPOT=BASEBAND_SPOT, OFFSET=f"{offset:.6e}")
+    simulate(folder, "fixture_baseband", values)
 
 
 def fixture_rf(folder, header, netlist, vdd, high, low, channel, devices):
-    gates = [high] + [low] * 7
-    control = f"""op
-{margins(devices, "xcore", FIXTURE_MARGINS)}
-wrdata fixture_rf_op.txt gpm gnm tlm
-noise v(sp,sn) vsource lin 1 {channel} {channel} 1
-print inoise_spectrum > fixture_noise_rf.txt"""
-    run(folder, "fixture_rf",
-        deck("receiver fixture, RF path", header, netlist, fixture_circuit(vdd, gates), control))
+    values = fixture_values(header, netlist, [high] + [low] * 7, devices)
+    values.update(CHANNEL=f"{channel:.6e}")
+    simulate(folder, "fixture_rf", values)
+
+
+def swing_transfer(folder, header, netlist, level, sweep, step):
+    """DC transfer of one baseband amplifier about an input level."""
+    simulate(folder, "swing", {"HEADER": header, "NETLIST": netlist, "LEVEL": f"{level:.5f}",
+                               "SWEEP": sweep, "SWEEP_STEP": step})
+    table = read_table(folder / "swing.txt")
+    return column(table, column_name(table, 0)), column(table, column_name(table, 1))
 
 
 def baseband_swing(folder, header, netlist, vdd, level):
-    """DC transfer of one baseband amplifier about the mixer output level."""
-    circuit = f"""{supplies(vdd, ("ib_bb",))}
-vlevel level 0 {level:.5f}
-vdiff inp level 0
-xbb inp level outp outn ib_bb vdd 0 bb_amp
-* the second amplifier shares the bias pin, as in rxfe
-xtwin level level twinp twinn ib_bb vdd 0 bb_amp
-coutp outp 0 1p
-coutn outn 0 1p
-"""
-    control = f"""dc vdiff -{SWING_SWEEP} {SWING_SWEEP} {SWING_STEP}
-wrdata swing.txt v(outp)-v(outn)"""
-    run(folder, "swing", deck("receiver baseband swing", header, netlist, circuit, control))
-    table = read_table(folder / "swing.txt")
-    return linear_swing(column(table, column_name(table, 0)), column(table, column_name(table, 1)))
+    """Linear output swing of one baseband amplifier about the mixer output level."""
+    return linear_swing(*swing_transfer(folder, header, netlist, level, SWING_SWEEP, SWING_STEP))
 
 
 def switch_flicker(folder, header, netlist, gate, source, drain):
     """Gate-referred flicker density of one switch at the crossing point."""
-    circuit = f"""vgate gate 0 {gate:.5f} ac 1
-vsource sw_source 0 {source:.5f}
-vdrain supply 0 {drain:.5f}
-rsense supply drain 10
-xswitch drain gate sw_source 0 sky130_fd_pr__nfet_01v8 {switch_geometry()}
-"""
-    control = f"""op
-ac lin 1 {BASEBAND_SPOT} {BASEBAND_SPOT}
-wrdata switch_ac.txt v(drain)
-noise v(drain) vgate lin 1 {BASEBAND_SPOT} {BASEBAND_SPOT} 1
-print all > switch_noise.txt"""
-    run(folder, "switch", deck("receiver switch flicker", header, netlist, circuit, control))
+    simulate(folder, "switch", {"HEADER": header, "NETLIST": netlist, "GATE": f"{gate:.5f}",
+                                "SOURCE": f"{source:.5f}", "DRAIN": f"{drain:.5f}",
+                                "SWITCH_GEOMETRY": switch_geometry(), "BASEBAND_SPOT": BASEBAND_SPOT})
     gain = abs(column(read_table(folder / "switch_ac.txt"), "v(drain)")[0])
     terms = read_print(folder / "switch_noise.txt")
     flicker = [value for name, value in terms.items()
@@ -404,26 +343,40 @@ def bench_setup():
 
 
 def tuned_receiver(folder, header, netlist, vdd, channel, curve, vctrl, devices):
-    """Receiver transients, with corrections while the ring sits off channel.
+    """Settled runs from the search's control, then the receiver transient.
 
-    The run fails when vctrl ends at a range limit or twice the VCO frequency
-    still misses the channel by more than 1 MHz.
+    Returns the control, the LO, the transient with its two windows, and
+    the tuning record (settled runs, corrections, trials). A receiver
+    transient that still misses the channel by more than 1 MHz is
+    corrected by the secant through the last two runs, and the run fails
+    when vctrl ends at a range limit or the last transient still misses.
     """
-    slope = local_slope(curve, vctrl)
+    tone_frequency = channel + OFFSET
+    target = channel / 2
+    _, slope = control_and_gain(curve, target)
     trials = []
+    for index in range(1, SETTLED_RUNS + 1):
+        step(f"settled run at vctrl {vctrl:.4f} V")
+        lo_frequency = settled_lo(folder, header, netlist, vctrl, tone_frequency, devices, index)
+        step(f"vctrl {vctrl:.4f} V settles at {lo_frequency / 1e6:.3f} MHz")
+        trials.append((vctrl, lo_frequency))
+        vctrl, final = settled_control(trials, target, slope, SETTLED_AIM / 2, SETTLED_TRUST / 2)
+        if final:
+            break
+    settled = len(trials)
+
     for attempt in range(CORRECTIONS + 1):
         step(f"receiver transient at vctrl {vctrl:.4f} V")
-        table, leak, signal = receiver(folder, header, netlist, vdd, vctrl, channel + OFFSET, devices)
-        time = column(table, "time")
-        difference = column(table, "v(xdut.lo0)") - column(table, "v(xdut.lo4)")
-        lo_frequency = frequency(time, difference, leak[0], leak[1])
+        table, leak, signal = receiver(folder, header, netlist, vctrl, tone_frequency, devices)
+        lo_frequency = lo_of(table, leak)
         step(f"vctrl {vctrl:.4f} V gives {lo_frequency / 1e6:.3f} MHz")
         trials.append((vctrl, lo_frequency))
         if abs(2 * lo_frequency - channel) <= 1e6 or attempt == CORRECTIONS:
             break
-        vctrl = corrected_control(trials, channel / 2, slope)
+        vctrl = corrected_control(trials, target, slope)
     check_channel(vctrl, lo_frequency, channel, VCTRL_LOW, VCTRL_HIGH)
-    return vctrl, lo_frequency, table, leak, signal
+    tuning = {"settled": settled, "corrections": attempt, "trials": trials, "slope": slope}
+    return vctrl, lo_frequency, table, leak, signal, tuning
 
 
 def mixer_phasors(table, tone_frequency, lo_frequency, signal):
@@ -453,15 +406,19 @@ def main():
     # 1. control search
     step(f"control search for {channel / 1e6:.0f} MHz")
     curve, vctrl = search(folder, header, netlist, vdd, channel)
+    step(f"search gives vctrl {vctrl:.4f} V")
 
-    # 2. whole receiver, and 4. channel check
-    vctrl, lo_frequency, table, leak, signal = tuned_receiver(folder, header, netlist, vdd, channel,
-                                                              curve, vctrl, devices)
+    # 2. settled runs, whole receiver, and 4. channel check
+    vctrl, lo_frequency, table, leak, signal, tuning = tuned_receiver(folder, header, netlist, vdd, channel,
+                                                                      curve, vctrl, devices)
     tone_frequency = channel + OFFSET
     time = column(table, "time")
     phases = [column(table, f"v(xdut.{name})") for name in LO_NAMES]
     figures.append(("vctrl_v", vctrl))
     figures.append(("f_lo_mhz", lo_frequency / 1e6))
+    figures.append(("kvco_mhz_per_v", tuning["slope"] / 1e6))
+    figures.append(("settled_runs", tuning["settled"]))
+    figures.append(("corrections", tuning["corrections"]))
 
     # LO levels and crossings for the fixture
     high, low = levels(time, phases, leak[0], leak[1])

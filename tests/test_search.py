@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from measure.lo import adjacent_crossings, frequency, levels
-from measure.search import check_channel, control_for, corrected_control, local_slope, tuning_curve
+from measure.search import (check_channel, control_and_gain, control_for, corrected_control, local_slope,
+                            monotone_slopes, settled_control, tuning_curve)
 from measure.wave import MeasureError
 
 
@@ -140,3 +141,97 @@ def test_correction_rejects_garbage():
         corrected_control([(0.7, float("nan"))], 209e6, 300e6)
     with pytest.raises(MeasureError):
         corrected_control([(0.7, 210e6)], 209e6, -300e6)
+
+
+def knee_curve(law, first=0.3, spacing=0.1, points=13):
+    return [(first + spacing * index, law(first + spacing * index)) for index in range(points)]
+
+
+def test_cubic_control_follows_a_knee():
+    # a curve that is flat below 0.5 V and rises with (v - 0.5)^2 above it
+    law = lambda v: 173e6 + 300e6 * max(v - 0.5, 0.0) ** 2 + 20e6 * v  # noqa: E731
+    curve = knee_curve(law)
+    exact = 0.5 + ((209e6 - 173e6 - 20e6 * 0.5) / 300e6 + 0.0) ** 0.5
+    # refine the exact root of the quadratic with its linear term
+    for _ in range(50):
+        exact -= (law(exact) - 209e6) / (600e6 * (exact - 0.5) + 20e6)
+    vctrl, gain = control_and_gain(curve, 209e6)
+    assert vctrl == pytest.approx(exact, abs=1.5e-3)
+    # the straight line between points is three times further off
+    assert abs(control_for(curve, 209e6) - exact) > 2 * abs(vctrl - exact)
+    assert gain == pytest.approx(600e6 * (exact - 0.5) + 20e6, rel=0.08)
+
+
+def test_cubic_control_on_a_straight_curve():
+    curve = knee_curve(lambda v: 150e6 * v + 74e6)
+    vctrl, gain = control_and_gain(curve, 209e6)
+    assert vctrl == pytest.approx(0.9, abs=1e-9)
+    assert gain == pytest.approx(150e6, rel=1e-9)
+    # half the gain gives twice the control step
+    low = knee_curve(lambda v: 75e6 * v + 141.5e6)
+    assert control_and_gain(low, 209e6)[0] == pytest.approx(0.9, abs=1e-9)
+    assert control_and_gain(low, 209e6)[1] == pytest.approx(75e6, rel=1e-9)
+
+
+def test_monotone_slopes_do_not_overshoot():
+    controls = np.array([0.3, 0.4, 0.5, 0.6, 0.7])
+    frequencies = np.array([173.0, 173.1, 173.2, 200.0, 226.0]) * 1e6
+    slopes = monotone_slopes(controls, frequencies)
+    secants = np.diff(frequencies) / np.diff(controls)
+    assert np.all(slopes >= 0)
+    # at the knee the harmonic mean stays near the flat side's secant
+    assert slopes[2] < 3 * secants[1]
+    assert slopes[3] == pytest.approx(2 / (1 / secants[2] + 1 / secants[3]), rel=1e-9)
+    # the controls found in the flat part keep their order
+    values = [control_and_gain(list(zip(controls, frequencies)), f)[0] for f in (173.05e6, 173.15e6, 180e6)]
+    assert values == sorted(values)
+    assert 0.4 < values[1] < 0.5
+
+
+def test_cubic_control_refuses_bad_curves():
+    with pytest.raises(MeasureError):
+        control_and_gain([(0.3, 150e6), (0.9, 190e6), (1.5, 212e6)], 217e6)
+    with pytest.raises(MeasureError):
+        control_and_gain([(0.3, 200e6), (0.9, 190e6), (1.5, 230e6)], 210e6)
+    with pytest.raises(MeasureError):
+        control_and_gain([(0.3, 200e6)], 200e6)
+    with pytest.raises(MeasureError):
+        control_and_gain([(0.3, 190e6), (0.9, float("nan")), (1.5, 230e6)], 210e6)
+
+
+def test_settled_run_on_channel_keeps_its_control():
+    vctrl, final = settled_control([(0.6873, 209.05e6)], 209e6, 266e6, 0.125e6, 1e6)
+    assert (vctrl, final) == (0.6873, True)
+
+
+def test_settled_run_near_channel_is_corrected_once():
+    # 0.6873 V settled at 209.236 MHz, 0.236 MHz high at 266 MHz/V
+    vctrl, final = settled_control([(0.6873, 209.236e6)], 209e6, 266e6, 0.125e6, 1e6)
+    assert final
+    assert vctrl == pytest.approx(0.6873 - 0.236e6 / 266e6, abs=1e-9)
+    # the same miss below the channel moves the control the other way
+    vctrl, final = settled_control([(0.6873, 208.764e6)], 209e6, 266e6, 0.125e6, 1e6)
+    assert final and vctrl == pytest.approx(0.6873 + 0.236e6 / 266e6, abs=1e-9)
+
+
+def test_settled_run_far_off_needs_another():
+    # a sample 4.7 MHz off at the VCO, as the search deck's own draw left it
+    vctrl, final = settled_control([(0.70, 213.7e6)], 209e6, 250e6, 0.125e6, 1e6)
+    assert not final
+    assert vctrl == pytest.approx(0.70 - 4.7e6 / 250e6)
+    # the second run uses the secant of the two
+    trials = [(0.70, 213.7e6), (vctrl, 209.6e6)]
+    secant = (213.7e6 - 209.6e6) / (0.70 - vctrl)
+    vctrl_next, final = settled_control(trials, 209e6, 250e6, 0.125e6, 1e6)
+    assert final and vctrl_next == pytest.approx(vctrl - 0.6e6 / secant, abs=1e-9)
+
+
+def test_settled_control_refuses_garbage():
+    with pytest.raises(MeasureError):
+        settled_control([], 209e6, 250e6, 0.125e6, 1e6)
+    with pytest.raises(MeasureError):
+        settled_control([(0.7, float("inf"))], 209e6, 250e6, 0.125e6, 1e6)
+    with pytest.raises(MeasureError):
+        settled_control([(0.7, 210e6)], 209e6, 250e6, 1e6, 0.125e6)
+    with pytest.raises(MeasureError):
+        settled_control([(0.7, 212e6)], 209e6, 0.0, 0.125e6, 1e6)
