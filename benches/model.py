@@ -6,7 +6,6 @@
 import argparse
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -18,12 +17,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import receiver  # noqa: E402
 from measure.conversion import iq_phase_deg, mixer_gain_db  # noqa: E402
+from measure.deck import filled  # noqa: E402
 from measure.direct import direct_gain_db  # noqa: E402
 from measure.intermod import (envelope_intercept, limiting_stage, phasors, power_dbm,  # noqa: E402
                               product_slope, real_intercept, worst_intercept)
 from measure.lo import adjacent_crossings, frequency  # noqa: E402
-from measure.modelfit import (approach, detector_law, envelope_cubic, odd_cubic, one_pole,  # noqa: E402
-                              parameter_lines, pole_hz, tuning_table)
+from measure.modelfit import (approach, detector_law, envelope_cubic, level_beside_tone, odd_cubic,  # noqa: E402
+                              one_pole, parameter_lines, pole_hz, tuning_table)
 from measure.netlist import core_devices  # noqa: E402
 from measure.search import control_for, local_slope  # noqa: E402
 from measure.spectral import db, tone, whole_periods, wrap_degrees  # noqa: E402
@@ -47,15 +47,14 @@ SETTLE = 40e-9
 # against 20 ps at tt and save 45 s of CPU time.
 MIXER_STEP = 40e-12
 
-# mixer run: LO settles, then a small tone, then a large one added in phase
-LEAK_START = 150e-9
-LEAK_STOP = 250e-9
-SMALL_START = 260e-9
-SMALL_PERIODS = 2
-LARGE_WINDOW = 340e-9
-# The search can leave the LO 1 MHz or more off channel, so the windows hold
-# a period of the offset down to 3 MHz.
-MINIMUM_OFFSET = 3e6
+# Mixer run: the LO starts, then a small tone and a large one added in
+# phase. The LO, its crossing level and the mixer offsets are read in the
+# small tone's window, where a fit of the tone and a constant gives the level.
+# Each window holds one period of the offset down to 3.2 MHz, because the
+# search can leave the LO 0.5 MHz or more off the channel.
+SMALL_START = 150e-9
+MINIMUM_OFFSET = 3.2e6
+WINDOW = 315e-9
 RF_LEVEL = 0.55
 RF_SMALL = 5e-3
 RF_LARGE = 40e-3
@@ -112,21 +111,8 @@ def step(text):
 # Decks
 # ----------------------------------------------------------------------------
 
-def filled(name, values):
-    """Text of a block deck with its placeholders replaced."""
-    text = receiver.text_of(DECKS / f"{name}.sp")
-    if "@WIRE_LOADS@" in text:
-        text = text.replace("@WIRE_LOADS@", receiver.wire_loads(set(text.split())))
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    left = sorted(set(re.findall(r"@([A-Z][A-Z_]*)@", text)))
-    if left:
-        raise BenchError(f"{name}.sp keeps placeholders {', '.join(left)}")
-    return text
-
-
 def simulate(folder, name, values):
-    receiver.run(folder, name, filled(name, values))
+    receiver.run(folder, name, filled(DECKS / f"{name}.sp", values))
 
 
 def column_at(table, index=0):
@@ -140,10 +126,10 @@ def column_at(table, index=0):
 def fit_mixer(folder, common, vctrl, channel):
     tone_frequency = channel + OFFSET
     period = 1 / tone_frequency
-    small_stop = SMALL_START + SETTLE + SMALL_PERIODS / OFFSET
+    small_stop = SMALL_START + SETTLE + WINDOW
     # whole tone periods between the two starts keep the tones in phase
     large_start = SMALL_START + math.ceil((small_stop - SMALL_START) / period) * period
-    stop = large_start + SETTLE + LARGE_WINDOW + 20e-9
+    stop = large_start + SETTLE + WINDOW + 20e-9
     simulate(folder, "mixer", dict(common, VCTRL=f"{vctrl:.5f}", TONE=f"{tone_frequency:.6e}",
                                    RF_LEVEL=RF_LEVEL, RF_SMALL=RF_SMALL, RF_LARGE=RF_LARGE,
                                    SMALL_START=f"{SMALL_START:.6e}", LARGE_START=f"{large_start:.9e}",
@@ -151,24 +137,28 @@ def fit_mixer(folder, common, vctrl, channel):
     table = read_table(folder / "mixer.txt")
     time = column(table, "time")
     phases = [column(table, f"v(lo{index})") for index in range(8)]
-    lo_frequency = frequency(time, phases[0] - phases[4], LEAK_START, LEAK_STOP)
-    crossing, _ = adjacent_crossings(time, phases, LEAK_START, LEAK_STOP)
-
-    keep = (time >= LEAK_START) & (time <= whole_periods(LEAK_START, LEAK_STOP, lo_frequency))
+    window = (SMALL_START + SETTLE, small_stop)
+    lo_frequency = frequency(time, phases[0] - phases[4], *window)
+    crossing, _ = adjacent_crossings(time, phases, *window)
     mix = {side: column(table, f"v(mix_{side}p)") - column(table, f"v(mix_{side}n)") for side in "iq"}
-    offsets = {side: float(np.mean(mix[side][keep])) for side in "iq"}
-    mix_level = float(np.mean(column(table, "v(mix_ip)")[keep]))
 
     offset = tone_frequency - 2 * lo_frequency
     if offset < MINIMUM_OFFSET:
         raise BenchError(f"the tone sits {offset / 1e6:.2f} MHz from the LO, below the "
-                         f"{MINIMUM_OFFSET / 1e6:.0f} MHz that the windows allow")
-    # The large window may hold less than two periods, where a sloped
-    # baseline trades against the tone, so it is fitted with a constant one.
+                         f"{MINIMUM_OFFSET / 1e6:.1f} MHz that the windows allow")
+    # offsets and the common level beside the small tone
+    offsets = {side: level_beside_tone(time, mix[side], offset, *window) for side in "iq"}
+    mix_level = level_beside_tone(time, column(table, "v(mix_ip)"), offset, *window)
+
+    # The small tone is fitted over one whole period with a sloped baseline,
+    # which reads within 0.001 dB of two periods with a quadratic one. The
+    # large window may hold less than two periods, where a sloped baseline
+    # trades against the tone, so it is fitted with a constant one.
     results = []
-    for start, end, order in ((SMALL_START + SETTLE, small_stop, 2), (large_start + SETTLE, stop - 20e-9, 0)):
-        if (end - start) * offset >= 2:
-            end = whole_periods(start, end, offset)
+    for start, end, order in ((window[0], window[1], 1), (large_start + SETTLE, stop - 20e-9, 0)):
+        if order:
+            # two steps past the period, so that the window holds all of it
+            end = min(whole_periods(start, end, offset) + 2 * MIXER_STEP, end)
         drive = tone(time, column(table, "v(lna_out)"), tone_frequency, start, end, order=1)
         results.append((abs(drive), tone(time, mix["i"], offset, start, end, order=order),
                         tone(time, mix["q"], offset, start, end, order=order)))
@@ -206,12 +196,14 @@ def fit_lna(folder, common, gate, channel):
 
 def fit_baseband(folder, common, gate, vdd):
     simulate(folder, "baseband", dict(common, GATE=f"{gate:.5f}", LOW=BASEBAND_LOW, SPOT=BASEBAND_SPOT,
-                                      HIGH=MIXER_HIGH, SWEEP=SWEEP, SWEEP_STEP=SWEEP_STEP, VDD=vdd))
+                                      HIGH=MIXER_HIGH, VDD=vdd))
     operating = read_table(folder / "baseband_op.txt")
     low = column_at(read_table(folder / "baseband_low.txt"), 1)[0]
     spot = column_at(read_table(folder / "baseband_spot.txt"), 1)[0]
-    sweep = read_table(folder / "baseband_dc.txt")
-    _, cubic = odd_cubic(column_at(sweep, 1).real, column_at(sweep, 2).real)
+    mixer_common = float(column(operating, "mix_level")[0])
+    inputs, outputs = receiver.swing_transfer(folder, common["HEADER"], common["NETLIST"], mixer_common,
+                                              SWEEP, SWEEP_STEP)
+    _, cubic = odd_cubic(inputs.real, outputs.real)
     load_spot = column_at(read_table(folder / "load_spot.txt"), 1)[0]
     load_high = column_at(read_table(folder / "load_high.txt"), 1)[0]
     mux = read_table(folder / "mux_op.txt")
@@ -221,7 +213,7 @@ def fit_baseband(folder, common, gate, vdd):
     return dict(gain=abs(low), pole=pole_hz(low, spot, BASEBAND_SPOT), cubic=cubic,
                 mixer_pole=pole_hz(load_spot, load_high, MIXER_HIGH, MIXER_POLE_SPAN),
                 common=float(column(operating, "bb_level")[0]),
-                mixer_common=float(column(operating, "mix_level")[0]),
+                mixer_common=mixer_common,
                 mux_ohm=(into - out) / out * ATEST_OHM)
 
 
@@ -379,8 +371,8 @@ def model_intercept(model, vctrl, parameters):
 def transistor_gain(folder, header, netlist, vdd, channel, curve, vctrl):
     """receiver.cg_db at the channel, by the receiver bench's own steps."""
     devices = core_devices(receiver.text_of(netlist))
-    vctrl, lo_frequency, table, leak, signal = receiver.tuned_receiver(folder, header, netlist, vdd, channel,
-                                                                       curve, vctrl, devices)
+    vctrl, lo_frequency, table, leak, signal, tuning = receiver.tuned_receiver(folder, header, netlist, vdd,
+                                                                               channel, curve, vctrl, devices)
     time = column(table, "time")
     phases = [column(table, f"v(xdut.{name})") for name in receiver.LO_NAMES]
     crossing, _ = adjacent_crossings(time, phases, leak[0], leak[1])
@@ -390,14 +382,14 @@ def transistor_gain(folder, header, netlist, vdd, channel, curve, vctrl):
     step("chain fixture")
     receiver.fixture_baseband(folder, header, netlist, vdd, crossing, offset, devices)
     gain_i, gain_q = receiver.baseband_gains(folder / "fixture_ac_spot.txt")
-    return mixer_gain_db(port, mix_i, mix_q, gain_i, gain_q), vctrl
+    return mixer_gain_db(port, mix_i, mix_q, gain_i, gain_q), vctrl, tuning
 
 
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
-def fit(folder, header, netlist, vdd, channel):
+def fit(folder, header, netlist, vdd, channel, with_detector=True):
     common = {"HEADER": header, "NETLIST": netlist, "CHANNEL": f"{channel:.6e}"}
 
     step(f"control search for {channel / 1e6:.0f} MHz")
@@ -410,8 +402,10 @@ def fit(folder, header, netlist, vdd, channel):
     lna = fit_lna(folder, common, gate, channel)
     step("baseband and mux")
     baseband = fit_baseband(folder, common, gate, vdd)
-    step("peak detector")
-    detector = fit_detector(folder, common, gate, channel)
+    detector = None
+    if with_detector:
+        step("peak detector")
+        detector = fit_detector(folder, common, gate, channel)
 
     first, spacing = receiver.VCTRL_LOW, receiver.SEARCH_STEP
     table = tuning_table(curve, first, spacing, VCO_POINTS)
@@ -447,21 +441,17 @@ def fit(folder, header, netlist, vdd, channel):
         "BASEBAND_POLE_HZ": baseband["pole"],
         "BASEBAND_CUBIC": baseband["cubic"],
         "BASEBAND_COMMON_V": baseband["common"],
-        "DETECTOR_REF_V": detector["reference"],
-        "DETECTOR_SLOPE": detector["slope"],
-        "DETECTOR_KNEE_V": detector["knee"],
-        "DETECTOR_TAU_NS": detector["tau"] * 1e9,
         "MUX_ON_OHM": baseband["mux_ohm"],
     }
+    if detector:
+        parameters.update({"DETECTOR_REF_V": detector["reference"], "DETECTOR_SLOPE": detector["slope"],
+                           "DETECTOR_KNEE_V": detector["knee"], "DETECTOR_TAU_NS": detector["tau"] * 1e9})
     for name, value in parameters.items():
         step(f"{name:24s} {value:.6g}")
     points = zip(lna["amplitudes"], lna["gains"], strict=True)
     step("LNA gain at the levels " + ", ".join(f"{a * 1e3:.1f} mV {db(g):.2f} dB" for a, g in points))
     step(f"mixer drive {small_drive * 1e3:.2f} and {large_drive * 1e3:.2f} mV, "
          f"compression {db(abs(small_i) / small_drive) - db(abs(large_i) / large_drive):.3f} dB")
-    step("detector settled " + ", ".join(
-        f"{reading * 1e3:.3f} mV at port {port * 1e3:.3f} mV (tau {tau * 1e9:.1f} ns)"
-        for reading, port, tau in zip(detector["readings"], detector["ports"], detector["taus"], strict=True)))
 
     figures = [("lna_gain_db", db(parameters["LNA_GAIN"])),
                ("mixer_gain_db", db(mixer_gain)),
@@ -472,10 +462,14 @@ def fit(folder, header, netlist, vdd, channel):
                ("lo_error_mhz", lo_error / 1e6),
                ("mixer_gain_error_db", parameters["MIXER_GAIN_ERROR_DB"]),
                ("mixer_phase_error_deg", phase_error),
-               ("mux_on_kohm", parameters["MUX_ON_OHM"] / 1e3),
-               ("detector_low_mv", detector["readings"][0] * 1e3),
-               ("detector_high_mv", detector["readings"][1] * 1e3),
-               ("detector_tau_ns", parameters["DETECTOR_TAU_NS"])]
+               ("mux_on_kohm", parameters["MUX_ON_OHM"] / 1e3)]
+    if detector:
+        step("detector settled " + ", ".join(
+            f"{reading * 1e3:.3f} mV at port {port * 1e3:.3f} mV (tau {tau * 1e9:.1f} ns)"
+            for reading, port, tau in zip(detector["readings"], detector["ports"], detector["taus"], strict=True)))
+        figures += [("detector_low_mv", detector["readings"][0] * 1e3),
+                    ("detector_high_mv", detector["readings"][1] * 1e3),
+                    ("detector_tau_ns", parameters["DETECTOR_TAU_NS"])]
     return parameters, figures, curve, vctrl
 
 
@@ -487,7 +481,10 @@ def main():
     folder, header, netlist, vdd = receiver.bench_setup()
     channel = float(os.environ.get("SIGNOFF_CHANNEL_MHZ") or CHANNEL_MHZ) * 1e6
 
-    parameters, figures, curve, vctrl = fit(folder, header, netlist, vdd, channel)
+    # The detector takes no part in the conversion gain, so model_fit
+    # leaves it at the model's own defaults and keeps to the signal path.
+    parameters, figures, curve, vctrl = fit(folder, header, netlist, vdd, channel,
+                                            with_detector=not options.fit_only)
 
     step("model in Icarus")
     model = Model(folder, parameters)
@@ -502,9 +499,9 @@ def main():
         figures += [("iip3_dbm", iip3), ("iip3_slope", slope)]
         figures += [(f"iip3_{name}_dbm", value) for name, value in stages.items()]
 
-        transistors, chain_vctrl = transistor_gain(folder, header, netlist, vdd, channel, curve, vctrl)
+        transistors, chain_vctrl, tuning = transistor_gain(folder, header, netlist, vdd, channel, curve, vctrl)
         figures += [("transistor_cg_db", transistors), ("cg_error_db", abs(cg - transistors)),
-                    ("chain_vctrl_v", chain_vctrl)]
+                    ("chain_vctrl_v", chain_vctrl), ("chain_corrections", tuning["corrections"])]
 
     for name, value in figures:
         print(figure(name, value))

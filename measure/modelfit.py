@@ -6,6 +6,7 @@ import math
 
 import numpy as np
 
+from measure.spectral import resample, tone, window
 from measure.wave import MeasureError
 
 
@@ -204,3 +205,17 @@ def parameter_lines(parameters, instance="tones.dut"):
             raise MeasureError(f"model parameter {name} is not finite")
         lines.append(f"defparam {instance}.{name} = {value:.9g};")
     return "\n".join(lines) + "\n"
+
+
+def level_beside_tone(time, value, frequency, start, stop, points=4096):
+    """Mean level of a stretch that also holds a tone.
+
+    The constant of a least-squares fit of the tone and a constant, which
+    is the mean of what the tone leaves. The samples are made uniform
+    first, because a plain mean over ngspice's steps weights the tone.
+    """
+    amplitude = tone(time, value, frequency, start, stop, order=0, points=points)
+    time, value = window(time, value, start, stop)
+    cycles = frequency * (time[-1] - time[0])
+    time, value = resample(time, value, max(points, int(40 * cycles)))
+    return float(np.mean(value - (amplitude * np.exp(2j * math.pi * frequency * time)).real))

@@ -7,8 +7,8 @@ import math
 import numpy as np
 import pytest
 
-from measure.modelfit import (approach, detector_law, envelope_cubic, odd_cubic, one_pole, parameter_lines,
-                              pole_hz, tuning_table)
+from measure.modelfit import (approach, detector_law, envelope_cubic, level_beside_tone, odd_cubic, one_pole,
+                              parameter_lines, pole_hz, tuning_table)
 from measure.wave import MeasureError
 
 
@@ -183,3 +183,25 @@ def test_parameter_lines():
     assert text == "defparam tones.dut.LNA_GAIN = 8.5;\ndefparam tones.dut.MIXER_POLE_HZ = 27000000;\n"
     with pytest.raises(MeasureError):
         parameter_lines({"LNA_GAIN": float("nan")})
+
+
+def test_level_beside_tone():
+    # 40 uV of offset under a 24 mV tone at 4.7 MHz, on uneven steps
+    generator = np.random.default_rng(5)
+    time = np.sort(np.concatenate([np.linspace(0, 700e-9, 7001), generator.uniform(190e-9, 260e-9, 9000)]))
+    value = 40e-6 + 24e-3 * np.cos(2 * math.pi * 4.7e6 * time + 0.4)
+    stop = 190e-9 + 2 / 4.7e6
+    assert level_beside_tone(time, value, 4.7e6, 190e-9, stop) == pytest.approx(40e-6, abs=0.5e-6)
+    # a plain mean over the same uneven samples is thrown off by the tone
+    keep = (time >= 190e-9) & (time <= stop)
+    assert abs(np.mean(value[keep]) - 40e-6) > 100e-6
+    assert level_beside_tone(time, -value, 4.7e6, 190e-9, stop) == pytest.approx(-40e-6, abs=0.5e-6)
+
+
+def test_level_beside_tone_refuses_short_windows():
+    time = np.linspace(0, 700e-9, 7001)
+    value = 1e-3 + np.cos(2 * math.pi * 4.7e6 * time)
+    with pytest.raises(MeasureError):
+        level_beside_tone(time, value, 4.7e6, 190e-9, 300e-9)
+    with pytest.raises(MeasureError):
+        level_beside_tone(time, value, 4.7e6, 190e-9, 900e-9)

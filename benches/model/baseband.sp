@@ -1,7 +1,7 @@
 model fit, baseband amplifier and mixer output with held switch gates
 
 * ----------------------------------------------------------------------------
-* baseband.sp    baseband gain, pole and compression for the model fit
+* baseband.sp    baseband gain and pole, mixer load and mux
 * ----------------------------------------------------------------------------
 
 .include @HEADER@
@@ -99,10 +99,6 @@ ac lin 1 @LOW@ @LOW@
 wrdata baseband_low.txt v(bb_ip)-v(bb_in)
 ac lin 1 @SPOT@ @SPOT@
 wrdata baseband_spot.txt v(bb_ip)-v(bb_in)
-
-* input pair compression
-dc vinjip -@SWEEP@ @SWEEP@ @SWEEP_STEP@
-wrdata baseband_dc.txt v(in_ip)-v(in_in) v(bb_ip)-v(bb_in)
 
 * mixer output impedance, for its pole
 alter vinjip acmag = 0
