@@ -63,7 +63,6 @@ BASEBAND_SPOT = 100e3
 BASEBAND_DC = 1e3
 SWING_SWEEP = 0.3
 SWING_STEP = 0.002
-SOURCE_CELSIUS = 16.85
 
 LO_NAMES = [f"lo{index}" for index in range(8)]
 SPINIT = """set num_threads=1

@@ -396,6 +396,91 @@ samples at tt. In sample 3 the search's interpolation gave 0.6735 V and
 makes up to two corrections, the later ones from the secant through its
 last two runs, and the final check still fails the run beyond 1 MHz.
 
+5.7 Search read against another circuit
+---------------------------------------
+
+The control search runs a small deck of the VCO, the core, mixer_bias and
+mixer_load with the bias input held at 0.55 V, and its instances differ
+from those of rxfe, so a mismatch sample draws another VCO there. Its
+interpolated control missed the channel on the first rxfe transient at
+ss_cold and 434 MHz, where 0.8349 V gave 217.861 MHz, 1.72 MHz high at the
+channel, and the run needed one secant correction. A mismatch sample at tt
+once came out 9.4 MHz off. The search now ends with settled runs, each the
+receiver deck itself ended 2 ns after its LO window. Up to there such a run
+takes the same time steps as the whole transient, and it holds the same
+instances, so it draws the same mismatch and reads exactly the LO that the
+transient will read at that control (0.6873 V read 209.236 MHz in both the
+receiver and the model bench at tt). A settled run within 0.25 MHz of the
+channel keeps its control. One within 2 MHz is corrected once by the search
+curve's slope, or by the secant once there are two runs, and the receiver
+transient runs there. A larger miss gets another settled run, up to three.
+The receiver transient keeps its two secant corrections, and the bench
+prints their count as corrections, the settled runs as settled_runs and the
+search curve's slope at the channel's control as kvco_mhz_per_v (MHz/V at
+the VCO).
+
+The search points are now joined by a monotone cubic (Fritsch and Carlson)
+in place of straight lines, which follows a knee or a flat end between two
+points without overshoot and gives the slope at the control. Nothing in the
+search depends on where the knee lies. Its steps still need two whole
+periods in a 29 ns window, which holds down to about 100 MHz at 0.3 V.
+
+The table gives the runs before and after (receiver bench, extracted core,
+other blocks schematic, ``signoff sim signoff/rxfe.toml receiver --corner
+CORNER --samples 0 --at channel_mhz=CHANNEL``). CPU time is that of the
+whole run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and channel
+     - CPU before
+     - Corrections before
+     - 2 f_lo before
+     - CPU after
+     - Corrections after
+     - 2 f_lo after
+   * - tt, 418 MHz
+     - 183 s
+     - 0
+     - 417.82 MHz
+     - 181 s
+     - 0
+     - 417.99 MHz
+   * - ss_cold, 434 MHz
+     - 302 s
+     - 1
+     - 433.90 MHz
+     - 186 s
+     - 0
+     - 434.00 MHz
+   * - ss_hot, 402 MHz
+     - not run
+     -
+     -
+     - 174 s
+     - 0
+     - 402.03 MHz
+
+Each after run made one settled run and met the channel on its first rxfe
+transient. At ss_cold the settled run read 217.408 MHz at 0.8319 V and its
+correction gave 0.8292 V, and at ss_hot 201.316 MHz at 0.6576 V gave
+0.6554 V. The search's slope at the channel's control read 266 MHz/V at
+tt, 152 MHz/V at ss_cold and 149 MHz/V at ss_hot. Every receiver figure
+moved by less than 0.02 dB, 0.01 degrees or 0.05 mV, and every row still
+holds. The ss_hot run was not made before the change.
+
+5.8 Search time step
+--------------------
+
+The search took 67 s of the 183 s at tt with 20 ps steps. With 40 ps steps
+it takes 37 to 42 s, and its 13 points move by at most 0.022 MHz below
+0.8 V and 0.225 MHz at 1.5 V (tt), which the settled runs take out. Scratch
+runs of the same deck in plain ngspice at 60 ps and 80 ps took 41 s and
+43 s against 38 s at 40 ps, because the local truncation error, not the
+step limit, then sets the step, so the step stays at 40 ps. The receiver
+transient and the settled runs keep 20 ps.
+
 6 Mixer Core
 ============
 
@@ -509,12 +594,13 @@ testbench and was replaced by plain comparisons.
 8 Real-Number Model
 ===================
 
-rxfe_model is fitted at each corner from four block runs: an LNA run with
-its real load and the switch gates held at the LO crossing level, a mixer
-run with the VCO at the channel and a tone fed into the coupling capacitor
-through the LNA's 235 ohm output resistance, a baseband .ac and .dc sweep,
-and a detector run at two port levels. The model bench then compares the
-model's conversion gain with one chain run of rxfe at 418 MHz.
+rxfe_model is fitted at each corner from block runs: an LNA run with its
+real load and the switch gates held at the LO crossing level, a mixer run
+with the VCO at the channel and a tone fed into the coupling capacitor
+through the LNA's 235 ohm output resistance, a baseband .ac run with a DC
+sweep of the two amplifiers alone, and a detector run at two port levels,
+which model_fit leaves out (section 8.12). The model bench then compares
+the model's conversion gain with one chain run of rxfe at 418 MHz.
 
 8.1 Fit window below one period
 -------------------------------
@@ -658,3 +744,96 @@ a slip that leaves every operating point in range: the baseband tail mirror
 diode at w = 20 um in place of 2 um. Each baseband tail then carries a
 tenth of its current, and model_fit.cg_db falls by about 18 dB, to 32.8 dB
 at tt and 26.7 dB at ff_hot, where the row fails.
+
+8.12 Run time of the fit
+------------------------
+
+The planted fault of section 8.11 reruns model_fit at every corner, and
+model_fit took 217 s of CPU at tt. Its runs took 66 s for the search, 78 s
+for the mixer, 10 s for the LNA, 21 s for the baseband and 41 s for the
+detector, and the model bench repeats every one of them before its chain
+run. The following changes shorten them in both benches.
+
+- The search takes 40 ps steps (section 5.8).
+- The mixer run no longer holds an LO window of its own before the tones.
+  The LO frequency, its crossing level, the mixer offsets and the common
+  level are read in the small tone's window, the levels as the constant of
+  a least-squares fit of the tone and a constant, so that the tone and
+  ngspice's uneven steps do not weight them. The small tone starts at
+  150 ns and is fitted over one whole period of the offset with a sloped
+  baseline, which reads within 0.001 dB of two periods with a quadratic
+  baseline on the same run. Both windows hold one period down to 3.2 MHz.
+  The run is 880 ns in place of 1100 ns and takes 58 s in place of 78 s.
+- The baseband amplifier's DC sweep ran on the whole fixture, where each of
+  its 41 points needed dynamic gmin stepping (16 s of the 21 s). It now
+  runs on the receiver's swing deck, the two amplifiers alone at the mixer
+  output level of the fixture's operating point, in about a second.
+- model_fit leaves out the detector run, because the detector takes no part
+  in the conversion gain. Its model parameters stay at the model's own
+  defaults there, and the model bench still fits them.
+
+Two other cuts made the runs slower and were dropped. The mixer deck at
+80 ps steps took 85 s against 76 s at 40 ps, and the baseband deck with
+itl1 = 500 and itl2 = 200 took 36 s against 20 s and still stepped gmin at
+every point (scratch runs of the tt decks in plain ngspice).
+
+The table gives the benches before and after (``signoff sim
+signoff/rxfe.toml BENCH --corner CORNER --samples 0``, extracted core,
+other blocks schematic). CPU time is that of the whole run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - CPU before
+     - CPU after
+     - cg_db before
+     - cg_db after
+     - cg_error_db before
+     - cg_error_db after
+   * - model_fit, tt
+     - 217 s
+     - 107 s
+     - 51.283 dB
+     - 51.297 dB
+     -
+     -
+   * - model_fit, ff_hot
+     - 204 s
+     - 107 s
+     - 45.389 dB
+     - 45.386 dB
+     -
+     -
+   * - model, tt
+     - 320 s
+     - 269 s
+     - 51.283 dB
+     - 51.297 dB
+     - 0.353 dB
+     - 0.348 dB
+   * - model, ff_hot
+     - 303 s
+     - 268 s
+     - 45.389 dB
+     - 45.386 dB
+     - 0.126 dB
+     - 0.103 dB
+
+The model bench's chain run now starts with one settled run (section 5.7)
+and needed no correction at either corner.
+
+8.13 Mixer cubic term from the shorter windows
+----------------------------------------------
+
+The mixer's cubic term at tt reads 44.7 per square volt in place of 50.6,
+and the mixer's stage intercept rises from -27.4 dBm to -26.9 dBm. The
+term hangs on 0.8 dB of compression, so a 0.1 dB change in the large tone's
+gain moves it by about 12 percent. Refitting the large tone of the old run
+with a constant baseline over 315 ns, one whole period, or one whole period
+with a sloped baseline gave 47.9, 48.8 and 39.6, while the same three fits
+of the new run give 44.7, 44.6 and 44.7. The new run's compression is the
+steadier of the two, and the term is kept as fitted. The baseband cubic
+term from the amplifiers alone reads 21.4 against 22.0 from the fixture.
+iip3_dbm moves from -36.8 dBm to -36.7 dBm at tt, still limited by the
+baseband amplifier, and the row stays unmet as section 8.5 records.
