@@ -16,7 +16,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.baseband import linear_swing  # noqa: E402
 from measure.conversion import iq_phase_deg, mixer_gain_db, whole_gain_db  # noqa: E402
 from measure.deck import filled  # noqa: E402
-from measure.deck import wire_loads as deck_wire_loads  # noqa: E402
 from measure.lo import adjacent_crossings, frequency, levels  # noqa: E402
 from measure.netlist import (LO_NETS, core_devices, device_path, flicker_patterns,  # noqa: E402
                              subcircuit_lines)
@@ -95,15 +94,6 @@ def text_of(path):
         raise BenchError(f"cannot read {path}: {error}") from None
 
 
-def top_level():
-    return text_of(ROOT / "circuits" / "rxfe.spice")
-
-
-def wire_loads(nodes=None):
-    """The top level's wire-load capacitors, on the bench's ground."""
-    return deck_wire_loads(top_level(), nodes)
-
-
 def switch_geometry():
     """Size and junctions of one switch as drawn in the core's schematic."""
     schematic = text_of(ROOT / "circuits" / "mixer_core.spice")
@@ -112,17 +102,6 @@ def switch_geometry():
         if words[0].startswith("x") and len(words) > 5 and words[2] in LO_NETS:
             return " ".join(word for word in words if "=" in word)
     raise BenchError("no switch in circuits/mixer_core.spice")
-
-
-BIAS_PINS = ("ib_lna", "ib_mix", "ib_vco", "ib_bb", "ib_pk")
-
-
-def supplies(vdd, pins=BIAS_PINS):
-    lines = [f"vsupply vdd 0 {vdd}"]
-    for pin in pins:
-        # bias currents are drawn from vdd so that the supply counts them
-        lines.append(f"i{pin} vdd {pin} 10u")
-    return "\n".join(lines)
 
 
 def run(folder, name, body):
@@ -146,8 +125,26 @@ def simulate(folder, name, values, deck_name=None):
     run(folder, name, filled(DECKS / f"{deck_name or name}.sp", values))
 
 
+# ----------------------------------------------------------------------------
+# Decks built in Python, for the direct gain bench
+# ----------------------------------------------------------------------------
+
+def top_level():
+    return text_of(ROOT / "circuits" / "rxfe.spice")
+
+
+BIAS_PINS = ("ib_lna", "ib_mix", "ib_vco", "ib_bb", "ib_pk")
+
+
+def supplies(vdd, pins=BIAS_PINS):
+    lines = [f"vsupply vdd 0 {vdd}"]
+    for pin in pins:
+        # bias currents are drawn from vdd so that the supply counts them
+        lines.append(f"i{pin} vdd {pin} 10u")
+    return "\n".join(lines)
+
+
 def deck(title, header, netlist, circuit, control):
-    """A deck assembled in Python, for benches that build their own."""
     return f"""* {title}
 .include {header}
 .include {netlist}

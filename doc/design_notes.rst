@@ -470,6 +470,19 @@ tt, 152 MHz/V at ss_cold and 149 MHz/V at ss_hot. Every receiver figure
 moved by less than 0.02 dB, 0.01 degrees or 0.05 mV, and every row still
 holds. The ss_hot run was not made before the change.
 
+Two mismatch samples at tt and 418 MHz (``signoff sim signoff/rxfe.toml
+receiver --corner tt --samples 2 --at channel_mhz=418``, the fewest samples
+that the command runs) show the case that the settled runs are for. The
+search's control read 9.36 MHz and 4.95 MHz high at the channel on the
+receiver deck, because the search deck drew its own mismatch. A second
+settled run then landed 0.16 MHz and 0.10 MHz from the channel, and the
+receiver transient at that control read the same LO to the kHz (208.922
+and 209.052 MHz). Both samples met the channel on their first transient
+with no correction. They took 194 s and 202 s against 172 s for the nominal
+run of the same command (567 s of CPU for the three), and every mismatch
+row held (iq_phase_deg 89.78 to 90.00 degrees, lo_leak_dbm -110.2 to
+-102.7 dBm).
+
 5.8 Search time step
 --------------------
 
