@@ -123,13 +123,14 @@ def column_at(table, index=0):
 # 1. Mixer with the VCO
 # ----------------------------------------------------------------------------
 
-def fit_mixer(folder, common, vctrl, channel):
+def fit_mixer(folder, common, vctrl, channel, large=True):
+    """LO, offsets and the mixer's gain at the small tone, and at the large one if asked."""
     tone_frequency = channel + OFFSET
     period = 1 / tone_frequency
     small_stop = SMALL_START + SETTLE + WINDOW
     # whole tone periods between the two starts keep the tones in phase
     large_start = SMALL_START + math.ceil((small_stop - SMALL_START) / period) * period
-    stop = large_start + SETTLE + WINDOW + 20e-9
+    stop = large_start + SETTLE + WINDOW + 20e-9 if large else small_stop + 20e-9
     simulate(folder, "mixer", dict(common, VCTRL=f"{vctrl:.5f}", TONE=f"{tone_frequency:.6e}",
                                    RF_LEVEL=RF_LEVEL, RF_SMALL=RF_SMALL, RF_LARGE=RF_LARGE,
                                    SMALL_START=f"{SMALL_START:.6e}", LARGE_START=f"{large_start:.9e}",
@@ -155,7 +156,10 @@ def fit_mixer(folder, common, vctrl, channel):
     # large window may hold less than two periods, where a sloped baseline
     # trades against the tone, so it is fitted with a constant one.
     results = []
-    for start, end, order in ((window[0], window[1], 1), (large_start + SETTLE, stop - 20e-9, 0)):
+    windows = [(window[0], window[1], 1)]
+    if large:
+        windows.append((large_start + SETTLE, stop - 20e-9, 0))
+    for start, end, order in windows:
         if order:
             # two steps past the period, so that the window holds all of it
             end = min(whole_periods(start, end, offset) + 2 * MIXER_STEP, end)
@@ -389,14 +393,18 @@ def transistor_gain(folder, header, netlist, vdd, channel, curve, vctrl):
 # Main
 # ----------------------------------------------------------------------------
 
-def fit(folder, header, netlist, vdd, channel, with_detector=True):
+def fit(folder, header, netlist, vdd, channel, with_detector=True, with_compression=True):
     common = {"HEADER": header, "NETLIST": netlist, "CHANNEL": f"{channel:.6e}"}
 
     step(f"control search for {channel / 1e6:.0f} MHz")
-    curve, vctrl = receiver.search(folder, header, netlist, vdd, channel)
+    curve, _ = receiver.search(folder, header, netlist, vdd, channel)
+    # The model joins its table points by straight lines, so its centre and
+    # the mixer run take the control on those lines, where the model's LO
+    # sits exactly on the channel.
+    vctrl = control_for(curve, channel / 2)
 
     step(f"mixer with the VCO at vctrl {vctrl:.4f} V")
-    mixer = fit_mixer(folder, common, vctrl, channel)
+    mixer = fit_mixer(folder, common, vctrl, channel, large=with_compression)
     gate = mixer["crossing"]
     step("LNA levels")
     lna = fit_lna(folder, common, gate, channel)
@@ -412,12 +420,17 @@ def fit(folder, header, netlist, vdd, channel, with_detector=True):
     slope = local_slope(curve, vctrl)
     # the model's LO at the channel's control against the circuit's in the mixer run
     lo_error = 2 * (float(np.interp(vctrl, [point[0] for point in curve], table)) - mixer["lo_frequency"])
-    (small_drive, small_i, small_q), (large_drive, large_i, large_q) = mixer["levels"]
+    small_drive, small_i, small_q = mixer["levels"][0]
     # the mixer's gain at DC, its output pole taken out of the offset tone
     correction = one_pole(mixer["offset"], baseband["mixer_pole"])
-    mixer_gain, mixer_cubic = envelope_cubic([small_drive, large_drive],
-                                             [abs(small_i) / small_drive / correction,
-                                              abs(large_i) / large_drive / correction])
+    if with_compression:
+        large_drive, large_i, _ = mixer["levels"][1]
+        mixer_gain, mixer_cubic = envelope_cubic([small_drive, large_drive],
+                                                 [abs(small_i) / small_drive / correction,
+                                                  abs(large_i) / large_drive / correction])
+    else:
+        # without the large tone the model holds the small tone's gain, uncompressed
+        mixer_gain, mixer_cubic = abs(small_i) / small_drive / correction, 0.0
     phase_error = wrap_degrees(math.degrees(np.angle(small_q) - np.angle(small_i))) - 90.0
 
     parameters = {
@@ -450,8 +463,9 @@ def fit(folder, header, netlist, vdd, channel, with_detector=True):
         step(f"{name:24s} {value:.6g}")
     points = zip(lna["amplitudes"], lna["gains"], strict=True)
     step("LNA gain at the levels " + ", ".join(f"{a * 1e3:.1f} mV {db(g):.2f} dB" for a, g in points))
-    step(f"mixer drive {small_drive * 1e3:.2f} and {large_drive * 1e3:.2f} mV, "
-         f"compression {db(abs(small_i) / small_drive) - db(abs(large_i) / large_drive):.3f} dB")
+    if with_compression:
+        step(f"mixer drive {small_drive * 1e3:.2f} and {large_drive * 1e3:.2f} mV, "
+             f"compression {db(abs(small_i) / small_drive) - db(abs(large_i) / large_drive):.3f} dB")
 
     figures = [("lna_gain_db", db(parameters["LNA_GAIN"])),
                ("mixer_gain_db", db(mixer_gain)),
@@ -481,10 +495,11 @@ def main():
     folder, header, netlist, vdd = receiver.bench_setup()
     channel = float(os.environ.get("SIGNOFF_CHANNEL_MHZ") or CHANNEL_MHZ) * 1e6
 
-    # The detector takes no part in the conversion gain, so model_fit
-    # leaves it at the model's own defaults and keeps to the signal path.
+    # The detector and the mixer's compression take no part in the gain at
+    # the receiver's level, so model_fit leaves out their runs.
     parameters, figures, curve, vctrl = fit(folder, header, netlist, vdd, channel,
-                                            with_detector=not options.fit_only)
+                                            with_detector=not options.fit_only,
+                                            with_compression=not options.fit_only)
 
     step("model in Icarus")
     model = Model(folder, parameters)

@@ -422,8 +422,12 @@ the VCO).
 The search points are now joined by a monotone cubic (Fritsch and Carlson)
 in place of straight lines, which follows a knee or a flat end between two
 points without overshoot and gives the slope at the control. Nothing in the
-search depends on where the knee lies. Its steps still need two whole
-periods in a 29 ns window, which holds down to about 100 MHz at 0.3 V.
+search depends on where the knee lies. The settled runs, not the
+interpolation, take out the difference between the two circuits. At tt the
+cubic gave 0.6873 V and straight lines 0.6862 V, and the receiver
+transient met the channel at 0.6864 V. The search's steps still need two
+whole periods in a 29 ns window, which holds down to about 100 MHz at
+0.3 V.
 
 The table gives the runs before and after (receiver bench, extracted core,
 other blocks schematic, ``signoff sim signoff/rxfe.toml receiver --corner
@@ -784,6 +788,10 @@ run. The following changes shorten them in both benches.
 - model_fit leaves out the detector run, because the detector takes no part
   in the conversion gain. Its model parameters stay at the model's own
   defaults there, and the model bench still fits them.
+
+The model's table joins its points by straight lines, so the mixer run and
+VCO_CENTER_V keep the straight-line control of the search (section 5.7),
+where the model's LO sits exactly on the channel.
 
 Two other cuts made the runs slower and were dropped. The mixer deck at
 80 ps steps took 85 s against 76 s at 40 ps, and the baseband deck with
