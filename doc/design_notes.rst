@@ -779,15 +779,19 @@ run. The following changes shorten them in both benches.
   ngspice's uneven steps do not weight them. The small tone starts at
   150 ns and is fitted over one whole period of the offset with a sloped
   baseline, which reads within 0.001 dB of two periods with a quadratic
-  baseline on the same run. Both windows hold one period down to 3.2 MHz.
-  The run is 880 ns in place of 1100 ns and takes 58 s in place of 78 s.
+  baseline on the same run. Both windows hold one period down to 3.2 MHz,
+  and the run is 880 ns in place of 1100 ns.
 - The baseband amplifier's DC sweep ran on the whole fixture, where each of
   its 41 points needed dynamic gmin stepping (16 s of the 21 s). It now
   runs on the receiver's swing deck, the two amplifiers alone at the mixer
   output level of the fixture's operating point, in about a second.
-- model_fit leaves out the detector run, because the detector takes no part
-  in the conversion gain. Its model parameters stay at the model's own
-  defaults there, and the model bench still fits them.
+- model_fit leaves out the detector run and the mixer's large tone, because
+  neither the detector nor the mixer's compression takes part in the gain
+  at the receiver's level. The detector's parameters stay at the model's
+  own defaults there, the mixer holds its small tone's gain with no cubic
+  term, and its run is 525 ns. The model bench still fits both. model_fit
+  reads 51.317 dB at tt against the model bench's 51.285 dB, and 45.403 dB
+  at ff_hot against 45.389 dB.
 
 The model's table joins its points by straight lines, so the mixer run and
 VCO_CENTER_V keep the straight-line control of the search (section 5.7),
@@ -800,7 +804,9 @@ every point (scratch runs of the tt decks in plain ngspice).
 
 The table gives the benches before and after (``signoff sim
 signoff/rxfe.toml BENCH --corner CORNER --samples 0``, extracted core,
-other blocks schematic). CPU time is that of the whole run.
+other blocks schematic). CPU time is that of the whole run, and it moved by
+up to a quarter with the load that other jobs put on the machine, so the
+rows marked paired ran the old and the new bench at the same time.
 
 .. list-table::
    :header-rows: 1
@@ -814,47 +820,68 @@ other blocks schematic). CPU time is that of the whole run.
      - cg_error_db after
    * - model_fit, tt
      - 217 s
-     - 107 s
+     - 83 s
      - 51.283 dB
-     - 51.297 dB
+     - 51.317 dB
      -
      -
    * - model_fit, ff_hot
      - 204 s
-     - 107 s
+     - 83 s
      - 45.389 dB
-     - 45.386 dB
+     - 45.403 dB
      -
      -
-   * - model, tt
-     - 320 s
-     - 269 s
+   * - model_fit, ss_cold, paired
+     - 202 s
+     - 87 s
+     - 53.988 dB
+     - 54.048 dB
+     -
+     -
+   * - model, tt, paired
+     - 314 s
+     - 278 s
      - 51.283 dB
-     - 51.297 dB
+     - 51.285 dB
      - 0.353 dB
-     - 0.348 dB
+     - 0.354 dB
    * - model, ff_hot
      - 303 s
-     - 268 s
+     - 308 s
      - 45.389 dB
-     - 45.386 dB
+     - 45.389 dB
      - 0.126 dB
-     - 0.103 dB
+     - 0.100 dB
 
-The model bench's chain run now starts with one settled run (section 5.7)
-and needed no correction at either corner.
+In the paired model run at tt the search took 35 s against 63 s, the mixer
+61 s against 80 s and the baseband 3 s against 24 s, while the new settled
+run added 30 s, and the chain's transient and fixture took about 100 s in
+both. The ff_hot run after the change ran under a heavier load than the one
+before, and an earlier run of nearly the same bench took 268 s. Neither
+chain run needed a correction before or after, so the model bench gains
+most at the corners where the old search needed one, each of which cost a
+whole transient of about 100 s.
+
+The planted fault bb_amp_diode_width, applied to a scratch copy, still
+fails model_gain at ff_hot with 26.694 dB against 28 dB (``signoff sim
+signoff/rxfe.toml model_fit --corner ff_hot --samples 0``, 104 s under load).
 
 8.13 Mixer cubic term from the shorter windows
 ----------------------------------------------
 
-The mixer's cubic term at tt reads 44.7 per square volt in place of 50.6,
-and the mixer's stage intercept rises from -27.4 dBm to -26.9 dBm. The
-term hangs on 0.8 dB of compression, so a 0.1 dB change in the large tone's
-gain moves it by about 12 percent. Refitting the large tone of the old run
-with a constant baseline over 315 ns, one whole period, or one whole period
-with a sloped baseline gave 47.9, 48.8 and 39.6, while the same three fits
-of the new run give 44.7, 44.6 and 44.7. The new run's compression is the
-steadier of the two, and the term is kept as fitted. The baseband cubic
-term from the amplifiers alone reads 21.4 against 22.0 from the fixture.
-iip3_dbm moves from -36.8 dBm to -36.7 dBm at tt, still limited by the
-baseband amplifier, and the row stays unmet as section 8.5 records.
+The mixer's cubic term at tt reads 47.1 per square volt in place of 50.6,
+and 46.1 at ff_hot. The term hangs on about 0.8 dB of compression, so a
+0.1 dB change in the large tone's gain moves it by about 12 percent, and
+the baseline chosen for the large window moves it further. Refitting the
+large tone of the final tt run with a constant baseline over the 315 ns
+window, over one whole period, and over one whole period with a sloped
+baseline gave 47.1, 50.1 and 39.0, and the old run's 340 ns window gave
+50.6, 48.8 and 39.6 in the same way. The fit keeps the constant baseline
+over the whole window, as before, and the change lies within that spread.
+The mixer's stage intercept moves from -27.4 dBm to -27.1 dBm at tt and
+from -24.7 dBm to -24.4 dBm at ff_hot, and iip3_dbm from -36.82 dBm to
+-36.79 dBm at tt and from -32.07 dBm to -31.98 dBm at ff_hot, still limited
+by the baseband amplifier, so the row stays unmet as section 8.5 records.
+The baseband cubic term from the amplifiers alone reads 21.988 at tt, the
+same as the fixture's sweep to five digits.
