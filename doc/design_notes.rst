@@ -881,6 +881,108 @@ samples at tt. In sample 3 the search's interpolation gave 0.6735 V and
 makes up to two corrections, the later ones from the secant through its
 last two runs, and the final check still fails the run beyond 1 MHz.
 
+5.7 Search read against another circuit
+---------------------------------------
+
+The control search runs a small deck of the VCO, the core, mixer_bias and
+mixer_load with the bias input held at 0.55 V, and its instances differ
+from those of rxfe, so a mismatch sample draws another VCO there. Its
+interpolated control missed the channel on the first rxfe transient at
+ss_cold and 434 MHz, where 0.8349 V gave 217.861 MHz, 1.72 MHz high at the
+channel, and the run needed one secant correction. A mismatch sample at tt
+once came out 9.4 MHz off. The search now ends with settled runs, each the
+receiver deck itself ended 2 ns after its LO window. Up to there such a run
+takes the same time steps as the whole transient, and it holds the same
+instances, so it draws the same mismatch and reads exactly the LO that the
+transient will read at that control (0.6873 V read 209.236 MHz in both the
+receiver and the model bench at tt). A settled run within 0.25 MHz of the
+channel keeps its control. One within 2 MHz is corrected once by the search
+curve's slope, or by the secant once there are two runs, and the receiver
+transient runs there. A larger miss gets another settled run, up to three.
+The receiver transient keeps its two secant corrections, and the bench
+prints their count as corrections, the settled runs as settled_runs and the
+search curve's slope at the channel's control as kvco_mhz_per_v (MHz/V at
+the VCO).
+
+The search points are now joined by a monotone cubic (Fritsch and Carlson)
+in place of straight lines, which follows a knee or a flat end between two
+points without overshoot and gives the slope at the control. Nothing in the
+search depends on where the knee lies. The settled runs, not the
+interpolation, take out the difference between the two circuits. At tt the
+cubic gave 0.6873 V and straight lines 0.6862 V, and the receiver
+transient met the channel at 0.6864 V. The search's steps still need two
+whole periods in a 29 ns window, which holds down to about 100 MHz at
+0.3 V.
+
+The table gives the runs before and after (receiver bench, extracted core,
+other blocks schematic, ``signoff sim signoff/rxfe.toml receiver --corner
+CORNER --samples 0 --at channel_mhz=CHANNEL``). CPU time is that of the
+whole run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and channel
+     - CPU before
+     - Corrections before
+     - 2 f_lo before
+     - CPU after
+     - Corrections after
+     - 2 f_lo after
+   * - tt, 418 MHz
+     - 183 s
+     - 0
+     - 417.82 MHz
+     - 181 s
+     - 0
+     - 417.99 MHz
+   * - ss_cold, 434 MHz
+     - 302 s
+     - 1
+     - 433.90 MHz
+     - 186 s
+     - 0
+     - 434.00 MHz
+   * - ss_hot, 402 MHz
+     - not run
+     -
+     -
+     - 174 s
+     - 0
+     - 402.03 MHz
+
+Each after run made one settled run and met the channel on its first rxfe
+transient. At ss_cold the settled run read 217.408 MHz at 0.8319 V and its
+correction gave 0.8292 V, and at ss_hot 201.316 MHz at 0.6576 V gave
+0.6554 V. The search's slope at the channel's control read 266 MHz/V at
+tt, 152 MHz/V at ss_cold and 149 MHz/V at ss_hot. Every receiver figure
+moved by less than 0.02 dB, 0.01 degrees or 0.05 mV, and every row still
+holds. The ss_hot run was not made before the change.
+
+Two mismatch samples at tt and 418 MHz (``signoff sim signoff/rxfe.toml
+receiver --corner tt --samples 2 --at channel_mhz=418``, the fewest samples
+that the command runs) show the case that the settled runs are for. The
+search's control read 9.36 MHz and 4.95 MHz high at the channel on the
+receiver deck, because the search deck drew its own mismatch. A second
+settled run then landed 0.16 MHz and 0.10 MHz from the channel, and the
+receiver transient at that control read the same LO to the kHz (208.922
+and 209.052 MHz). Both samples met the channel on their first transient
+with no correction. They took 194 s and 202 s against 172 s for the nominal
+run of the same command (567 s of CPU for the three), and every mismatch
+row held (iq_phase_deg 89.78 to 90.00 degrees, lo_leak_dbm -110.2 to
+-102.7 dBm).
+
+5.8 Search time step
+--------------------
+
+The search took 67 s of the 183 s at tt with 20 ps steps. With 40 ps steps
+it takes 37 to 42 s, and its 13 points move by at most 0.022 MHz below
+0.8 V and 0.225 MHz at 1.5 V (tt), which the settled runs take out. Scratch
+runs of the same deck in plain ngspice at 60 ps and 80 ps took 41 s and
+43 s against 38 s at 40 ps, because the local truncation error, not the
+step limit, then sets the step, so the step stays at 40 ps. The receiver
+transient and the settled runs keep 20 ps.
+
 6 Mixer Core
 ============
 
@@ -994,12 +1096,13 @@ testbench and was replaced by plain comparisons.
 8 Real-Number Model
 ===================
 
-rxfe_model is fitted at each corner from four block runs: an LNA run with
-its real load and the switch gates held at the LO crossing level, a mixer
-run with the VCO at the channel and a tone fed into the coupling capacitor
-through the LNA's 235 ohm output resistance, a baseband .ac and .dc sweep,
-and a detector run at two port levels. The model bench then compares the
-model's conversion gain with one chain run of rxfe at 418 MHz.
+rxfe_model is fitted at each corner from block runs: an LNA run with its
+real load and the switch gates held at the LO crossing level, a mixer run
+with the VCO at the channel and a tone fed into the coupling capacitor
+through the LNA's 235 ohm output resistance, a baseband .ac run with a DC
+sweep of the two amplifiers alone, and a detector run at two port levels,
+which model_fit leaves out (section 8.12). The model bench then compares
+the model's conversion gain with one chain run of rxfe at 418 MHz.
 
 8.1 Fit window below one period
 -------------------------------
@@ -1143,3 +1246,127 @@ a slip that leaves every operating point in range: the baseband tail mirror
 diode at w = 20 um in place of 2 um. Each baseband tail then carries a
 tenth of its current, and model_fit.cg_db falls by about 18 dB, to 32.8 dB
 at tt and 26.7 dB at ff_hot, where the row fails.
+
+8.12 Run time of the fit
+------------------------
+
+The planted fault of section 8.11 reruns model_fit at every corner, and
+model_fit took 217 s of CPU at tt. Its runs took 66 s for the search, 78 s
+for the mixer, 10 s for the LNA, 21 s for the baseband and 41 s for the
+detector, and the model bench repeats every one of them before its chain
+run. The following changes shorten them in both benches.
+
+- The search takes 40 ps steps (section 5.8).
+- The mixer run no longer holds an LO window of its own before the tones.
+  The LO frequency, its crossing level, the mixer offsets and the common
+  level are read in the small tone's window, the levels as the constant of
+  a least-squares fit of the tone and a constant, so that the tone and
+  ngspice's uneven steps do not weight them. The small tone starts at
+  150 ns and is fitted over one whole period of the offset with a sloped
+  baseline, which reads within 0.001 dB of two periods with a quadratic
+  baseline on the same run. Both windows hold one period down to 3.2 MHz,
+  and the run is 880 ns in place of 1100 ns.
+- The baseband amplifier's DC sweep ran on the whole fixture, where each of
+  its 41 points needed dynamic gmin stepping (16 s of the 21 s). It now
+  runs on the receiver's swing deck, the two amplifiers alone at the mixer
+  output level of the fixture's operating point, in about a second.
+- model_fit leaves out the detector run and the mixer's large tone, because
+  neither the detector nor the mixer's compression takes part in the gain
+  at the receiver's level. The detector's parameters stay at the model's
+  own defaults there, the mixer holds its small tone's gain with no cubic
+  term, and its run is 525 ns. The model bench still fits both. model_fit
+  reads 51.317 dB at tt against the model bench's 51.285 dB, and 45.403 dB
+  at ff_hot against 45.389 dB.
+
+The model's table joins its points by straight lines, so the mixer run and
+VCO_CENTER_V keep the straight-line control of the search (section 5.7),
+where the model's LO sits exactly on the channel.
+
+Two other cuts made the runs slower and were dropped. The mixer deck at
+80 ps steps took 85 s against 76 s at 40 ps, and the baseband deck with
+itl1 = 500 and itl2 = 200 took 36 s against 20 s and still stepped gmin at
+every point (scratch runs of the tt decks in plain ngspice).
+
+The table gives the benches before and after (``signoff sim
+signoff/rxfe.toml BENCH --corner CORNER --samples 0``, extracted core,
+other blocks schematic). CPU time is that of the whole run, and it moved by
+up to a quarter with the load that other jobs put on the machine, so the
+rows marked paired ran the old and the new bench at the same time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - CPU before
+     - CPU after
+     - cg_db before
+     - cg_db after
+     - cg_error_db before
+     - cg_error_db after
+   * - model_fit, tt
+     - 217 s
+     - 83 s
+     - 51.283 dB
+     - 51.317 dB
+     -
+     -
+   * - model_fit, ff_hot
+     - 204 s
+     - 83 s
+     - 45.389 dB
+     - 45.403 dB
+     -
+     -
+   * - model_fit, ss_cold, paired
+     - 202 s
+     - 87 s
+     - 53.988 dB
+     - 54.048 dB
+     -
+     -
+   * - model, tt, paired
+     - 314 s
+     - 278 s
+     - 51.283 dB
+     - 51.285 dB
+     - 0.353 dB
+     - 0.354 dB
+   * - model, ff_hot
+     - 303 s
+     - 308 s
+     - 45.389 dB
+     - 45.389 dB
+     - 0.126 dB
+     - 0.100 dB
+
+In the paired model run at tt the search took 35 s against 63 s, the mixer
+61 s against 80 s and the baseband 3 s against 24 s, while the new settled
+run added 30 s, and the chain's transient and fixture took about 100 s in
+both. The ff_hot run after the change ran under a heavier load than the one
+before, and an earlier run of nearly the same bench took 268 s. Neither
+chain run needed a correction before or after, so the model bench gains
+most at the corners where the old search needed one, each of which cost a
+whole transient of about 100 s.
+
+The planted fault bb_amp_diode_width, applied to a scratch copy, still
+fails model_gain at ff_hot with 26.694 dB against 28 dB (``signoff sim
+signoff/rxfe.toml model_fit --corner ff_hot --samples 0``, 104 s under load).
+
+8.13 Mixer cubic term from the shorter windows
+----------------------------------------------
+
+The mixer's cubic term at tt reads 47.1 per square volt in place of 50.6,
+and 46.1 at ff_hot. The term hangs on about 0.8 dB of compression, so a
+0.1 dB change in the large tone's gain moves it by about 12 percent, and
+the baseline chosen for the large window moves it further. Refitting the
+large tone of the final tt run with a constant baseline over the 315 ns
+window, over one whole period, and over one whole period with a sloped
+baseline gave 47.1, 50.1 and 39.0, and the old run's 340 ns window gave
+50.6, 48.8 and 39.6 in the same way. The fit keeps the constant baseline
+over the whole window, as before, and the change lies within that spread.
+The mixer's stage intercept moves from -27.4 dBm to -27.1 dBm at tt and
+from -24.7 dBm to -24.4 dBm at ff_hot, and iip3_dbm from -36.82 dBm to
+-36.79 dBm at tt and from -32.07 dBm to -31.98 dBm at ff_hot, still limited
+by the baseband amplifier, so the row stays unmet as section 8.5 records.
+The baseband cubic term from the amplifiers alone reads 21.988 at tt, the
+same as the fixture's sweep to five digits.
