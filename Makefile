@@ -4,10 +4,11 @@
 
 CONFIG := signoff/rxfe.toml
 CORE_CONFIG := signoff/rxfe_core.toml
+VCO_CONFIG := signoff/rxfe_vco.toml
 CORNER ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all setup test receiver lna vco testpath model model_fit logic flow signoff mixer_check layout layout_png crossings direct_gain iip3_trials datasheet
+.PHONY: all setup test receiver lna vco tuning testpath model model_fit logic flow signoff mixer_check layout layout_png crossings direct_gain iip3_trials datasheet
 
 all: receiver
 
@@ -32,6 +33,10 @@ receiver: layout
 lna vco testpath: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+# the VCO alone, at the corners of its own configuration
+tuning: layout
+	signoff sim $(VCO_CONFIG) $@ --corner $(CORNER) --samples 0
+
 model model_fit: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
@@ -42,6 +47,7 @@ logic flow:
 signoff: layout
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
+	signoff run $(VCO_CONFIG)
 
 # mixer design bench, typical corner, with the PDK's combined models
 MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined

@@ -66,7 +66,7 @@ NMOS diode, and every digital input is a 1.8 V level.
 Port                        Direction  Function
 ==========================  =========  ================================================
 ant                         in         antenna port, 50 ohm source, 1 pF pad
-vctrl                       in         VCO control, 0.3 to 1.5 V, fed through 10 kohm
+vctrl                       in         VCO control, 0.3 to 1.5 V, fed through 10 kohm, draws up to 3.5 uA
 bb_ip, bb_in, bb_qp, bb_qn  out        baseband outputs, 1 pF load each
 atest                       inout      analog test pin, 10 pF and 1 Mohm load
 ib_lna, ib_mix, ib_vco      in         bias currents, 10 uA each

@@ -310,3 +310,65 @@ run that covers it.
        outside 5 to 100 MHz.
      - ``model.cg_spot_db`` against the direct run in the datasheet,
        ``tests/test_modelfit.py`` pole cases
+
+5 Cases from the review of the drawn core and the VCO plan
+==========================================================
+
+A review of the drawn core, with the vco bench rerun at the slow, low-passive
+crossing, and of the plan for the VCO range and the CI time, gave the cases
+below. The drawn VCO's bus (F2), the model's cases and the gain step are
+taken up with the parts they concern. The table gives each case with its fix
+and the row, test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - F1
+     - No schematic carried wiring inside its own blocks. With 3 fF on each
+       ring node the VCO's top fell from 219.4 to 211.2 MHz at ss, 1.71 V,
+       70 C, low res and cap, below the 217 MHz that 434 MHz needs.
+     - high
+     - Estimated wire loads inside every schematic leaf, and a VCO
+       redesigned for 5 percent beyond each end of the band.
+     - rxfe_vco rows (vco_drawn_low, vco_drawn_high and their mismatch
+       rows), vco_low and vco_high, ``make crossings`` at both supply ends
+   * - F3
+     - The README and datasheet results named a sign-off run older than
+       the benches that landed.
+     - low
+     - The results are regenerated from the clean-clone sign-off of the
+       landing commit and name it.
+     - the run line of the README results and the datasheet tables
+   * - P1
+     - The control search read the LO 1.04 MHz high at ss_cold, and a
+       mismatch sample at tt interpolated 9.4 MHz off the channel, because
+       the search deck draws its own mismatch.
+     - medium
+     - The search ends with a short settled run on the rxfe netlist itself,
+       and the secant corrections stay and are counted.
+     - receiver rows at every corner and sample, ``receiver.corrections``,
+       the CPU time table of the verification record
+   * - P2
+     - The CI budget put about 250 CPU minutes against the 240 of
+       30 minutes on eight cores, before DRC, LVS, extraction and tests,
+       with the configurations run one after another.
+     - medium
+     - Measured per-run times, the longest benches shortened, and the
+       three configurations run together with the drawn blocks filling the
+       cores that the front end leaves idle.
+     - the step times that CI prints, the CPU time table of the
+       verification record
+   * - P6
+     - The VCO's own configuration left out the crossing where lo_high
+       read 1.096 V (ff, 1.71 V, 0 C, high res and cap) before the first
+       repair.
+     - medium
+     - That crossing is a corner of rxfe_vco, with the LO shape rows at
+       every corner of it.
+     - lo_top, lo_edge and lo_high in rxfe_vco

@@ -110,7 +110,7 @@ NMOS diode, and every digital input is a 1.8 V level.
 | Port | Direction | Function |
 |---|---|---|
 | ant | in | antenna port, 50 ohm source, 1 pF pad |
-| vctrl | in | VCO control, 0.3 to 1.5 V, fed through 10 kohm |
+| vctrl | in | VCO control, 0.3 to 1.5 V, fed through 10 kohm, draws up to 3.5 uA |
 | bb_ip, bb_in, bb_qp, bb_qn | out | baseband outputs, 1 pF load each |
 | atest | inout | analog test pin, 10 pF and 1 Mohm load |
 | ib_lna, ib_mix, ib_vco, ib_bb, ib_pk | in | bias currents, 10 uA each |
@@ -135,9 +135,11 @@ make test          # installs numpy, pytest and matplotlib, runs the tests
 `make layout` draws the mixer core into build/layout/mixer_core.gds, which
 the receiver, lna and vco benches simulate after extraction, and every bench
 target runs it first. `make lna`, `make vco` and `make testpath` run
-the other benches at one corner (`CORNER=ss_cold make vco`), `make signoff`
-runs both whole sign-offs, and `make crossings` runs the crossings beyond the
-signed-off corners on a scratch copy. `make layout_png` renders
+the other benches at one corner (`CORNER=ss_cold make vco`), `make tuning`
+runs the VCO's own bench at a corner of signoff/rxfe_vco.toml
+(`CORNER=ss_lowrc_hot make tuning`), `make signoff` runs the three whole
+sign-offs one after another, and `make crossings` runs the crossings beyond
+the signed-off corners, at both supply ends, on a scratch copy. `make layout_png` renders
 doc/mixer_core_layout.png from the GDS. `make model` and `make model_fit`
 fit the real-number model at one corner, `make logic` runs the controller's
 Icarus testbenches and `make flow` its stock flow. `make direct_gain`
@@ -149,7 +151,7 @@ datasheet's tables and curves from a sign-off run.
 
 ## 5 Sign-off
 
-Two configurations are signed off. `signoff run signoff/rxfe.toml` runs
+Three configurations are signed off. `signoff run signoff/rxfe.toml` runs
 every bench of the front end at the five corners (tt, ss_hot, ss_cold,
 ff_cold, ff_hot) with the fixed-seed mismatch samples, simulating the
 extracted mixer core and the schematics of the other blocks, fits and
@@ -158,13 +160,21 @@ testbenches and stock flow once.
 `signoff run signoff/rxfe_core.toml` holds the drawn core alone: zero DRC
 markers in the kit's KLayout deck and Magic's full rules, an LVS match by
 Magic and Netgen, and its own I/Q phase with mismatch on the extraction.
-Each includes an exact copy of its locked limits. The last line of each run
+`signoff run signoff/rxfe_vco.toml` holds the VCO alone, loaded by the
+extracted core's switch gates and the LO runs, at tt and at four crossings of
+passives against transistors: its range at both control ends, with mismatch
+at the worst crossing of each end, its start-up from a supply ramp and its LO
+shape. The VCO is not drawn yet, so that configuration runs on its schematic
+with estimated wire loads, and its layout checks stand on signoff/pending.
+Each configuration includes an exact copy of its locked limits. The last line of each run
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in signoff/pending, which names every row
 not yet met with its figure and every part of the specification not yet
 built. `.ci/run` installs what it uses, builds the layout, runs the tests,
-prints signoff/pending and runs both sign-offs, with the elapsed time of
-each step.
+prints signoff/pending and runs the three sign-offs at the same time, the
+two small ones at a lower priority so that they fill the cores that the
+front end leaves idle. It prints the elapsed time of each step and every
+verdict, and fails if any run fails.
 
 Four planted faults, each a patch applied to a copy of the project, show
 that the sign-off catches a slip that a designer could make. They are listed
@@ -207,34 +217,47 @@ coupling capacitor of a net.
 
 ## 7 Verification
 
-Each bench is a plain ngspice deck or, for the receiver, a script that writes
-and runs its own decks. The measurements they compute live in measure/ and
+Each bench is a plain ngspice deck or, for the receiver and the model, a
+script that fills in its own decks and runs them. The measurements they compute live in measure/ and
 are tested in tests/.
 
 | Bench | Circuit | Figures |
 |---|---|---|
 | lna | lna, mixer_bias, mixer_core, mixer_load, peak_detector | s11_db, phase_margin_deg (Tian's method at fb), gain_db, idd_ma |
-| vco | vco loaded by mixer_core | f_min_mhz, f_max_mhz, start_ns, lo_top_deg, lo_edge_deg, lo_high_v |
-| receiver | VCO search circuit, rxfe, fixture of the leaf cells | cg_db, cg_whole_db, nf_dsb_db, iq_phase_deg, lo_leak_dbm, power_mw, gm_margin_v, tail_margin_v |
+| vco | vco loaded by mixer_core | f_min_mhz, f_max_mhz, start_ns, lo_top_deg, lo_edge_deg, lo_high_v, idd_ma |
+| tuning (rxfe_vco) | vco loaded by mixer_core, supply ramps at both control ends | f_min_mhz, f_max_mhz, start_ns, lo_top_deg, lo_edge_deg, lo_high_v |
+| receiver | VCO search circuit, settled runs of rxfe, rxfe, fixture of the leaf cells | cg_db, cg_whole_db, nf_dsb_db, iq_phase_deg, lo_leak_dbm, power_mw, gm_margin_v, tail_margin_v, kvco_mhz_per_v, settled_runs, corrections |
 | testpath | rxfe | atest_error_mv, atest_idle_mv, pk_zero_mv, pk_low_mv, pk_high_mv (readings less the zero with no tone) |
 | core | mixer_core with mixer_bias, mixer_load and two bb_amp, bench eight-phase LO | iq_phase_deg, gain_i_db, gain_q_db |
 | model | block runs of benches/model/, rxfe_model in Icarus, one rxfe chain run at 418 MHz | cg_error_db, iip3_dbm, cg_db, cg_spot_db (model at 100 kHz), transistor_cg_db, lo_error_mhz |
-| model_fit | the same block runs and the model, no chain run | cg_db, cg_spot_db |
+| model_fit | the block runs without the detector and the mixer's large tone, and the model, no chain run | cg_db, cg_spot_db |
 | logic | test_ctrl driving rxfe_model in Icarus, and a reset test | failures, unknown_outputs |
 | flow | test_ctrl through OpenROAD-flow-scripts on sky130hd, slow and fast corners, 5% derate | route_violations, setup_slack_ns, hold_slack_ns |
 
 In signoff/rxfe.toml every bench that holds mixer_core simulates its
-capacitance extraction. The wire loads left in rxfe.spice estimate only the
-wiring between blocks.
+capacitance extraction. Every block that is still a schematic carries
+estimated wire loads on its own nodes, each with its length and metal beside
+it, and the loads in rxfe.spice estimate only the runs between blocks.
 
-The receiver bench works in four steps. One stepped transient of the VCO
-with its mixer load gives the tuning curve, and vctrl for the channel is
-interpolated from it. rxfe then runs once, with a leakage window before the
-tone and the tone 5 MHz above twice the VCO frequency. A fixture of the leaf
-cells, with the switch gates held at levels read from the transient, gives
-the baseband .ac and the two .noise runs. Last, the run fails when vctrl sits
-at a range limit or twice the VCO frequency misses the channel by more than
-1 MHz. The figures are defined as follows.
+The receiver bench works in five steps, each run from a deck in
+benches/receiver/ that the bench fills in and writes into its run folder,
+where ngspice can rerun it. One stepped transient of the VCO with its mixer
+load (search.sp) gives the tuning curve, and a monotone cubic through its
+points gives vctrl for the channel and the VCO gain there (kvco_mhz_per_v).
+Settled runs then take out the search's bias. Each is the receiver deck
+(receiver.sp) ended 2 ns after its LO window, so it draws the same mismatch
+as the whole transient and reads the LO that the transient will read. A
+settled run within 0.25 MHz of the channel keeps its control, one within
+2 MHz is corrected once by the curve's slope or the secant, and a larger
+miss gets another settled run, up to three (settled_runs). rxfe then runs
+once, with a leakage window before the tone and the tone 5 MHz above the
+channel, and is corrected by the secant at most twice while it still misses
+by more than 1 MHz (corrections). Fixtures of the leaf cells
+(fixture_baseband.sp, fixture_rf.sp), with the switch gates held at levels
+read from the transient, give the baseband .ac and the two .noise runs, and
+swing.sp and switch.sp give the output swing and the switch flicker. Last,
+the run fails when vctrl sits at a range limit or twice the VCO frequency
+misses the channel by more than 1 MHz. The figures are defined as follows.
 
 - cg_db is the mixer's differential output at the offset over the port
   amplitude, plus the baseband amplifier's .ac gain at 100 kHz, the worse of
@@ -286,7 +309,8 @@ and the baseband offsets with mismatch.
 
 The model bench fits rxfe_model at its corner from four block runs in
 benches/model/ (the LNA with its real load, the mixer with the VCO at the
-channel, the baseband amplifier's .ac and .dc sweep, and the detector at
+channel, the baseband amplifier's .ac with its DC sweep on the amplifiers
+alone, and the detector at
 two port levels, whose settled readings and time constant come from a fit
 of its approach), runs the model in Icarus, and runs rxfe once on
 transistors at 418 MHz as the receiver bench does. cg_error_db is the
