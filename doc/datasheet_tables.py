@@ -28,6 +28,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "doc" / "datasheet_tables.rst"
 
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 RUN_FOLDER = re.compile(r"^(?P<corner>\w+?)(?:_channel_mhz_(?P<channel>[0-9.]+))?(?:_sample_(?P<sample>\d+))?$")
 TYPICAL = "tt"
 TYPICAL_CHANNEL = 418.0
@@ -116,6 +117,10 @@ def bench_runs(folder, bench, log="command.log"):
         sample = int(match["sample"]) if match["sample"] else None
         runs.append((match["corner"], channel, sample, printed_figures(path)))
     return runs
+
+
+def corner_order(name):
+    return CORNERS.index(name) if name in CORNERS else len(CORNERS)
 
 
 def where_of(corner, channel, sample):
@@ -316,6 +321,26 @@ def noise_table(folder, config):
             "", *grid(["Contributor", "Min", "Typ", "Max", "Largest at"], lines, [46, 9, 9, 9, 22]), ""]
 
 
+def vco_gain_table(folder):
+    """VCO gain and control at each channel of the receiver runs without mismatch."""
+    runs = sorted((run for run in bench_runs(folder, "receiver") if run[2] is None),
+                  key=lambda run: (corner_order(run[0]), run[1] or 0))
+    if not runs:
+        return []
+    lines = []
+    for corner, channel, _, figures in runs:
+        cells = [figures.get(name) for name in ("vctrl_v", "kvco_mhz_per_v", "settled_runs", "corrections")]
+        if any(cell is None for cell in cells):
+            raise TableError(f"the receiver run at {where_of(corner, channel, None)} printed no VCO gain")
+        vctrl, gain, settled, corrections = cells
+        lines.append([corner, f"{channel:g}", f"{vctrl:.3f}", f"{gain:.1f}", f"{settled:g}", f"{corrections:g}"])
+    return ["The VCO gain at the channel's control, from the receiver's control search at half the channel "
+            "frequency, is given below with the settled runs and the corrections that each run needed, "
+            "for the receiver runs without mismatch.", "",
+            *grid(["Corner", "Channel (MHz)", "vctrl (V)", "Gain (MHz/V)", "Settled runs", "Corrections"], lines,
+                  [10, 14, 10, 13, 13, 12]), ""]
+
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -331,6 +356,7 @@ def write(folders, label, out, command, given=None):
         text += tables
         if (Path(folder) / "spec" / "receiver").is_dir():
             text += noise_table(folder, config)
+            text += vco_gain_table(folder)
     Path(out).write_text("\n".join(text).rstrip() + "\n")
 
 

@@ -26,21 +26,16 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "doc"))
 
 import receiver  # noqa: E402
-from datasheet_tables import RUN_FOLDER, TableError, bench_runs  # noqa: E402
+from datasheet_tables import RUN_FOLDER, TableError, bench_runs, corner_order  # noqa: E402
 from measure.lo import frequency  # noqa: E402
 from measure.search import tuning_curve  # noqa: E402
 from measure.sparam import reflection_db  # noqa: E402
 from measure.wave import MeasureError, column, read_table  # noqa: E402
 
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:cyan", "ff_hot": "tab:orange"}
 NETLIST = "extracted mixer_core, other blocks schematic"
 SIZE = (6.4, 3.4)
 DPI = 110
-
-
-def corner_order(name):
-    return CORNERS.index(name) if name in CORNERS else len(CORNERS)
 
 
 def label_axes(axis, xlabel, ylabel):

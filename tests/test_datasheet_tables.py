@@ -114,3 +114,29 @@ def test_source_names_the_extracted_cells(tmp_path):
     (tmp_path / "spec" / "vco" / "tt").mkdir(parents=True)
     with pytest.raises(Exception, match="no cells.spice"):
         source_of(tmp_path, "vco")
+
+
+def write_receiver_run(root, name, figures):
+    run = root / "spec" / "receiver" / name
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("".join(f"{key} = {value}\n" for key, value in figures.items()))
+
+
+def test_vco_gain_table_orders_corners_and_skips_samples(tmp_path):
+    from datasheet_tables import vco_gain_table
+    figures = {"vctrl_v": 0.655, "kvco_mhz_per_v": 134.0, "settled_runs": 1, "corrections": 0}
+    write_receiver_run(tmp_path, "ss_cold_channel_mhz_434.0", dict(figures, kvco_mhz_per_v=101.0, corrections=2))
+    write_receiver_run(tmp_path, "tt_channel_mhz_418.0", figures)
+    write_receiver_run(tmp_path, "tt_channel_mhz_418.0_sample_1", dict(figures, kvco_mhz_per_v=999.0))
+    text = "\n".join(vco_gain_table(tmp_path))
+    assert "999" not in text
+    assert text.index("134.0") < text.index("101.0")
+    row = next(line for line in text.splitlines() if line.startswith("| ss_cold"))
+    assert row.replace("|", " ").split() == ["ss_cold", "434", "0.655", "101.0", "1", "2"]
+
+
+def test_vco_gain_table_fails_without_the_gain(tmp_path):
+    from datasheet_tables import vco_gain_table
+    write_receiver_run(tmp_path, "tt_channel_mhz_418.0", {"vctrl_v": 0.655})
+    with pytest.raises(TableError):
+        vco_gain_table(tmp_path)
