@@ -21,7 +21,7 @@ TABLE = WORK / "figures.csv"
 
 CONFIG = "signoff/rxfe.toml"
 LIMITS = "signoff/rxfe.limits.toml"
-WORKERS = 4
+WORKERS = 7
 
 # passives against transistors, both temperatures at both supply ends
 CORNERS = [
@@ -182,6 +182,45 @@ def table_lines(result, rows):
     return lines
 
 
+# ----------------------------------------------------------------------------
+# Tables for the verification record
+# ----------------------------------------------------------------------------
+
+def rst_table(lines, bench, corners):
+    """One bench's figures at some corners, a row a figure, as a simple table."""
+    figures, cells = [], {}
+    for line in lines:
+        if line["bench"] != bench or not line["figure"]:
+            continue
+        name = line["figure"].split(".", 1)[1]
+        if name not in figures:
+            figures.append(name)
+            cells[name] = {"row": line["row"], "limit": line["limit"]}
+        cells[name][line["corner"]] = line["value"] or line["status"]
+    header = ["Figure", "Row", "Limit", *corners]
+    body = [[name, cells[name]["row"], cells[name]["limit"], *(cells[name].get(corner, "not run") for corner in corners)]
+            for name in figures]
+    widths = [max(len(text) for text in column) for column in zip(header, *body)]
+    rule = "  ".join("=" * width for width in widths)
+    def text(row):
+        return "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
+    return [rule, text(header), rule, *(text(row) for row in body), rule]
+
+
+def print_tables():
+    with open(TABLE, newline="") as handle:
+        lines = list(csv.DictReader(handle))
+    if not lines:
+        print(f"{TABLE} holds no figures", file=sys.stderr)
+        return 1
+    for vdd in sorted({corner[2] for corner in CORNERS}):
+        corners = [corner[0] for corner in CORNERS if corner[2] == vdd]
+        for bench, _ in BENCHES:
+            print(f"{bench} at {vdd:.2f} V\n")
+            print("\n".join(rst_table(lines, bench, corners)) + "\n")
+    return 0
+
+
 def main():
     fresh_copy()
     rows = rows_by_figure()
@@ -208,4 +247,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(print_tables() if sys.argv[1:] == ["--tables"] else main())
