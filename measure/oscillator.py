@@ -11,12 +11,12 @@ from measure.wave import MeasureError
 # Crossings
 # ----------------------------------------------------------------------------
 
-def _check(t, v):
+def _check(t, v, minimum=3):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape:
         raise MeasureError("time and signal differ in shape")
-    if len(t) < 3:
+    if len(t) < minimum:
         raise MeasureError("too few points")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
         raise MeasureError("nan or inf in a waveform")
@@ -80,16 +80,7 @@ def cycle_mean(t, v, reference, level=0.0):
 def band_gain(controls, frequencies, low, high):
     """Steepest slope of a stepped tuning curve over the steps that cross
     the band from low to high, in frequency per unit of control."""
-    controls = np.asarray(controls, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if controls.ndim != 1 or controls.shape != frequencies.shape:
-        raise MeasureError("controls and frequencies differ in shape")
-    if len(controls) < 2:
-        raise MeasureError("too few steps")
-    if not (np.all(np.isfinite(controls)) and np.all(np.isfinite(frequencies))):
-        raise MeasureError("nan or inf in the tuning curve")
-    if np.any(np.diff(controls) <= 0):
-        raise MeasureError("controls do not increase")
+    controls, frequencies = _check(controls, frequencies, minimum=2)
     if not low < high:
         raise MeasureError("empty band")
 
