@@ -196,7 +196,7 @@ def rst_table(lines, bench, corners):
         if name not in figures:
             figures.append(name)
             cells[name] = {"row": line["row"], "limit": line["limit"]}
-        cells[name][line["corner"]] = line["value"] or line["status"]
+        cells[name][line["corner"]] = f"{float(line['value']):.4g}" if line["value"] else line["status"]
     header = ["Figure", "Row", "Limit", *corners]
     body = [[name, cells[name]["row"], cells[name]["limit"], *(cells[name].get(corner, "not run") for corner in corners)]
             for name in figures]

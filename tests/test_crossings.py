@@ -20,7 +20,7 @@ def test_columns_follow_the_corners_given():
              line("ss_lowrc_hot", "idd_ma", "0.64", row="")]
     table = rst_table(lines, "vco", ["ss_lowrc_hot", "ff_highrc_hot"])
     assert table[1].split() == ["Figure", "Row", "Limit", "ss_lowrc_hot", "ff_highrc_hot"]
-    assert table[3].split() == ["f_min_mhz", "vco_low", "at", "most", "201", "164.2", "188.0"]
+    assert table[3].split() == ["f_min_mhz", "vco_low", "at", "most", "201", "164.2", "188"]
     assert table[4].split() == ["idd_ma", "0.64", "not", "run"]
     assert table[0] == table[2] == table[-1]
 
