@@ -139,10 +139,13 @@ atest_error_mv  1.248       1.935      1.471     0.235
 --------
 
 ``make crossings`` runs benches/crossings.py, which makes a fresh scratch
-copy of the project in build/crossings/tree, adds the four crossing corners
-to its copy of signoff/rxfe.limits.toml and builds the drawn core there. It
-then runs the command below for each bench and crossing, three at a time
-with one thread each, from the copy's root.
+copy of the project in build/crossings/tree, adds eight crossing corners to
+its copy of signoff/rxfe.limits.toml and builds the drawn core there. The
+crossings are slow transistors with low passives and fast transistors with
+high passives, at 0 C and 70 C, at both supply ends (1.71 V and 1.89 V,
+the second with the suffix _1v89). It then runs the command below for each
+bench and crossing, seven at a time with one thread each, from the copy's
+root.
 
 ::
 
@@ -150,57 +153,104 @@ with one thread each, from the copy's root.
        --out build/crossings/runs/CORNER/BENCH
 
 The receiver bench adds ``--at channel_mhz=434``. Every figure, with its
-row, limit, verdict and command, is collected in build/crossings/figures.csv.
-The script exits non-zero when a run fails or a row is missed. The copy was
-taken from the circuits and benches of commit 537f9fd.
+row, limit, verdict and command, is collected in build/crossings/figures.csv,
+and ``python3 benches/crossings.py --tables`` prints the tables below from
+it. The script exits non-zero when a run fails or a row is missed. The copy
+was taken from the circuits and benches of commit 018370e (the VCO of
+section 2.14 of the design notes, with the wire loads of every schematic
+block), all 32 runs ended with exit 0, and every row was met at all eight
+crossings. The VCO figures come from the schematic VCO and the extracted
+core.
 
 3.2 LNA
 -------
 
 The lna bench gave the figures below.
 
+At 1.71 V:
+
 ================  =============  ===========  ============  =============  =============  ==============
 Figure            Row            Limit        ss_lowrc_hot  ss_lowrc_cold  ff_highrc_hot  ff_highrc_cold
 ================  =============  ===========  ============  =============  =============  ==============
-s11_db            s11            at most -8   -19.9         -17            -23.07         -25.42
-phase_margin_deg  lna_stability  at least 45  126.2         117.8          129.3          123.9
-gain_db           lna_gain       at least 16  18.05         19.16          20.01          21.36
+s11_db            s11            at most -8   -20.54        -17.43         -22.4          -27.15
+phase_margin_deg  lna_stability  at least 45  125.5         117.3          128.5          123.4
+gain_db           lna_gain       at least 16  18.04         19.16          19.96          21.32
 idd_ma                                        1.508         1.475          1.474          1.435
 ================  =============  ===========  ============  =============  =============  ==============
+
+At 1.89 V:
+
+================  =============  ===========  =================  ==================  ==================  ===================
+Figure            Row            Limit        ss_lowrc_hot_1v89  ss_lowrc_cold_1v89  ff_highrc_hot_1v89  ff_highrc_cold_1v89
+================  =============  ===========  =================  ==================  ==================  ===================
+s11_db            s11            at most -8   -20.14             -16.45              -24.7               -24.53
+phase_margin_deg  lna_stability  at least 45  123.9              114.4               128                 121.2
+gain_db           lna_gain       at least 16  18.39              19.54               20.28               21.66
+idd_ma                                        1.565              1.541               1.526               1.493
+================  =============  ===========  =================  ==================  ==================  ===================
 
 3.3 VCO
 -------
 
-The vco bench gave the figures below, with the VCO of section 2.9 of the
-design notes (50 uA floor, 4.5 um LO capacitors). Before that change
-lo_high read 1.096 V at ff_highrc_cold, and the row was missed.
+The vco bench gave the figures below. The mismatch samples of the VCO's
+own configuration are in section 5.
+
+At 1.71 V:
 
 ===========  ===========  ============  ============  =============  =============  ==============
 Figure       Row          Limit         ss_lowrc_hot  ss_lowrc_cold  ff_highrc_hot  ff_highrc_cold
 ===========  ===========  ============  ============  =============  =============  ==============
-f_min_mhz    vco_low      at most 201   158.6         152.1          192.4          178.8
-f_max_mhz    vco_high     at least 217  219.4         224.9          286.1          296.2
-start_ns     vco_startup  at most 500   13.51         17.17          12.4           14.71
-lo_top_deg   lo_top       at most 60    34            34.08          41.26          38.45
-lo_edge_deg  lo_edge      at least 90   101.6         95.47          111.6          109.9
-lo_high_v    lo_high      at least 1.1  1.411         1.409          1.144          1.132
-idd_ma       vco_current  at most 1     0.6348        0.6262         0.6642         0.6566
+f_min_mhz    vco_low      at most 201   164.2         147.6          178            149.8
+f_max_mhz    vco_high     at least 217  243.9         237.2          289.7          270.8
+start_ns     vco_startup  at most 500   17.37         18.53          18.07          20.38
+lo_top_deg   lo_top       at most 60    40.94         42.03          50.14          44.86
+lo_edge_deg  lo_edge      at least 90   101.7         93.41          109.4          105.9
+lo_high_v    lo_high      at least 1.1  1.371         1.38           1.132          1.139
+idd_ma       vco_current  at most 1     0.6433        0.6216         0.6158         0.5773
 ===========  ===========  ============  ============  =============  =============  ==============
+
+At 1.89 V:
+
+===========  ===========  ============  =================  ==================  ==================  ===================
+Figure       Row          Limit         ss_lowrc_hot_1v89  ss_lowrc_cold_1v89  ff_highrc_hot_1v89  ff_highrc_cold_1v89
+===========  ===========  ============  =================  ==================  ==================  ===================
+f_min_mhz    vco_low      at most 201   175.7              160.8               188                 161.2
+f_max_mhz    vco_high     at least 217  301.3              308.8               318.4               316.8
+start_ns     vco_startup  at most 500   15.62              15.64               16.48               17.93
+lo_top_deg   lo_top       at most 60    41.25              39.64               50.96               46.82
+lo_edge_deg  lo_edge      at least 90   102.8              97.16               109.4               107
+lo_high_v    lo_high      at least 1.1  1.406              1.392               1.166               1.16
+idd_ma       vco_current  at most 1     0.7851             0.7788              0.6835              0.6686
+===========  ===========  ============  =================  ==================  ==================  ===================
 
 3.4 Test Path
 -------------
 
 The testpath bench gave the figures below.
 
+At 1.71 V:
+
 ==============  =============  ===========  ============  =============  =============  ==============
 Figure          Row            Limit        ss_lowrc_hot  ss_lowrc_cold  ff_highrc_hot  ff_highrc_cold
 ==============  =============  ===========  ============  =============  =============  ==============
-atest_error_mv  test_mux_path  at most 10   2.904         8.396          1.355          1.706
-atest_idle_mv   test_mux_idle  at most 5    0.04933       0.04797        0.03732        0.03624
-pk_zero_mv                                  0.0002537     0.0004933      8.976e-05      0.0002998
-pk_low_mv       peak_low       at least 1   1.817         2.303          3.411          4.579
-pk_high_mv      peak_high      at least 30  45.88         54.66          74.99          90.14
+atest_error_mv  test_mux_path  at most 10   3.267         6.132          1.416          1.702
+atest_idle_mv   test_mux_idle  at most 5    0.04929       0.04802        0.0373         0.0362
+pk_zero_mv                                  9.574e-05     0.0002391      5.531e-05      0.0001883
+pk_low_mv       peak_low       at least 1   1.786         2.259          3.364          4.526
+pk_high_mv      peak_high      at least 30  45.31         53.96          74.18          89.51
 ==============  =============  ===========  ============  =============  =============  ==============
+
+At 1.89 V:
+
+==============  =============  ===========  =================  ==================  ==================  ===================
+Figure          Row            Limit        ss_lowrc_hot_1v89  ss_lowrc_cold_1v89  ff_highrc_hot_1v89  ff_highrc_cold_1v89
+==============  =============  ===========  =================  ==================  ==================  ===================
+atest_error_mv  test_mux_path  at most 10   1.289              1.474               1.053               1.17
+atest_idle_mv   test_mux_idle  at most 5    0.1313             0.1301              0.09363             0.09288
+pk_zero_mv                                  8.461e-05          0.0002306           5.001e-05           0.0001634
+pk_low_mv       peak_low       at least 1   1.895              2.404               3.584               4.821
+pk_high_mv      peak_high      at least 30  47.57              56.77               77.76               93.78
+==============  =============  ===========  =================  ==================  ==================  ===================
 
 3.5 Receiver
 ------------
@@ -208,45 +258,87 @@ pk_high_mv      peak_high      at least 30  45.88         54.66          74.99  
 The receiver bench at 434 MHz gave the figures below. The power row belongs
 to tt and is shown against its limit for reference.
 
+At 1.71 V:
+
 ====================  ===============  =======================  ============  =============  =============  ==============
 Figure                Row              Limit                    ss_lowrc_hot  ss_lowrc_cold  ff_highrc_hot  ff_highrc_cold
 ====================  ===============  =======================  ============  =============  =============  ==============
-vctrl_v                                                         1.246         1.124          0.6053         0.6968
-f_lo_mhz                                                        217.3         217.4          217.2          217.3
-lo_leak_dbm           lo_leakage       at most -70              -103.5        -103.8         -104.5         -105.1
-power_mw              power            at most 8.5              4.788         4.657          4.466          4.374
-gm_margin_v           gm_saturation    at least 0               0.2815        0.2819         0.05226        0.06421
-tail_margin_v         tail_saturation  at least 0               0.0487        0.05688        0.08636        0.09257
-cg_db                 conversion_gain  at least 28              45.45         48.7           50.24          54.12
-cg_whole_db           receive          at least 28              45.5          48.72          50.33          54.11
-iq_phase_deg          iq_phase         at least 85, at most 95  90.26         90.39          89.9           90.02
-offset_i_mv                                                     0.02976       0.1348         -0.1598        -0.03284
-swing_left_i_mv                                                 483.3         474.9          613.2          600.7
-offset_q_mv                                                     0.5957        0.7014         0.9334         1.125
-swing_left_q_mv                                                 482.7         474.3          612.4          599.6
-fixture_margin_v                                                0.05029       0.05871        0.06235        0.08509
-port_ratio                                                      0.5056        0.4676         0.5373         0.4899
-nf_dsb_db             noise_figure     at most 15               10.36         8.436          9.107          7.079
-noise_rf_share                                                  6.9           4.448          4.985          3.17
-noise_baseband_share                                            2.434         1.314          1.386          0.6671
-noise_switch_share                                              0.528         0.2137         0.7704         0.2661
+vctrl_v                                                         0.833         0.9267         0.6156         0.7946
+f_lo_mhz                                                        217           217            217            217
+kvco_mhz_per_v                                                  81.06         84.37          118.2          133.4
+settled_runs                                                    1             1              1              1
+corrections                                                     0             0              0              0
+lo_leak_dbm           lo_leakage       at most -70              -105.8        -105.8         -107.3         -107.7
+power_mw              power            at most 8.5              4.721         4.642          4.497          4.42
+gm_margin_v           gm_saturation    at least 0               0.2645        0.2759         0.06391        0.08187
+tail_margin_v         tail_saturation  at least 0               0.04837       0.05684        0.08687        0.09334
+cg_db                 conversion_gain  at least 28              45.04         48.41          49.86          53.94
+cg_whole_db           receive          at least 28              45.12         48.46          49.99          53.97
+iq_phase_deg          iq_phase         at least 85, at most 95  90.17         90.32          89.87          90.01
+offset_i_mv                                                     0.005946      0.08852        -0.1386        -0.05976
+swing_left_i_mv                                                 483.3         474.9          613.1          600.7
+offset_q_mv                                                     0.4514        0.5496         0.6321         0.8126
+swing_left_q_mv                                                 482.9         474.5          612.6          599.9
+fixture_margin_v                                                0.0499        0.05852        0.06815        0.09585
+port_ratio                                                      0.5068        0.4683         0.5403         0.4922
+nf_dsb_db             noise_figure     at most 15               10.55         8.548          9.352          7.18
+noise_rf_share                                                  6.915         4.455          4.991          3.172
+noise_baseband_share                                            2.659         1.4            1.497          0.6898
+noise_switch_share                                              0.7868        0.304          1.128          0.3626
 ====================  ===============  =======================  ============  =============  =============  ==============
+
+At 1.89 V:
+
+====================  ===============  =======================  =================  ==================  ==================  ===================
+Figure                Row              Limit                    ss_lowrc_hot_1v89  ss_lowrc_cold_1v89  ff_highrc_hot_1v89  ff_highrc_cold_1v89
+====================  ===============  =======================  =================  ==================  ==================  ===================
+vctrl_v                                                         0.6506             0.7215              0.5233              0.6896
+f_lo_mhz                                                        217                217                 217                 217
+kvco_mhz_per_v                                                  123                142.2               125.1               144.4
+settled_runs                                                    1                  1                   1                   1
+corrections                                                     0                  0                   0                   0
+lo_leak_dbm           lo_leakage       at most -70              -105.5             -105.6              -107.6              -108
+power_mw              power            at most 8.5              5.38               5.317               5.123               5.055
+gm_margin_v           gm_saturation    at least 0               0.2852             0.2962              0.07998             0.09753
+tail_margin_v         tail_saturation  at least 0               0.05208            0.061               0.09224             0.09912
+cg_db                 conversion_gain  at least 28              45.97              49.39               50.94               54.97
+cg_whole_db           receive          at least 28              46.04              49.43               51.05               54.98
+iq_phase_deg          iq_phase         at least 85, at most 95  90.18              90.31               89.89               90.01
+offset_i_mv                                                     0.03525            0.1336              -0.1169             -0.02911
+swing_left_i_mv                                                 491.5              483.1               625.4               612.4
+offset_q_mv                                                     0.4893             0.6019              0.6486              0.8255
+swing_left_q_mv                                                 491.1              482.7               624.9               611.6
+fixture_margin_v                                                0.05371            0.06287             0.08605             0.1019
+port_ratio                                                      0.497              0.4579              0.5308              0.482
+nf_dsb_db             noise_figure     at most 15               10.27              8.291               9.044               6.956
+noise_rf_share                                                  6.597              4.241               4.781               3.039
+noise_baseband_share                                            2.339              1.23                1.279               0.5996
+noise_switch_share                                              0.6975             0.2752              0.9642              0.3223
+====================  ===============  =======================  =================  ==================  ==================  ===================
 
 3.6 Findings
 ------------
 
-Every row was met at the four crossings. The thin margins are listed below.
+Every row was met at the eight crossings. The thin margins are listed
+below.
 
-- vco_high reads 219.4 MHz at ss_lowrc_hot, 1.1 % above its 217 MHz limit,
-  and the receiver there finds 434 MHz at vctrl = 1.246 V.
-- vco_low reads 192.4 MHz at ff_highrc_hot against 201 MHz.
-- lo_high reads 1.132 V at ff_highrc_cold against 1.1 V, at vctrl = 1.5 V.
-- test_mux_path reads 8.4 mV at ss_lowrc_cold against 10 mV. The vctrl
-  select settles from mix_ip, about 0.45 V away, through gates close to
-  threshold.
+- lo_edge reads 93.41 degrees at ss_lowrc_cold against 90 degrees, at
+  vctrl = 0.3 V, where the ring is slowest and the LO edge shortest.
+- lo_high reads 1.132 V at ff_highrc_hot and 1.139 V at ff_highrc_cold
+  against 1.1 V.
+- vco_low reads 188.0 MHz at ff_highrc_hot_1v89 against 201 MHz, the
+  highest bottom of the range, which the mismatch row of rxfe_vco holds
+  at that crossing.
+- vco_high reads 237.2 MHz at ss_lowrc_cold against 217 MHz.
+- test_mux_path reads 6.1 mV at ss_lowrc_cold against 10 mV.
 - peak_low reads 1.8 mV at ss_lowrc_hot against 1 mV, about as at ff_hot.
-- tail_saturation leaves 49 mV at ss_lowrc_hot and gm_saturation 52 mV at
+- tail_saturation leaves 48 mV at ss_lowrc_hot and gm_saturation 64 mV at
   ff_highrc_hot.
+
+The 1.89 V crossings are no harder than the 1.71 V ones for any row except
+the bottom of the VCO range, which the configuration rxfe_vco holds at
+ff_highrc_hot_1v89 in CI. Of the 1.71 V crossings, ss_lowrc_hot,
+ss_lowrc_cold and ff_highrc_cold are corners of rxfe_vco as well.
 
 4 Baseband Offset with Mismatch
 ===============================
