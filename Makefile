@@ -90,5 +90,5 @@ iip3_trials:
 # datasheet tables and curves from a sign-off run
 RUN ?= build/signoff/rxfe
 datasheet:
-	python3 doc/datasheet_tables.py $(RUN) build/signoff/rxfe_core
-	python3 doc/plots.py $(RUN)
+	python3 doc/datasheet_tables.py $(if $(LABEL),--label "$(LABEL)") $(RUN) $(dir $(RUN))rxfe_core $(dir $(RUN))rxfe_vco
+	python3 doc/plots.py $(if $(LABEL),--label "$(LABEL)") $(RUN)

@@ -147,7 +147,8 @@ measures the whole-circuit gain at a 100 kHz offset at tt (about 36 minutes
 on one thread, outside CI), `make iip3_trials` runs the linearity trials of
 benches/trials on scratch copies at tt (about 30 minutes on three threads,
 outside CI), and `make datasheet RUN=build/signoff/rxfe` regenerates the
-datasheet's tables and curves from a sign-off run.
+datasheet's tables and curves from the sign-off runs of the three
+configurations in that folder (LABEL, if given, names the run in the text).
 
 ## 5 Sign-off
 
