@@ -107,6 +107,22 @@ layout and every other block from its schematic. The rows of the
 real-number model come from the model, and the controller rows from its
 RTL and the stock flow.
 
+The VCO alone is signed off in a configuration of its own at tt and at the
+four crossings below, where its range and LO shape are thinnest, with ten
+fixed-seed mismatch samples at ff_highrc_hot_1v89 (bottom of the range)
+and at ss_lowrc_hot (top). It drives the extracted core's switch gates and
+12 fF of LO run a phase. The VCO is not drawn yet, so these rows come from
+its schematic with estimated wire loads on its own nodes.
+
+==================  =======  ======  ===========  ========
+Corner              Process  vdd     Temperature  Passives
+==================  =======  ======  ===========  ========
+ss_lowrc_hot        ss       1.71 V  70 C         low
+ss_lowrc_cold       ss       1.71 V  0 C          low
+ff_highrc_cold      ff       1.71 V  0 C          high
+ff_highrc_hot_1v89  ff       1.89 V  70 C         high
+==================  =======  ======  ===========  ========
+
 3.2 Sign-off Rows
 -----------------
 
