@@ -31,8 +31,9 @@ def bench_runs(signoff_folder):
 
     groups = {}
     for folder, _, files in os.walk(root):
-        if any(name in files for name in STARTS):
-            path = Path(folder)
+        path = Path(folder)
+        # a fault's own folder wraps the bench runs below it
+        if path.parent.parent.name == "spec" and any(name in files for name in STARTS):
             key = str(path.parent.relative_to(root))
             groups.setdefault(key, []).append(run_seconds(path))
     if not groups:

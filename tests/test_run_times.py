@@ -34,7 +34,10 @@ def test_runs_grouped_by_bench(tmp_path):
     make_run(tmp_path, "spec/receiver/tt_channel_mhz_418.0", START, 240.0, first="command.log.cmd")
     make_run(tmp_path, "spec/receiver/ss_cold_channel_mhz_434.0", START, 120.0, first="command.log.cmd")
     make_run(tmp_path, "spec/vco/tt", START + 10, 60.0)
+    make_run(tmp_path, "faults/lna_slip", START, 500.0)
+    make_run(tmp_path, "faults/lna_slip/run/spec/lna/tt", START, 3.0)
     groups = bench_runs(tmp_path)
+    assert sorted(groups) == ["faults/lna_slip/run/spec/lna", "spec/receiver", "spec/vco"]
     assert sorted(groups["spec/receiver"]) == pytest.approx([120.0, 240.0])
     assert groups["spec/vco"] == pytest.approx([60.0])
 
