@@ -501,6 +501,17 @@ resistor would widen the edge further, but it takes the high level at the
 fast, high-RC crossing below 1.1 V (section 2.11), and the 5 um capacitor
 already spends half of the high-level margin that the pull-ups won.
 
+2.16 LO shape rows on the undrawn VCO
+-------------------------------------
+
+The first clean-clone CI with the VCO's own configuration (commit 95b1f6c)
+ended with rxfe_vco at SIGNOFF FAIL, although every figure was met. The
+project rows lo_top, lo_edge and lo_high are printed by the tuning bench,
+which holds the vco cell, and signoff fails every row of a cell with no
+layout, as it does the locked vco_drawn rows. Only those locked rows had
+been listed on signoff/pending. The three LO shape rows of rxfe_vco are now
+listed there too, with their schematic figures, until the VCO is drawn.
+
 3 Mixer
 =======
 
