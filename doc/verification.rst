@@ -524,3 +524,57 @@ power_mw              4.860    4.611     5.108
 gm_margin_v           0.1744   0.0796    0.2880
 tail_margin_v         0.0753   0.0847    0.0624
 ====================  =======  ========  ========
+
+6 CI Time
+=========
+
+The clean-clone CI of commit e74d26b (``git clone`` into an empty folder,
+``bash .ci/run`` with an empty HOME on eight cores) took 1356 s of wall
+time, of which 1351 s were the three sign-offs running at the same time.
+rxfe ran with eight jobs, and rxfe_core and rxfe_vco with three jobs each at
+nice 10, so that they take the cores that rxfe leaves idle. The CPU time of
+each sign-off below is the user and system time of every process it waited
+for, as .ci/run prints it.
+
+==============  ===========  =============  ============
+Configuration   Wall (s)     CPU (min)      Verdict
+==============  ===========  =============  ============
+rxfe            1294         134.6          PASS
+rxfe_core       1351         20.8           PASS
+rxfe_vco        1227         13.8           OPEN
+Total                        169.2
+==============  ===========  =============  ============
+
+The clean-clone runs of commit 8d15158 took 37.4 to 40.5 minutes and about
+271 CPU minutes, with the configurations run one after another. The table
+below gives each bench's runs from the same CI run, timed by
+``python3 doc/run_times.py`` from the first and last file times of each run
+folder, beside the budget of architecture section 5. A run of rxfe takes
+one core at normal priority, so its span is close to its CPU time (the
+spans of rxfe add up to 146 minutes against its 134.6 CPU minutes). The runs
+of rxfe_core and rxfe_vco were slowed by their lower priority, so their
+spans are several times their CPU time, which the table above gives.
+
+=================================  ====  ===========  =========  ==============
+Bench                              Runs  Longest run  Sum        Budget
+                                         (min)        (min)      (CPU min)
+=================================  ====  ===========  =========  ==============
+rxfe receiver                      20    4.71         78.1       80
+rxfe model                         5     5.68         27.6       50, with model_fit
+rxfe model_fit                     5     1.90         8.7
+rxfe testpath                      15    1.24         14.8       23
+rxfe vco                           5     1.67         7.9        19, with lna, logic and flow
+rxfe lna                           5     0.05         0.2
+rxfe logic                         1     0.01         0.0
+rxfe flow                          1     1.70         1.7
+rxfe fault bb_amp_diode_width      5     1.46         6.8        15, every fault
+rxfe fault lna_feedback_length     5     0.03         0.1
+rxfe fault test_ctrl_step_level    1     0.01         0.0
+rxfe_core core                     50    6.17         67.0       18
+rxfe_vco tuning                    25    7.86         60.3       17
+=================================  ====  ===========  =========  ==============
+
+The receiver needed no secant correction in any of its 20 runs, and six of
+the ten mismatch samples took a second settled run. The budget's 8 CPU
+minutes for the low-gain receiver runs belong to a mode that is not built
+yet. The layout fault of rxfe_core is judged by LVS alone and runs no bench.
