@@ -69,14 +69,16 @@ def rows(report, netlists, config):
     spec = report["checks"]["spec"]["items"]
     for item in spec:
         name, text = item["name"], item["text"]
+        # an item such as vco_drawn_low/schematic belongs to its row's bench
+        row = name.split("/", 1)[0]
         match = MEASURED.match(text)
         if match:
             status = {"pass": "met", "fail": "missed"}.get(item["status"], item["status"])
             if "pending" in item:
                 status += ", pending"
             yield (name, match["limit"], f"{float(match['value']):.4g} {match['unit']}".strip(),
-                   match["where"].strip(), source(bench.get(name), netlists.get(name, "")), status,
-                   bench.get(name, ""))
+                   match["where"].strip(), source(bench.get(row), netlists.get(row, "")), status,
+                   bench.get(row, ""))
         elif item["status"] == "pass" and "pending" not in item:
             yield name, "", text, "", "", "met", ""
         else:
@@ -186,7 +188,8 @@ def row_netlists(report, folder, config):
     measured += [match[1] for match in (re.match(r"^stretch row (\S+), ", note) for note in spec.get("notes", []))
                  if match]
     found, netlists = {}, {}
-    for row in measured:
+    for item in measured:
+        row = item.split("/", 1)[0]
         name = bench.get(row)
         if name is None or name in NO_NETLIST:
             continue

@@ -129,3 +129,13 @@ def test_table_without_cells_fails(tmp_path):
     path = report(tmp_path, [{"name": "lna_gain", "status": "pass", "text": "20.33 dB (at least 16) at tt"}])
     with pytest.raises(ResultsError):
         table(path)
+
+
+def test_schematic_item_takes_its_rows_bench(tmp_path):
+    run_folder(tmp_path, [("lna", "tt", "cells_schematic.spice")])
+    path = report(tmp_path, [
+        {"name": "lna_gain", "status": "fail", "text": "cell lna has no layout yet", "pending": "not drawn"},
+        {"name": "lna_gain/schematic", "status": "pass", "text": "20.33 dB (at least 16) at tt"}])
+    lines = table(path)
+    assert "| lna_gain/schematic | at least 16 | 20.33 dB | tt | schematic | met | lna |" in lines
+    assert "| lna_gain |  |  |  |  | open: not drawn | lna |" in lines
