@@ -449,10 +449,12 @@ items below were not verified by the sign-off, or were verified only in part.
   Their figures are recorded in section 3 of Receive Front End
   Verification.
 - The direct conversion gain at 100 kHz of section 3.3 was run at tt and
-  418 MHz only.
-- Mismatch was run with ten fixed-seed samples at tt only. The baseband
-  offsets with mismatch are recorded in section 4 of Receive Front End
-  Verification and are held by no row.
+  418 MHz only, on the circuits of commit d73a7b8, and was not run again
+  with the present VCO and wire loads.
+- Mismatch was run with ten fixed-seed samples at tt for the front end,
+  and at ff_highrc_hot_1v89 and ss_lowrc_hot for the VCO alone. The
+  baseband offsets with mismatch are recorded in section 4 of Receive
+  Front End Verification and are held by no row.
 - Only mixer_core is drawn. The other blocks carry estimated wire loads
   on their own nodes, and the runs between blocks are estimated in the top
   level.

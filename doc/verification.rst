@@ -351,32 +351,30 @@ gain, plus the amplifier's own offset at the fixture's operating point. The
 swing is the smaller side of a DC sweep of one amplifier about the mixer
 output level, and the swing left is that swing less the offset. The ten
 fixed-seed samples of the mismatch rows at tt and 418 MHz, on the extracted
-core, gave the table below (``signoff sim signoff/rxfe.toml receiver
---corner tt -j 8 --out build/lead/rx_tt_mc3``).
+core, gave the table below (clean-clone sign-off of commit e74d26b, receiver
+bench). The swing column is the swing left plus the size of the offset.
 
 ======  ==============  ==============  ===============  =================  =================
 Sample  offset_i_mv     offset_q_mv     Swing, I (mV)    swing_left_i_mv    swing_left_q_mv
 ======  ==============  ==============  ===============  =================  =================
-1       -26.3           -78.1           508              482                430
-2       31.8            43.2            524              492                481
-3       36.4            -23.2           535              499                512
-4       -60.2           -45.3           550              490                505
-5       38.2            -50.5           553              515                503
-6       68.7            15.4            546              477                531
-7       -26.3           25.4            555              528                529
-8       -95.5           -33.8           556              460                522
-9       15.8            -15.3           535              519                519
-10      21.1            -6.7            557              536                550
+1       -25.5           -76.9           508              483                431
+2       30.9            42.2            524              493                482
+3       36.1            -22.6           535              499                513
+4       -58.6           -44.9           550              491                505
+5       37.7            -50.1           553              516                503
+6       67.7            15.3            546              478                531
+7       -26.2           24.9            555              529                530
+8       -93.8           -33.7           556              462                522
+9       15.8            -15.1           534              519                519
+10      20.9            -6.6            557              536                550
 ======  ==============  ==============  ===============  =================  =================
 
-The offsets spread by 48 mV (I) and 35 mV (Q) at one sigma, and the largest
-is 96 mV. At least 430 mV of swing is left in every sample, so the
+The offsets spread by 47 mV (I) and 35 mV (Q) at one sigma, and the largest
+is 94 mV. At least 431 mV of swing is left in every sample, so the
 baseband amplifier keeps more than 80 % of its linear range without offset
-trim. Without mismatch the extracted core read 0.03 to 0.2 mV on I and
-0.55 to 1.06 mV on Q over the five corners (``signoff sim signoff/rxfe.toml
-receiver --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0``, before
-the VCO change of section 3.3), from the small asymmetry of the drawn Q
-outputs.
+trim. Without mismatch the same sign-off read -0.15 to 0.22 mV on I and
+0.47 to 0.79 mV on Q over the five corners and both channels, from the
+small asymmetry of the drawn Q outputs.
 
 5 VCO Range
 ===========
@@ -502,6 +500,9 @@ every corner and missed in four of the ten samples at
 ff_highrc_hot_1v89, for the reason given in section 2.15 of the design
 notes. The thinnest LO shape margins are lo_edge at ss_lowrc_cold
 (93.40 degrees, 3.8 %) and lo_high at ff_highrc_cold (1.139 V, 3.5 %).
+The clean-clone sign-off of commit e74d26b (section 6) gave the same
+frequencies at every corner and sample of rxfe_vco and rxfe, to the
+printed digits.
 
 5.6 Receiver
 ------------
