@@ -575,6 +575,11 @@ rxfe_core core                     50    6.17         67.0       18
 rxfe_vco tuning                    25    7.86         60.3       17
 =================================  ====  ===========  =========  ==============
 
+The clean-clone CI of commit 2421801, which changed only documents, the
+results script and its tests, took 1405 s (rxfe 135.8, rxfe_core 23.1 and
+rxfe_vco 15.8 CPU minutes) and gave README and datasheet tables identical
+to those of e74d26b.
+
 The receiver needed no secant correction in any of its 20 runs, and six of
 the ten mismatch samples took a second settled run. The budget's 8 CPU
 minutes for the low-gain receiver runs belong to a mode that is not built
