@@ -8,7 +8,7 @@ VCO_CONFIG := signoff/rxfe_vco.toml
 CORNER ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all setup test receiver lna vco tuning testpath model model_fit logic flow signoff mixer_check layout layout_png crossings direct_gain iip3_trials datasheet
+.PHONY: all setup test receiver lna vco tuning testpath model model_fit logic flow signoff mixer_check layout layout_png crossings direct_gain iip3_trials phase_noise datasheet
 
 all: receiver
 
@@ -82,6 +82,13 @@ crossings:
 # whole-circuit gain at 100 kHz, on a scratch copy, outside CI
 direct_gain:
 	python3 benches/direct_gain.py
+
+# VCO phase-noise estimate at 209 MHz, every corner of the VCO configuration
+# unless PHASE_NOISE_CORNERS names some, outside CI
+PHASE_NOISE_CORNERS ?=
+
+phase_noise: layout
+	python3 benches/phase_noise.py $(PHASE_NOISE_CORNERS)
 
 # linearity trials of benches/trials at tt, on scratch copies, outside CI
 iip3_trials:

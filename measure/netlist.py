@@ -89,3 +89,72 @@ def flicker_patterns(prefix, instances):
     """Noise-summary patterns of the flicker terms of some instances."""
     escaped = re.escape(f".{prefix}.")
     return [rf"{escaped}{re.escape(instance)}\..*\.1overf$" for instance in instances]
+
+
+# ----------------------------------------------------------------------------
+# VCO ring edits
+# ----------------------------------------------------------------------------
+
+RING_STAGE = "vco_stage"
+RING_INSTANCES = ("xs1", "xs2", "xs3", "xs4")
+RING_NODES = tuple(f"r{index}" for index in range(8))
+RAIL = "vring"
+RAIL_INSIDE = "vring_ring"
+
+
+def _logical_lines(text):
+    """Lines of a netlist with continuations joined, case kept."""
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw)
+    return lines
+
+
+def ring_variant(text, drop_ring=False, extra=(), name="vco"):
+    """Netlist text with subcircuit vco edited around its ring.
+
+    The four ring stages (instances xs1 to xs4 of vco_stage) take their
+    rail from a new node vring_ring, so that a source or sense element
+    placed between vring and vring_ring carries the ring's whole rail
+    current. With drop_ring the stages are removed. extra lines are added
+    inside the subcircuit, where the ring nodes r0 to r7, vring, vring_ring
+    and vss can be named.
+    """
+    lines = _logical_lines(text)
+    out, inside, found, stages = [], False, False, []
+    for line in lines:
+        words = line.split()
+        lower = [word.lower() for word in words]
+        if lower[:1] == [".subckt"] and len(lower) > 1 and lower[1] == name:
+            if found:
+                raise MeasureError(f"subcircuit {name} is defined twice")
+            inside, found = True, True
+            out.append(line)
+            continue
+        if inside and lower[:1] == [".ends"]:
+            inside = False
+            out.extend(extra)
+            out.append(line)
+            continue
+        if inside and lower and lower[0] in RING_INSTANCES:
+            nodes = [word for word in lower[1:] if "=" not in word]
+            if not nodes or nodes[-1] != RING_STAGE:
+                raise MeasureError(f"{words[0]} in {name} is not an instance of {RING_STAGE}")
+            if RAIL not in nodes[:-1]:
+                raise MeasureError(f"{words[0]} in {name} does not connect to {RAIL}")
+            stages.append(lower[0])
+            if not drop_ring:
+                out.append(" ".join(RAIL_INSIDE if word.lower() == RAIL else word for word in words))
+            continue
+        out.append(line)
+    if not found:
+        raise MeasureError(f"no subcircuit {name} in the netlist")
+    if inside:
+        raise MeasureError(f"subcircuit {name} has no .ends")
+    missing = sorted(set(RING_INSTANCES) - set(stages))
+    if missing:
+        raise MeasureError(f"{name} lacks the ring stages {', '.join(missing)}")
+    return "\n".join(out) + "\n"
