@@ -68,6 +68,7 @@ from measure.oscillator import crossings, cycle_mean, frequency, window  # noqa:
 from measure.phase_noise import (control_share, corner_frequency, cycle_average, dbc,  # noqa: E402
                                  figure_of_merit, injection_shifts, lag_frequency, power_sum_db,
                                  rail_gain, ring_phase_density, sensitivity, split_summary)
+from measure.search import control_and_gain  # noqa: E402
 from measure.wave import MeasureError, column, read_print, read_table  # noqa: E402
 
 # ----------------------------------------------------------------------------
@@ -91,8 +92,8 @@ FOM_OFFSET     = 1e6
 SETTLE         = 100e-9
 SETTLED_STOP   = 160e-9
 STEP           = 20e-12
-AIM            = 0.1e6
-SECANT_RUNS    = 4
+AIM            = 0.15e6
+SECANT_RUNS    = 10
 KF_STEP        = 0.05
 VCTRL_RANGE    = (0.3, 1.5)
 BIAS_CURRENT   = 10e-6
@@ -279,38 +280,63 @@ def running(table, vdd):
     }
 
 
-def first_guess(corner):
-    """Control for 209 MHz on the line through the bench's two range ends."""
+def range_ends(corner):
+    """(vctrl, frequency) at both control ends, as the tuning bench measured them."""
+    values = read_print(corner.post)
     try:
-        values = read_print(corner.post)
         low, high = values["f_min_mhz"] * 1e6, values["f_max_mhz"] * 1e6
-    except (MeasureError, KeyError):
-        return 0.7
+    except KeyError:
+        raise MeasureError(f"{corner.post} lacks the range ends") from None
     if not low < TARGET < high:
         raise MeasureError(f"{TARGET / 1e6:.0f} MHz lies outside {low / 1e6:.1f} to {high / 1e6:.1f} MHz")
-    return VCTRL_RANGE[0] + (TARGET - low) / (high - low) * (VCTRL_RANGE[1] - VCTRL_RANGE[0])
+    return [(VCTRL_RANGE[0], low), (VCTRL_RANGE[1], high)]
+
+
+def next_controls(ends, runs):
+    """Up to two controls to try next: the target on a monotone cubic through
+    the range ends and every run, and a secant through the two runs nearest
+    the target where it falls inside their bracket."""
+    curve = sorted(ends + runs)
+    if any(later[1] <= earlier[1] for earlier, later in zip(curve, curve[1:])):
+        raise MeasureError("the settled runs do not rise with the control")
+    candidates = [control_and_gain(curve, TARGET)[0]]
+    if len(runs) >= 2:
+        below = max(point[0] for point in curve if point[1] < TARGET)
+        above = min(point[0] for point in curve if point[1] > TARGET)
+        (v1, f1), (v2, f2) = sorted(runs, key=lambda point: abs(point[1] - TARGET))[:2]
+        secant = v1 + (TARGET - f1) * (v2 - v1) / (f2 - f1)
+        if below < secant < above:
+            candidates.append(secant)
+    chosen = []
+    for vctrl in candidates:
+        if all(abs(vctrl - other) > 1e-3 for other in [point[0] for point in runs] + chosen):
+            chosen.append(vctrl)
+    return chosen
 
 
 def operating_point(corner):
-    """vctrl for 209 MHz by a secant on settled runs, and the runs made."""
-    first = first_guess(corner)
-    controls = [first, first + KF_STEP]
-    results = parallel([lambda v=v, k=k: running(settled(corner, f"secant{k}", v), corner.vdd)
-                        for k, v in enumerate(controls)])
-    points = list(zip(controls, results))
-    for index in range(len(points), SECANT_RUNS + 1):
-        (v1, r1), (v2, r2) = sorted(points, key=lambda p: abs(p[1]["frequency"] - TARGET))[:2]
-        if abs(r1["frequency"] - TARGET) < AIM:
-            return v1, points
-        if r1["frequency"] == r2["frequency"]:
-            raise MeasureError("two settled runs gave the same frequency")
-        vctrl = v1 + (TARGET - r1["frequency"]) * (v2 - v1) / (r2["frequency"] - r1["frequency"])
-        if not VCTRL_RANGE[0] - 0.1 < vctrl < VCTRL_RANGE[1] + 0.1:
-            raise MeasureError(f"the secant left the control range at {vctrl:.3f} V")
-        if index == SECANT_RUNS:
-            return vctrl, points
-        points.append((vctrl, running(settled(corner, f"secant{index}", vctrl), corner.vdd)))
-    raise MeasureError("the secant did not settle")
+    """vctrl for 209 MHz from settled runs, two at a time, and the runs made.
+
+    The curve bends at the top of the range (at ss_lowrc_cold a secant
+    from a first pair near 1.1 V lands 27 MHz low), so each step runs the
+    target on a monotone cubic through all points beside a secant held
+    inside the bracket.
+    """
+    ends = range_ends(corner)
+    first = next_controls(ends, [])[0]
+    controls = [first, first - KF_STEP]
+    runs, count = [], 0
+    while True:
+        results = parallel([lambda v=v, k=k: running(settled(corner, f"secant{k}", v), corner.vdd)
+                            for k, v in enumerate(controls, start=count)])
+        count += len(controls)
+        runs += [(v, result["frequency"]) for v, result in zip(controls, results)]
+        best = min(runs, key=lambda point: abs(point[1] - TARGET))
+        if abs(best[1] - TARGET) < AIM:
+            return best[0], runs
+        controls = next_controls(ends, runs)
+        if count >= SECANT_RUNS or not controls:
+            raise MeasureError(f"no settled run within {AIM / 1e6:.2f} MHz of the target after {count} runs")
 
 
 # ----------------------------------------------------------------------------
@@ -447,8 +473,8 @@ def measure(name):
 
     step(name, "secant on settled runs")
     vctrl, points = operating_point(corner)
-    for v, result in points:
-        step(name, f"  vctrl {v:.4f} V: {result['frequency'] / 1e6:.3f} MHz")
+    for v, f in points:
+        step(name, f"  vctrl {v:.4f} V: {f / 1e6:.3f} MHz")
 
     step(name, f"reference and injected runs at vctrl {vctrl:.4f} V")
     plan, reference, injected = isf_runs(corner, vctrl)
