@@ -6,10 +6,9 @@
 
 ngspice has no periodic noise analysis, so the VCO's phase noise is
 estimated from two shares at the control voltage that puts it at 209 MHz,
-found by a secant on settled transients. The netlists are those of the
-rxfe_vco tuning bench at each corner (its run.sp model header and its
-cells.spice), loaded as in that bench, so an extracted VCO is taken as it
-comes.
+found from settled transients. The netlists are those of the rxfe_vco
+tuning bench at each corner (its run.sp model header and its cells.spice),
+loaded as in that bench, so an extracted VCO is taken as it comes.
 
 Control path. A starved ring has no true operating point, so the four
 stages are replaced by a source at the ring's running mean rail voltage,
@@ -39,8 +38,8 @@ Assumptions and approximations:
 - Noise enters at the ring nodes only. Gate noise, the rail end of the
   PMOS noise and the control path's noise are left out of the ring share,
   the last because it is the other share.
-- The LO rounding resistors' noise is taken at the carrier with the LO
-  nodes frozen at DC.
+- The LO rounding resistors' noise is taken at the carrier, with the LO
+  nodes at their DC level for the frozen ring.
 - The shares are uncorrelated and add as powers. L = S_phi / 2 at the VCO,
   and the doubled LO is 6 dB higher.
 """
