@@ -1,7 +1,7 @@
-VCO alone, tuning range, start-up and LO shape
+VCO alone, control pin current, tuning range, start-up and LO shape
 
 * ----------------------------------------------------------------------------
-* tuning.sp    VCO range and start-up with its real load
+* tuning.sp    VCO pin current, range and start-up with its load
 * ----------------------------------------------------------------------------
 
 .include $ROOT/circuits/mixer_bias.spice
@@ -21,7 +21,9 @@ VCO alone, tuning range, start-up and LO shape
 * Supplies and bias
 * ----------------------------------------------------------------------------
 
-vdd     vdd      0        pwl(0 0 10n {vdd})
+* The DC value holds the full supply for the pin current sweep. The transients
+* still start from the ramp at 0 V.
+vdd     vdd      0        dc {vdd} pwl(0 0 10n {vdd})
 vss     vss      0        0
 
 * VCO supply current
@@ -86,6 +88,12 @@ ikick   lo4      lo0      dc 0 trrandom(2 100p 0 0.1u 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* control pin current at full supply
+save i(vctrl)
+dc vctrl 0.3 1.5 0.6
+wrdata vctrl_pin.txt i(vctrl)
+
 save v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) i(vivco)
 
 * supply ramp at both control ends

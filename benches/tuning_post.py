@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# tuning_post.py    VCO range, start-up and LO shape
+# tuning_post.py    VCO range, start-up, LO shape and pin current
 # ----------------------------------------------------------------------------
 
 import os
@@ -11,10 +11,12 @@ import numpy as np
 
 from benches.vco_post import differential, figures, ramp
 from measure.oscillator import band_gain, frequency, window
+from measure.pin import largest_current
 from measure.wave import MeasureError, column, post, read_table
 
 BAND = (201.0, 217.0)
 SETTLED = 24e-9
+PIN_LEVELS = (0.3, 0.9, 1.5)
 
 
 def tuning_curve(table):
@@ -36,6 +38,10 @@ def tuning_curve(table):
 def measure(folder):
     low, high = (ramp(read_table(os.path.join(folder, f"vco_ramp_{end}.txt"))) for end in ("low", "high"))
     result = figures(low, high)
+
+    pin = read_table(os.path.join(folder, "vctrl_pin.txt"))
+    current, _ = largest_current(column(pin, "v-sweep"), column(pin, "i(vctrl)"), PIN_LEVELS)
+    result["vctrl_current_na"] = current * 1e9
 
     # present only with sweep = 1
     stepped = os.path.join(folder, "vco_sweep.txt")
