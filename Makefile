@@ -8,7 +8,8 @@ VCO_CONFIG := signoff/rxfe_vco.toml
 CORNER ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: all setup test receiver lna vco tuning testpath model model_fit logic flow signoff mixer_check layout layout_png crossings direct_gain iip3_trials datasheet
+.PHONY: all setup test receiver lna vco tuning testpath model model_fit logic flow signoff mixer_check layout layout_png crossings direct_gain iip3_trials datasheet \
+        vco_allowance vco_mismatch receiver_crossings
 
 all: receiver
 
@@ -78,6 +79,18 @@ layout_png: layout
 # crossings beyond the signed-off corners, on a scratch copy, outside CI
 crossings:
 	python3 benches/crossings.py
+
+# receiver at both band edges at two crossings, on a scratch copy, outside CI
+receiver_crossings:
+	python3 benches/receiver_crossings.py
+
+# rxfe_vco rows with 10 fF on each ring node, on a scratch copy, outside CI
+vco_allowance:
+	python3 benches/vco_allowance.py
+
+# thirty mismatch samples of the tuning bench at two crossings, outside CI
+vco_mismatch: layout
+	python3 benches/vco_mismatch.py
 
 # whole-circuit gain at 100 kHz, on a scratch copy, outside CI
 direct_gain:

@@ -4,16 +4,15 @@
 # ----------------------------------------------------------------------------
 
 import csv
-import os
-import re
-import shutil
-import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from scratch import (ROOT, add_corners, copy_tree, judged_rows, limit_text, log_figures,  # noqa: E402,F401
+                     printed_figures, sim, simple_table, specs)
+
 WORK = ROOT / "build" / "crossings"
 TREE = WORK / "tree"
 RUNS = WORK / "runs"
@@ -44,8 +43,6 @@ BENCHES = [
     ("testpath", []),
 ]
 
-FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
-ROW_LINE = re.compile(r"^row (\w+), (.+?): (.*)$")
 COLUMNS = ["corner", "bench", "figure", "value", "row", "limit", "status", "mixer_core", "command"]
 
 
@@ -54,42 +51,18 @@ COLUMNS = ["corner", "bench", "figure", "value", "row", "limit", "status", "mixe
 # ----------------------------------------------------------------------------
 
 def fresh_copy():
-    if WORK.exists():
-        shutil.rmtree(WORK)
-    shutil.copytree(ROOT, TREE, symlinks=True,
-                    ignore=shutil.ignore_patterns(".git", "build", "__pycache__", ".pytest_cache"))
-
-    with open(TREE / LIMITS, "a") as handle:
-        handle.write("\n# crossings outside CI\n")
-        for name, process, vdd, temp, res, cap in CORNERS:
-            handle.write(f'\n[[corner]]\nname    = "{name}"\nprocess = "{process}"\n'
-                         f"vdd     = {vdd:.2f}\ntemp    = {temp}\n"
-                         f'res     = "{res}"\ncap     = "{cap}"\n')
-
-    # a drawn cell needs its GDS, which is built and never copied
-    config = tomllib.loads((TREE / CONFIG).read_text())
-    if any(cell.get("layout") for cell in config.get("cell", [])) or config.get("library", {}).get("layout"):
-        subprocess.run(["make", "layout"], cwd=TREE, check=True)
+    copy_tree(WORK, TREE, CONFIG)
+    add_corners(TREE / LIMITS, CORNERS, "crossings outside CI")
 
 
-def rows_by_figure():
+def rows_by_figure(tree=TREE, config=CONFIG):
     """Rows of the copy's configuration and its includes, by figure."""
     rows = {}
-    pending = [TREE / CONFIG]
-    while pending:
-        config = tomllib.loads(pending.pop().read_text())
-        includes = config.get("include", [])
-        pending += [TREE / path for path in ([includes] if isinstance(includes, str) else includes)]
-        for spec in config.get("spec", []):
-            # --samples 0 leaves the mismatch rows out
-            if spec.get("samples"):
-                continue
-            limits = []
-            if "min" in spec:
-                limits.append(f"at least {spec['min']:g}")
-            if "max" in spec:
-                limits.append(f"at most {spec['max']:g}")
-            rows.setdefault(spec["figure"], []).append((spec["name"], ", ".join(limits)))
+    for spec in specs(tree, config):
+        # --samples 0 leaves the mismatch rows out
+        if spec.get("samples"):
+            continue
+        rows.setdefault(spec["figure"], []).append((spec["name"], limit_text(spec)))
     return rows
 
 
@@ -99,51 +72,8 @@ def rows_by_figure():
 
 def run(job):
     corner, bench, extra = job
-    out = RUNS / corner / bench
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", *extra,
-               "-j", "1", "--out", str(out)]
-    shown = " ".join(command).replace(str(ROOT) + "/", "")
-    environment = dict(os.environ, OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
-
-    out.parent.mkdir(parents=True, exist_ok=True)
-    print(f"start  {shown}", flush=True)
-    result = subprocess.run(command, cwd=TREE, env=environment, text=True,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    (out.parent / f"{bench}.txt").write_text(result.stdout)
-    print(f"done   {corner} {bench}, exit {result.returncode}", flush=True)
-    return corner, bench, shown, result.returncode, result.stdout
-
-
-def log_figures(log):
-    """Every name = number line of one log."""
-    figures = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return figures
-
-
-def printed_figures(out, bench):
-    """Every name = number line of the post script or command logs."""
-    figures = {}
-    for log in sorted((out / "spec" / bench).glob("*/*.log")):
-        if log.name in ("post.log", "command.log"):
-            figures.update(log_figures(log))
-    return figures
-
-
-def judged_rows(stdout):
-    """Row verdicts as signoff printed them."""
-    verdicts = {}
-    for line in stdout.splitlines():
-        match = ROW_LINE.match(line.strip())
-        if match:
-            verdicts[match.group(1)] = match.group(2).split(" on the ")[0]
-    return verdicts
+    shown, code, stdout = sim(TREE, CONFIG, bench, corner, RUNS / corner / bench, extra=extra)
+    return corner, bench, shown, code, stdout
 
 
 def core_view(out):
@@ -155,11 +85,12 @@ def core_view(out):
     return ""
 
 
-def table_lines(result, rows):
+def table_lines(result, rows, out=None):
     corner, bench, shown, code, stdout = result
-    figures = printed_figures(RUNS / corner / bench, bench)
+    out = out or RUNS / corner / bench
+    figures = printed_figures(out, bench)
     verdicts = judged_rows(stdout)
-    core = core_view(RUNS / corner / bench)
+    core = core_view(out)
     lines = []
 
     names = list(figures)
@@ -200,11 +131,7 @@ def rst_table(lines, bench, corners):
     header = ["Figure", "Row", "Limit", *corners]
     body = [[name, cells[name]["row"], cells[name]["limit"], *(cells[name].get(corner, "not run") for corner in corners)]
             for name in figures]
-    widths = [max(len(text) for text in column) for column in zip(header, *body)]
-    rule = "  ".join("=" * width for width in widths)
-    def text(row):
-        return "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
-    return [rule, text(header), rule, *(text(row) for row in body), rule]
+    return simple_table(header, body)
 
 
 def print_tables():
