@@ -47,29 +47,29 @@ def add_corners(limits, corners, note):
                          f'res     = "{res}"\ncap     = "{cap}"\n')
 
 
-def specs(tree, config):
-    """Every row of a configuration and its includes, in file order."""
-    rows = []
+def settings(tree, config):
+    """A configuration and each file it includes, parsed."""
+    files = []
     pending = [tree / config]
     while pending:
-        settings = tomllib.loads(pending.pop().read_text())
-        includes = settings.get("include", [])
+        files.append(tomllib.loads(pending.pop().read_text()))
+        includes = files[-1].get("include", [])
         pending += [tree / path for path in ([includes] if isinstance(includes, str) else includes)]
-        rows += settings.get("spec", [])
-    return rows
+    return files
+
+
+def specs(tree, config):
+    """Every row of a configuration and its includes."""
+    return [spec for parsed in settings(tree, config) for spec in parsed.get("spec", [])]
 
 
 def corners(tree, config):
-    """Corners of a configuration and its includes, as name and settings."""
-    found = {}
-    pending = [tree / config]
-    while pending:
-        settings = tomllib.loads(pending.pop().read_text())
-        includes = settings.get("include", [])
-        pending += [tree / path for path in ([includes] if isinstance(includes, str) else includes)]
-        for corner in settings.get("corner", []):
-            found[corner["name"]] = corner
-    return found
+    """Corners of a configuration and its includes, by name."""
+    return {corner["name"]: corner for parsed in settings(tree, config) for corner in parsed.get("corner", [])}
+
+
+def bench_names(tree, config):
+    return [bench["name"] for parsed in settings(tree, config) for bench in parsed.get("bench", [])]
 
 
 def limit_text(spec):

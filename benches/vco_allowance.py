@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from scratch import ROOT, copy_tree, corners, limit_text, row_results, sim, simple_table, specs  # noqa: E402
+from scratch import ROOT, bench_names, copy_tree, corners, limit_text, row_results, sim, simple_table, specs  # noqa: E402
 from measure.netlist import subcircuit_lines  # noqa: E402
 from measure.wave import MeasureError  # noqa: E402
 
@@ -110,13 +110,14 @@ def main():
         return 2
     print(f"{CIRCUIT}: {ALLOWANCE} on {', '.join(NODES)}")
 
-    rows = [row for row in specs(TREE, CONFIG) if "." in row["figure"]]
+    known = bench_names(TREE, CONFIG)
+    rows = [row for row in specs(TREE, CONFIG) if row["figure"].split(".", 1)[0] in known]
     benches = sorted({row["figure"].split(".", 1)[0] for row in rows})
-    settings = corners(TREE, CONFIG)
-    typical = next((name for name, corner in settings.items() if corner.get("process") == "tt"), "tt")
+    found = corners(TREE, CONFIG)
+    typical = next((name for name, corner in found.items() if corner.get("process") == "tt"), "tt")
 
     table, failed = [], []
-    for corner in settings:
+    for corner in found:
         samples = samples_at(rows, corner, typical)
         out = RUNS / corner
         shown, code, stdout = sim(TREE, CONFIG, benches, corner, out, samples=samples, cores=CORES)
