@@ -172,7 +172,17 @@ Icarus testbenches and `make flow` its stock flow. `make direct_gain`
 measures the whole-circuit gain at a 100 kHz offset at tt (about 36 minutes
 on one thread, outside CI), `make iip3_trials` runs the linearity trials of
 benches/trials on scratch copies at tt (about 30 minutes on three threads,
-outside CI), and `make datasheet RUN=build/signoff/rxfe` regenerates the
+outside CI), and `make receiver_crossings` runs the receiver at 402 and
+434 MHz at ff_highrc_hot_1v89 and ss_lowrc_cold on a scratch copy whose
+limits gain those corners (about 11 minutes on two threads). Two VCO runs
+also stay outside CI.
+`make vco_allowance` runs every rxfe_vco row at each of its corners on a
+scratch copy with 10 fF on each ring node, with the samples of the rows
+that have them, and prints every verdict (about 17 minutes on two
+threads). `make vco_mismatch` runs thirty
+samples of the tuning bench at ss_lowrc_cold and ff_highrc_hot_1v89 and
+prints the spread of the range and LO edge (about 31 minutes on two
+threads). `make datasheet RUN=build/signoff/rxfe` regenerates the
 datasheet's tables and curves from the sign-off runs of the three
 configurations in that folder (LABEL, if given, names the run in the text).
 
@@ -190,8 +200,9 @@ Magic and Netgen, and its own I/Q phase with mismatch on the extraction.
 `signoff run signoff/rxfe_vco.toml` holds the VCO alone, loaded by the
 extracted core's switch gates and the LO runs, at tt and at four crossings of
 passives against transistors: its range at both control ends, with mismatch
-at the worst crossing of each end, its start-up from a supply ramp and its LO
-shape. The VCO is not drawn yet, so that configuration runs on its schematic
+at the worst crossing of each end, its start-up from a supply ramp, its LO
+shape, with mismatch on the LO edge at ss_lowrc_cold, and the current into
+its control pin at 0.3, 0.9 and 1.5 V. The VCO is not drawn yet, so that configuration runs on its schematic
 with estimated wire loads, and its layout checks stand on signoff/pending.
 Each configuration includes an exact copy of its locked limits. The last line of each run
 is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -355,7 +366,7 @@ test_ctrl through the stock flow on sky130hd with CORNERS = slow fast and a
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a file, and the top level rxfe |
-| benches/ | benches and their post scripts, the crossings script, the mixer design bench and the linearity trials |
+| benches/ | benches and their post scripts, the scripts of the runs on scratch copies, the mixer design bench and the linearity trials |
 | measure/ | measurements used by the benches |
 | tests/ | tests of the measurements, with their inputs in tests/cases/ |
 | signoff/ | configuration, locked limits and the pending list |
