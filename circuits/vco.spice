@@ -40,35 +40,35 @@ xs3     r1    r5    r2    r6    vring vdd   vss   vco_stage
 xs4     r2    r6    r3    r7    vring vdd   vss   vco_stage
 
 * ----------------------------------------------------------------------------
-* Control current
+* Rail current
 * ----------------------------------------------------------------------------
 
-* Floor of 21.25 uA from the 10 uA pin, about half the current at
-* vctrl = 0.3 V. A fixed floor keeps the low end close from corner to corner.
-xnref   ib    ib    vss   vss   sky130_fd_pr__nfet_01v8 w=8   l=1   nf=4  ad=1.16  as=1.74  pd=9.16   ps=13.74
-xnfloor pd    ib    vss   vss   sky130_fd_pr__nfet_01v8 w=17  l=1   nf=17 ad=2.61  as=2.61  pd=23.22  ps=23.22
+* The ring rail takes a fixed bias part from ib_vco, a rising tuning part
+* that conducts from about 0.7 V and a falling part that is subtracted from
+* it below about 0.8 V. vctrl drives gates only.
 
-* Offset reference, two NMOS diodes at 20 uA near 1.5 V
-xnvr    pvr   ib    vss   vss   sky130_fd_pr__nfet_01v8 w=16  l=1   nf=8  ad=2.32  as=2.9   pd=18.32  ps=22.9
-xpvr    pvr   pvr   vdd   vdd   sky130_fd_pr__pfet_01v8 w=8   l=1   nf=2  ad=1.16  as=2.32  pd=8.58   ps=17.16
-xpvo    vref  pvr   vdd   vdd   sky130_fd_pr__pfet_01v8 w=8   l=1   nf=2  ad=1.16  as=2.32  pd=8.58   ps=17.16
-xnd1    vref  vref  vmid  vss   sky130_fd_pr__nfet_01v8 w=8   l=1   nf=4  ad=1.16  as=1.74  pd=9.16   ps=13.74
-xnd2    vmid  vmid  vss   vss   sky130_fd_pr__nfet_01v8 w=8   l=1   nf=4  ad=1.16  as=1.74  pd=9.16   ps=13.74
+* Bias, about 430 uA from the 10 uA pin. The NMOS pair is long to lower
+* its gm/Id, because its noise reaches the rail 43 times over.
+xnref   ib    ib    vss   vss   sky130_fd_pr__nfet_01v8 w=4   l=4   nf=2   ad=0.58  as=1.16  pd=4.58   ps=9.16
+xnb     pb    ib    vss   vss   sky130_fd_pr__nfet_01v8 w=16  l=4   nf=8   ad=2.32  as=2.9   pd=18.32  ps=22.9
+xpbd    pb    pb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=60  l=0.5 nf=15  ad=9.28  as=9.28  pd=68.64  ps=68.64
+xpb     vring pb    vdd   vdd   sky130_fd_pr__pfet_01v8 w=560 l=0.5 nf=140 ad=81.2  as=82.36 pd=600.6  ps=609.18
 
-* V-to-I. The divider halves vctrl onto vref, so the gate sits at about
-* vctrl / 2 + 0.75 V and the device conducts from 0.3 V while its source stays
-* low enough for the mirror up to 1.5 V. The divider draws up to 3.5 uA out
-* of vctrl at 0.3 V, which lifts the pin by up to 35 mV behind 10 kohm.
-xra     vctrl g     vss   sky130_fd_pr__res_high_po w=0.35 l=215
-xrb     g     vref  vss   sky130_fd_pr__res_high_po w=0.35 l=215
-xnvc    pd    g     sv    vss   sky130_fd_pr__nfet_01v8 w=16  l=1   nf=8  ad=2.32  as=2.9   pd=18.32  ps=22.9
-xrvc    sv    vss   vss   sky130_fd_pr__res_high_po w=1.41 l=49
+* Rising part, 1:2.5 onto the rail. The rail devices run at a low current
+* density because the rail sits within 0.12 V of vdd at the top of the range
+* with slow devices and low passives.
+xnv     pt    vctrl snv   vss   sky130_fd_pr__nfet_01v8 w=16  l=1   nf=8   ad=2.32  as=2.9   pd=18.32  ps=22.9
+xrn     snv   vss   vss   sky130_fd_pr__res_high_po w=1.41 l=34
+xptd    pt    pt    vdd   vdd   sky130_fd_pr__pfet_01v8 w=60  l=0.5 nf=15  ad=9.28  as=9.28  pd=68.64  ps=68.64
+xpt     vring pt    vdd   vdd   sky130_fd_pr__pfet_01v8 w=148 l=0.5 nf=37  ad=22.04 as=22.04 pd=163.02 ps=163.02
 
-* 1:8 mirror onto the rail. An LVT mirror linearised the top of the range
-* but spread the low end by 1.5 times between the fast hot and slow cold
-* crossings, so the mirror stays standard Vt.
-xpd     pd    pd    vdd   vdd   sky130_fd_pr__pfet_01v8 w=40  l=0.5 nf=10 ad=5.8   as=6.96  pd=42.9   ps=51.48
-xpring  vring pd    vdd   vdd   sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=80 ad=46.4  as=47.56 pd=343.2  ps=351.78
+* Falling part, 1:2 off the rail. Its current at vctrl = 0.3 V grows with
+* the supply and with fast devices, so it lowers the bottom of the range
+* where the ring is fastest.
+xpv     nd    vctrl spv   vdd   sky130_fd_pr__pfet_01v8 w=32  l=1   nf=8   ad=4.64  as=5.8   pd=34.32  ps=42.9
+xrp     vdd   spv   vss   sky130_fd_pr__res_high_po w=1.41 l=53.3
+xndd    nd    nd    vss   vss   sky130_fd_pr__nfet_01v8 w=16  l=1   nf=8   ad=2.32  as=2.9   pd=18.32  ps=22.9
+xns     vring nd    vss   vss   sky130_fd_pr__nfet_01v8 w=32  l=1   nf=16  ad=4.64  as=5.22  pd=34.32  ps=39.22
 
 * ----------------------------------------------------------------------------
 * LO rounding
@@ -112,9 +112,10 @@ xrp7    vdd   lo7   vss   sky130_fd_pr__res_high_po w=0.35 l=108
 * Wire load estimates
 * ----------------------------------------------------------------------------
 
-* Metal 1 taken at 0.1 fF/um (the PDK gives 25.8 aF/um2 and 40.6 aF/um of
-* fringe to substrate, plus the coupling to neighbours). Each ring node runs
-* between two stages of the folded row and drops to its rounding resistor.
+* Metal 1 taken at 0.1 fF/um to substrate (the PDK gives 25.8 aF/um2 and
+* 40.6 aF/um of fringe). Coupling to neighbours is not counted. Each ring node
+* runs between two stages of the folded row and drops to its rounding
+* resistor.
 cwr0    r0    vss   4f       $ 40 um metal 1
 cwr1    r1    vss   4f       $ 40 um metal 1
 cwr2    r2    vss   4f       $ 40 um metal 1
@@ -124,11 +125,11 @@ cwr5    r5    vss   4f       $ 40 um metal 1
 cwr6    r6    vss   4f       $ 40 um metal 1
 cwr7    r7    vss   4f       $ 40 um metal 1
 cwring  vring vss   20f      $ 100 um strap of metal 2, 3 um wide
-cwpd    pd    vss   3f       $ 30 um metal 1
-cwsv    sv    vss   1f       $ 10 um metal 1
-cwg     g     vss   1f       $ 10 um metal 1
-cwvref  vref  vss   2f       $ 20 um metal 1
-cwvmid  vmid  vss   0.5f     $ 5 um metal 1
-cwpvr   pvr   vss   1f       $ 10 um metal 1
+cwpb    pb    vss   3f       $ 30 um metal 1
+cwpt    pt    vss   3f       $ 30 um metal 1
+cwnd    nd    vss   3f       $ 30 um metal 1
+cwsnv   snv   vss   1f       $ 10 um metal 1
+cwspv   spv   vss   1f       $ 10 um metal 1
+cwvc    vctrl vss   2f       $ 20 um metal 1
 
 .ends vco
