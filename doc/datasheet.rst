@@ -66,7 +66,7 @@ NMOS diode, and every digital input is a 1.8 V level.
 Port                        Direction  Function
 ==========================  =========  ================================================
 ant                         in         antenna port, 50 ohm source, 1 pF pad
-vctrl                       in         VCO control, 0.3 to 1.5 V, fed through 10 kohm, draws up to 3.5 uA
+vctrl                       in         VCO control, 0.3 to 1.5 V, fed through 10 kohm, gates only (1 nA or less)
 bb_ip, bb_in, bb_qp, bb_qn  out        baseband outputs, 1 pF load each
 atest                       inout      analog test pin, 10 pF and 1 Mohm load
 ib_lna, ib_mix, ib_vco      in         bias currents, 10 uA each
@@ -180,6 +180,28 @@ vctrl = 0.6861 V for a 208.91 MHz LO. The whole command took 35.6 minutes
 on one ngspice thread, of which the 16.2 us transient took 30.0 minutes
 and the receiver bench 2.8 minutes. The run is kept in build/direct_gain/run
 and was made on the circuits of commit d73a7b8.
+
+3.4 VCO Phase Noise (Estimate)
+------------------------------
+
+The VCO's phase noise is an estimate, because ngspice has no periodic noise
+analysis. ``make phase_noise`` adds the control path's share (.noise of the
+ring rail current with the ring replaced by a source at its running rail
+voltage, through the measured tuning gain per unit of rail current) and the
+ring's own share (impulse sensitivity at 32 phases combined with the
+devices' .noise densities). The table gives the estimate at tt at 209 MHz
+from the schematic VCO with the extracted core, in dBc/Hz at the VCO. The
+doubled LO is 6 dB higher.
+
+@PN_DATASHEET@
+
+The figure of merit is FOM = -L + 20 log10(f0 / 1 MHz) - 10 log10(P / 1 mW)
+at 1 MHz. The ring VCO of the reference paper gives -102 dBc/Hz at 1 MHz with
+20 uW (A 402/433 MHz Low Power, Direct Conversion Medical Implant
+Communication FSK Receiver Front End, Section V and Table 2), which is about 165 dB
+taken at half the channel (209 MHz). The control path sets this estimate,
+and its -102 dBc/Hz target is not met (Receive Front End Design Notes,
+section 2.17).
 
 4 Typical Curves
 ================

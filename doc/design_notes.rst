@@ -512,6 +512,105 @@ layout, as it does the locked vco_drawn rows. Only those locked rows had
 been listed on signoff/pending. The three LO shape rows of rxfe_vco are now
 listed there too, with their schematic figures, until the VCO is drawn.
 
+2.17 Gate-only control input and its noise
+------------------------------------------
+
+The control input fed a 200 kohm divider to an offset reference, so vctrl
+sank 2.82 uA at 0.3 V at tt (tuning bench .dc), and ``make phase_noise`` put the control path at -89.0 dBc/Hz at
+1 MHz against -106.4 dBc/Hz for the ring's own devices. The divider, the
+reference and the floor were replaced by three parts on the ring rail: a
+fixed bias mirrored from ib_vco, a rising part from a degenerated NMOS and a
+falling part from a degenerated PMOS, both with vctrl on the gate alone. The
+figures below come from scratch copies of the tuning bench's netlist run
+with signoff's own ngspice settings, and from ``signoff sim`` where named.
+
+The first scratch decks were run without the kit's compatibility mode
+(``ngbehavior=hsa``, which signoff sets in its .spiceinit). They read
+158.3 MHz at 0.3 V at ss_lowrc_cold where ``signoff sim`` of the same
+netlist read 133.6 MHz, so every figure of those decks was discarded and
+every later scratch run copies signoff's .spiceinit.
+
+Three ways to lower the control path's noise were tried at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+   * - Bias gate filtered at a few kilohertz, with a fast start
+     - A PMOS in triode as the filter resistor was off, because the
+       bias gate sits near 0.72 V and the PMOS threshold is near 1 V. With
+       eight NMOS of 0.42/20 um in triode, 10 pF of MOS capacitance to
+       vdd, a bypass switch and a 17 times replica of the bias diode
+       during power-on, the gate reached its level within 2 % by 40 ns at
+       ff_highrc_hot_1v89 but kept a 25 ns tail, because the replica's sink
+       loads the ib_vco diode. The VCO then drew 1.1 mA in the benches'
+       measurement windows, and the power-on pulse had not ended by 400 ns.
+   * - No filter, reference mirror at l = 4 um
+     - -90.8 dBc/Hz at 1 MHz from the control path (64.3 pA/sqrt(Hz) on
+       the rail current). At 1 MHz the ib_vco diode gives 59 pA, the
+       bias NMOS 28.5 pA, the bias PMOS diode 24.3 pA and the rail device
+       8.8 pA, while each tuning part stays below 6 pA.
+   * - Adopted circuit of section 2.18
+     - The estimate of Receive Front End Verification, section 7.3.
+
+The filter cannot be made to work inside the benches' start. A pole at a
+few kilohertz needs R C^2 of at least 9.4e-16 (0.67 nV/sqrt(Hz) at 1 MHz,
+3 pA with the rail device's 4.5 mS), so at least 10 pF with 9 Mohm. The
+bias gate moves the ring by about 2.7 MHz per mV, and it must be charged by
+about 1 V within 40 ns of the supply ramp and settle to 0.1 mV, because
+every bench measures from 50 ns. That needs about 4 mS of diode gm at the
+bias density during start-up, and releasing a replica of that size moves
+the bias by its own mismatch, which the filter then holds for about 70 us.
+The bias is therefore unfiltered, and the phase-noise target stays on the
+pending list. It is reached by a filter with a start-up of a few
+microseconds, which needs every bench that starts the VCO to wait for it.
+
+2.18 Range, LO edge and tuning gain
+-----------------------------------
+
+The falling part subtracts more current at a high supply and with fast
+devices, so it lowers the bottom of the range at ff_highrc_hot_1v89. With
+a 1:2 mirror and the bias at 368 uA, the vco bench read f_min at 129.7 MHz
+and lo_edge at 88.2 degrees at ff_cold (ff, 1.89 V, 0 C, low res and cap),
+where the low resistors add to the effect, and the tuning bench read f_max
+at 215.9 MHz at ss_lowrc_cold (``signoff sim``). The bias was raised to
+about 430 uA and the rising part's mirror was varied. The table gives the
+scratch runs at the nine corners of both configurations, with 4 fF on each
+ring node and, at the four crossings, with 10 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rising mirror
+     - Lowest f_max, 4 fF
+     - Lowest f_max, 10 fF
+     - Steepest gain across the band
+     - Lowest lo_edge, 10 fF
+   * - 1:3
+     - 254.0 MHz (ss_lowrc_hot)
+     - not run
+     - 283 MHz/V (ff_cold)
+     - not run
+   * - 1:2
+     - 235.1 MHz (ss_lowrc_cold)
+     - 217.8 MHz (ss_lowrc_cold)
+     - 172.6 MHz/V (ff_cold)
+     - 93.34 degrees (ss_lowrc_cold)
+   * - 1:2.5, adopted
+     - 245.3 MHz (ss_lowrc_cold)
+     - 226.8 MHz (ss_lowrc_cold)
+     - 221.4 MHz/V (ff_cold)
+     - 93.34 degrees (ss_lowrc_cold)
+
+The 1:2 mirror keeps only 0.4 % of the top with 10 fF on each ring node, so
+the drawing would have no room. The 1:2.5 mirror is kept, and the tuning
+gain target is missed. The gain is steepest near 0.75 V, where the rising
+part turns on as the falling part turns off. At 4 fF the adopted circuit
+keeps f_min between 155.0 MHz (ff_cold) and 187.6 MHz
+(ff_highrc_hot_1v89), lo_edge at 96.1 degrees or more and lo_high at
+1.135 V or more (ff_highrc_cold).
+
 3 Mixer
 =======
 

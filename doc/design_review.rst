@@ -372,3 +372,47 @@ and the row, test or run that covers it.
      - That crossing is a corner of rxfe_vco, with the LO shape rows at
        every corner of it.
      - lo_top, lo_edge and lo_high in rxfe_vco
+
+6 Cases from the review of the redesigned VCO
+=============================================
+
+A review of the VCO with its range widened read its control path and its
+room for layout, and ran the pin current, the control-path noise, 8 and
+12 fF on each ring node and thirty mismatch samples on scratch copies. The
+table gives each case with its fix and the row, test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - G1
+     - The control path alone gave about -89 dBc/Hz at 1 MHz at tt
+       (79 pA/sqrt(Hz) on the rail current), against -102 dBc/Hz for the
+       reference ring VCO.
+     - high
+     - The divider and its offset reference were removed, the reference
+       mirror was lengthened and the V-to-I degenerated. The control path
+       now gives about -91 dBc/Hz. The kilohertz filter on the bias part
+       was tried and dropped, because it could not settle within the
+       benches' start (design notes 2.17). The target stays open.
+     - ``make phase_noise`` (both shares printed), the
+       vco_phase_noise_target entry of the pending list
+   * - G2
+     - vctrl was a 400 kohm leak to an internal reference, 2.88 uA at
+       0.3 V at tt, which a charge-pump loop filter cannot supply.
+     - high
+     - vctrl drives the gates of a complementary V-to-I only.
+     - vctrl_current at every corner of rxfe_vco (1 nA or less), the
+       control path bandwidth of ``make phase_noise``
+   * - G3
+     - With 12 fF on each ring node the top fell to 214.0 MHz and lo_edge
+       to 89.96 degrees at ss_lowrc_cold, and lo_edge had no mismatch run.
+     - high
+     - Every rxfe_vco row is held with 10 fF on each ring node, and
+       lo_edge is judged on ten samples at ss_lowrc_cold.
+     - ``make vco_allowance``, lo_edge_mismatch

@@ -379,6 +379,10 @@ small asymmetry of the drawn Q outputs.
 5 VCO Range
 ===========
 
+The runs of this section were made on the VCO whose control input fed a
+divider to an offset reference (commit 0b25af9). The gate-only control input
+that replaced it is recorded in section 7.
+
 The VCO is signed off alone in signoff/rxfe_vco.toml. Until it is drawn,
 its rows run on the schematic with the estimated wire loads of
 circuits/vco.spice, and in every run below the VCO drives mixer_bias, the
@@ -584,3 +588,101 @@ The receiver needed no secant correction in any of its 20 runs, and six of
 the ten mismatch samples took a second settled run. The budget's 8 CPU
 minutes for the low-gain receiver runs belong to a mode that is not built
 yet. The layout fault of rxfe_core is judged by LVS alone and runs no bench.
+
+7 VCO Control Input
+===================
+
+The control input drives the gates of a complementary V-to-I only (Receive
+Front End Design Notes, sections 2.17 and 2.18). Every figure of this
+section comes from the schematic VCO with its wire loads, driving the
+capacitance extraction of the drawn core, unless a run says otherwise.
+
+7.1 Pin Current
+---------------
+
+The tuning bench sweeps the control source to 0.3, 0.9 and 1.5 V at the
+full supply ahead of its transients and prints the largest magnitude of the
+pin current. The clean-clone sign-off of commit fa3f72e gives the figures
+below.
+
+==================  ==============
+Corner              Pin current
+==================  ==============
+tt                  1.4e-11 nA
+ss_lowrc_hot        1.4e-11 nA
+ss_lowrc_cold       1.4e-11 nA
+ff_highrc_cold      1.4e-11 nA
+ff_highrc_hot_1v89  1.4e-11 nA
+==================  ==============
+
+The figure is the same at every corner because it is the simulator's floor
+for a node that drives gates only. The previous input drew 2818 nA at tt
+and 3505 nA at ss_lowrc_cold in the same sweep.
+
+7.2 Control Path Bandwidth
+--------------------------
+
+``make phase_noise`` replaces the four ring stages by a source at the
+ring's running mean rail voltage and runs an .ac from the control source
+(through its 10 kohm) to the rail current. At tt, at the control that puts
+the VCO at 209 MHz, @BANDWIDTH@
+
+7.3 Phase Noise Estimate
+------------------------
+
+The estimate of ``make phase_noise`` adds two shares. The control path's
+share is the .noise of the rail current with the ring replaced as above,
+converted with the tuning gain per unit of rail current measured on the
+same netlist. The ring's share combines the impulse sensitivity of the
+ring nodes, from charge impulses at 32 phases of a settled transient, with
+the devices' .noise densities at the same phases. Both are estimates,
+because ngspice has no periodic noise analysis. The figures below are in
+dBc/Hz at the VCO, and the doubled LO is 6 dB higher.
+
+@PN_TABLE@
+
+7.4 Room for the Drawing
+------------------------
+
+Scratch copies of the tuning bench's netlist with 10 fF on each ring node,
+run with signoff's ngspice settings and the control sweep, gave the
+figures below at the four crossings of rxfe_vco, without mismatch. Every
+row of rxfe_vco is met in them, and the thinnest margins are the top of the
+range and lo_edge at ss_lowrc_cold.
+
+==================  ========  ========  =======  =======  =======  ========
+Corner              f_min     f_max     lo_top   lo_edge  lo_high  start
+==================  ========  ========  =======  =======  =======  ========
+ss_lowrc_hot        150.8     228.6     42.24    98.82    1.397    16.1 ns
+ss_lowrc_cold       147.2     226.8     42.39    93.34    1.405    17.4 ns
+ff_highrc_cold      165.4     263.8     44.27    106.8    1.162    18.6 ns
+ff_highrc_hot_1v89  172.5     285.9     48.66    108.4    1.187    15.4 ns
+==================  ========  ========  =======  =======  =======  ========
+
+Frequencies are in MHz, angles in degrees and lo_high in V. ``make
+vco_allowance``, which adds tt and the ten samples of each mismatch row,
+was started on the commit above and stopped before its end to leave the
+machine to the clean-clone sign-off, so the allowance with mismatch has not
+been run on this circuit.
+
+7.5 Runs Not Repeated on This Circuit
+-------------------------------------
+
+The thirty-sample runs (``make vco_mismatch``), the crossings at both
+supply ends (``make crossings``) and the receiver at 402 and 434 MHz at
+ff_highrc_hot_1v89 and ss_lowrc_cold (``make receiver_crossings``) were
+made on the previous control input only, and were not repeated on the
+gate-only input. On that circuit the thirty samples gave the spread below,
+and the receiver met every row at the four points (51.39 and 50.94 dB at
+ff_highrc_hot_1v89, 48.61 and 48.41 dB at ss_lowrc_cold, I/Q within
+0.34 degrees of 90).
+
+==================  ==========  ======  =====  ======  ======
+Corner              Figure      Mean    Sigma  Min     Max
+==================  ==========  ======  =====  ======  ======
+ff_highrc_hot_1v89  f_min, MHz  188.24  3.96   179.12  196.97
+ff_highrc_hot_1v89  f_max, MHz  318.48  3.44   309.37  326.58
+ss_lowrc_cold       f_min, MHz  147.72  2.91   140.61  154.38
+ss_lowrc_cold       f_max, MHz  237.12  2.03   231.74  241.65
+ss_lowrc_cold       lo_edge     93.31   0.948  90.741  95.317
+==================  ==========  ======  =====  ======  ======

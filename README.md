@@ -136,7 +136,7 @@ NMOS diode, and every digital input is a 1.8 V level.
 | Port | Direction | Function |
 |---|---|---|
 | ant | in | antenna port, 50 ohm source, 1 pF pad |
-| vctrl | in | VCO control, 0.3 to 1.5 V, fed through 10 kohm, draws up to 3.5 uA |
+| vctrl | in | VCO control, 0.3 to 1.5 V, fed through 10 kohm, gates only (1 nA or less) |
 | bb_ip, bb_in, bb_qp, bb_qn | out | baseband outputs, 1 pF load each |
 | atest | inout | analog test pin, 10 pF and 1 Mohm load |
 | ib_lna, ib_mix, ib_vco, ib_bb, ib_pk | in | bias currents, 10 uA each |
@@ -182,7 +182,11 @@ that have them, and prints every verdict (about 17 minutes on two
 threads). `make vco_mismatch` runs thirty
 samples of the tuning bench at ss_lowrc_cold and ff_highrc_hot_1v89 and
 prints the spread of the range and LO edge (about 31 minutes on two
-threads). `make datasheet RUN=build/signoff/rxfe` regenerates the
+threads). `make phase_noise` estimates the VCO's phase noise at 100 kHz,
+300 kHz and 1 MHz from the control path's .noise and the ring's impulse
+sensitivity, at 209 MHz at every corner of rxfe_vco or at those named in
+PHASE_NOISE_CORNERS (about 10 minutes a corner on two threads).
+`make datasheet RUN=build/signoff/rxfe` regenerates the
 datasheet's tables and curves from the sign-off runs of the three
 configurations in that folder (LABEL, if given, names the run in the text).
 
