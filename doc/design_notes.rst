@@ -611,6 +611,20 @@ keeps f_min between 155.0 MHz (ff_cold) and 187.6 MHz
 (ff_highrc_hot_1v89), lo_edge at 96.1 degrees or more and lo_high at
 1.135 V or more (ff_highrc_cold).
 
+2.19 Operating point of the control search at ff_cold
+-----------------------------------------------------
+
+The receiver and model benches' control search holds the supply at its full
+value from the start, so ngspice first finds an operating point. With the
+gate-only control input, gmin stepping and source stepping both fail at
+ff_cold (ff, 1.89 V, 0 C, low res and cap), and ngspice falls back to its
+transient operating point. In the clean-clone sign-off of commit fa3f72e,
+run beside other jobs, each search at ff_cold took 15 to 20 minutes of CPU
+against about one minute at the other corners, so CI ran well beyond its
+30 minutes. The search still gave the control, and every receiver row at
+ff_cold was met. The fix, a supply ramp in the search deck as in every other
+bench or a control path whose DC point converges, has not been made yet.
+
 3 Mixer
 =======
 
