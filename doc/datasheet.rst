@@ -193,7 +193,23 @@ devices' .noise densities). The table gives the estimate at tt at 209 MHz
 from the schematic VCO with the extracted core, in dBc/Hz at the VCO. The
 doubled LO is 6 dB higher.
 
-@PN_DATASHEET@
+=========  ===========  ============  ==========  =========
+Offset     Rail noise   Control path  Ring        Sum
+=========  ===========  ============  ==========  =========
+100 kHz    124.2 pA     -65.08        -82.96      -65.01
+300 kHz    92.1 pA      -77.23        -94.81      -77.15
+1 MHz      74.9 pA      -89.48        -106.62     -89.40
+=========  ===========  ============  ==========  =========
+
+The run is ``make phase_noise PHASE_NOISE_CORNERS=tt`` on commit fa3f72e,
+at vctrl = 0.7485 V (209.11 MHz), with 0.905 mW in the VCO. The replaced
+ring reproduces the running rail current (354.9 uA) within 0.01 %, and the
+tuning gain per rail current is 0.634 MHz/uA. The figure of merit at 1 MHz
+is 136.2 dB. The control path sets the sum and lies 17 dB above the ring's
+own share. On the previous control input the same command gave -89.0 dBc/Hz
+from the control path and -106.4 dBc/Hz from the ring, so the gate-only
+input has not lowered the control path's noise: the larger bias it needs
+for range is mirrored 43 times from the ib_vco diode. Only tt was run.
 
 The figure of merit is FOM = -L + 20 log10(f0 / 1 MHz) - 10 log10(P / 1 mW)
 at 1 MHz. The ring VCO of the reference paper gives -102 dBc/Hz at 1 MHz with

@@ -397,7 +397,8 @@ table gives each case with its fix and the row, test or run that covers it.
      - high
      - The divider and its offset reference were removed, the reference
        mirror was lengthened and the V-to-I degenerated. The control path
-       now gives about -91 dBc/Hz. The kilohertz filter on the bias part
+       gives -89.5 dBc/Hz at tt, no better than before, because the larger bias
+       needed for range is mirrored 43 times. The kilohertz filter on the bias part
        was tried and dropped, because it could not settle within the
        benches' start (design notes 2.17). The target stays open.
      - ``make phase_noise`` (both shares printed), the

@@ -625,7 +625,7 @@ and 3505 nA at ss_lowrc_cold in the same sweep.
 ``make phase_noise`` replaces the four ring stages by a source at the
 ring's running mean rail voltage and runs an .ac from the control source
 (through its 10 kohm) to the rail current. At tt, at the control that puts
-the VCO at 209 MHz, @BANDWIDTH@
+the VCO at 209 MHz, the rail current falls by 3 dB at 48.6 MHz, and its phase lags by 45 degrees at 27.6 MHz, a lower bound on the lowest pole. No pole lies below 5 MHz.
 
 7.3 Phase Noise Estimate
 ------------------------
@@ -639,7 +639,23 @@ the devices' .noise densities at the same phases. Both are estimates,
 because ngspice has no periodic noise analysis. The figures below are in
 dBc/Hz at the VCO, and the doubled LO is 6 dB higher.
 
-@PN_TABLE@
+=========  ===========  ============  ==========  =========
+Offset     Rail noise   Control path  Ring        Sum
+=========  ===========  ============  ==========  =========
+100 kHz    124.2 pA     -65.08        -82.96      -65.01
+300 kHz    92.1 pA      -77.23        -94.81      -77.15
+1 MHz      74.9 pA      -89.48        -106.62     -89.40
+=========  ===========  ============  ==========  =========
+
+The run is ``make phase_noise PHASE_NOISE_CORNERS=tt`` on commit fa3f72e,
+at vctrl = 0.7485 V (209.11 MHz), with 0.905 mW in the VCO. The replaced
+ring reproduces the running rail current (354.9 uA) within 0.01 %, and the
+tuning gain per rail current is 0.634 MHz/uA. The figure of merit at 1 MHz
+is 136.2 dB. The control path sets the sum and lies 17 dB above the ring's
+own share. On the previous control input the same command gave -89.0 dBc/Hz
+from the control path and -106.4 dBc/Hz from the ring, so the gate-only
+input has not lowered the control path's noise: the larger bias it needs
+for range is mirrored 43 times from the ib_vco diode. Only tt was run.
 
 7.4 Room for the Drawing
 ------------------------
