@@ -681,7 +681,17 @@ was started on the commit above and stopped before its end to leave the
 machine to the clean-clone sign-off, so the allowance with mismatch has not
 been run on this circuit.
 
-7.5 Runs Not Repeated on This Circuit
+7.5 Mismatch in the Sign-off
+----------------------------
+
+The clean-clone sign-off of commit fa3f72e ran the ten samples of the
+mismatch rows. At ff_highrc_hot_1v89 f_min spread from 183.2 to 191.6 MHz
+(4.7 % below 201 MHz at worst), and at ss_lowrc_hot f_max from 245.6 to
+248.7 MHz. At ss_lowrc_cold the first two samples of lo_edge_mismatch read
+95.49 and 96.65 degrees. The remaining samples had not finished when this
+record was written.
+
+7.6 Runs Not Repeated on This Circuit
 -------------------------------------
 
 The thirty-sample runs (``make vco_mismatch``), the crossings at both
