@@ -612,18 +612,52 @@ keeps f_min between 155.0 MHz (ff_cold) and 187.6 MHz
 1.135 V or more (ff_highrc_cold).
 
 2.19 Operating point of the control search at ff_cold
------------------------------------------------------
+------------------------------------------------------
 
 The receiver and model benches' control search holds the supply at its full
 value from the start, so ngspice first finds an operating point. With the
-gate-only control input, gmin stepping and source stepping both fail at
-ff_cold (ff, 1.89 V, 0 C, low res and cap), and ngspice falls back to its
+gate-only control input, gmin stepping and source stepping both failed at
+ff_cold (ff, 1.89 V, 0 C, low res and cap), and ngspice fell back to its
 transient operating point. In the clean-clone sign-off of commit fa3f72e,
 run beside other jobs, each search at ff_cold took 15 to 20 minutes of CPU
-against about one minute at the other corners, so CI ran well beyond its
-30 minutes. The search still gave the control, and every receiver row at
-ff_cold was met. The fix, a supply ramp in the search deck as in every other
-bench or a control path whose DC point converges, has not been made yet.
+against about one minute at the other corners, and CI ran for 82 minutes.
+
+The cause was the start of the ring, not the control path. Every deck that
+holds the supply at its full value started the ring with
+``.ic v(lo0)={vdd} v(lo4)=0``, and ngspice holds those two nodes during the
+operating point, which leaves the ring's other stages, the rail and the
+falling part in a state that gmin stepping could not reach at ff_cold. Two
+fixes were tried on a copy of the search deck that ``signoff sim
+signoff/rxfe.toml receiver --corner ff_cold`` wrote for 402 MHz, each run in
+plain ngspice with the sign-off's .spiceinit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start of the ring
+     - Operating point at ff_cold
+     - Search curve at tt against the .ic start
+   * - .ic on lo0 and lo4 (as landed)
+     - gmin and source stepping fail, transient operating point
+     - (reference)
+   * - supply ramp, 10 ns, .ic kept
+     - trivial (supply at 0 V), run 42 s
+     - 1.1 to 1.8 MHz off from 0.9 V up, 3.5 MHz at 0.6 V: some node has not
+       settled within the 820 ns run (the mixer bias behind its gate
+       resistors is the likely one; not checked)
+   * - 100 uA for 1 ns from lo4 into lo0 at t = 0, no .ic
+     - converges at once, run 43 s
+     - within 0.02 MHz at every step
+
+The kick is kept in the search deck, the receiver deck, the model's mixer
+deck and the direct-gain bench's deck. On a copy of the receiver's settled
+run (the rxfe deck ended after its LO window) at ff_cold, the operating point
+needs only dynamic gmin stepping, and at tt the kick and the .ic start give
+the LO at 219.856 and 219.855 MHz. ``signoff sim signoff/rxfe.toml receiver
+--corner ff_cold --samples 0`` then took 3.5 minutes of wall time for both
+channels (6.7 CPU minutes) and ``signoff sim signoff/rxfe.toml model
+--corner ff_cold --samples 0`` 5.1 minutes, with kvco 159.5 and 153.1
+MHz/V, as before the fix.
 
 3 Mixer
 =======
