@@ -209,7 +209,13 @@ is 136.2 dB. The control path sets the sum and lies 17 dB above the ring's
 own share. On the previous control input the same command gave -89.0 dBc/Hz
 from the control path and -106.4 dBc/Hz from the ring, so the gate-only
 input has not lowered the control path's noise: the larger bias it needs
-for range is mirrored 43 times from the ib_vco diode. Only tt was run.
+for range is mirrored 43 times from the ib_vco diode.
+
+At every corner of rxfe_vco (``make phase_noise`` on commit cdd939a, the same
+VCO) the sum at 1 MHz lies between -91.74 dBc/Hz (ss_lowrc_hot) and
+-88.36 dBc/Hz (ff_highrc_hot_1v89, the worst, with -76.29 at 300 kHz and
+-64.32 at 100 kHz), and the control path's bandwidth between 31.0 and
+94.2 MHz (Receive Front End Verification, sections 7.2 and 7.3).
 
 The figure of merit is FOM = -L + 20 log10(f0 / 1 MHz) - 10 log10(P / 1 mW)
 at 1 MHz. The ring VCO of the reference paper gives -102 dBc/Hz at 1 MHz with

@@ -625,7 +625,24 @@ and 3505 nA at ss_lowrc_cold in the same sweep.
 ``make phase_noise`` replaces the four ring stages by a source at the
 ring's running mean rail voltage and runs an .ac from the control source
 (through its 10 kohm) to the rail current. At tt, at the control that puts
-the VCO at 209 MHz, the rail current falls by 3 dB at 48.6 MHz, and its phase lags by 45 degrees at 27.6 MHz, a lower bound on the lowest pole. No pole lies below 5 MHz.
+the VCO at 209 MHz, the rail current falls by 3 dB at 48.6 MHz, and its
+phase lags by 45 degrees at 27.6 MHz, a lower bound on the lowest pole.
+``make phase_noise`` on commit cdd939a (the same VCO as fa3f72e) gave at
+every corner of rxfe_vco:
+
+==================  =========  =============  ============
+Corner              vctrl (V)  -3 dB (MHz)    45 degree
+                                              lag (MHz)
+==================  =========  =============  ============
+tt                  0.7485     48.63          27.60
+ss_lowrc_hot        0.8989     58.23          41.70
+ss_lowrc_cold       0.9859     94.19          54.24
+ff_highrc_cold      0.6650     34.21          19.39
+ff_highrc_hot_1v89  0.5697     30.98          28.11
+==================  =========  =============  ============
+
+No pole lies below 5 MHz at any of them; the lowest bound is 19.4 MHz at
+ff_highrc_cold.
 
 7.3 Phase Noise Estimate
 ------------------------
@@ -655,7 +672,27 @@ is 136.2 dB. The control path sets the sum and lies 17 dB above the ring's
 own share. On the previous control input the same command gave -89.0 dBc/Hz
 from the control path and -106.4 dBc/Hz from the ring, so the gate-only
 input has not lowered the control path's noise: the larger bias it needs
-for range is mirrored 43 times from the ib_vco diode. Only tt was run.
+for range is mirrored 43 times from the ib_vco diode.
+
+``make phase_noise`` on commit cdd939a then ran every corner of rxfe_vco
+(27.5 minutes of wall time on two threads). tt repeated the figures above to
+every digit. The sum at 1 MHz, in dBc/Hz at the VCO:
+
+==================  ==========  ============  =======  ======  ========
+Corner              Rail noise  Control path  Ring     Sum     FOM (dB)
+==================  ==========  ============  =======  ======  ========
+tt                  74.9 pA     -89.48        -106.62  -89.40  136.24
+ss_lowrc_hot        72.3 pA     -91.86        -107.60  -91.74  138.48
+ss_lowrc_cold       70.1 pA     -91.33        -107.70  -91.24  137.89
+ff_highrc_cold      73.0 pA     -88.45        -105.83  -88.37  135.84
+ff_highrc_hot_1v89  79.0 pA     -88.43        -105.89  -88.36  135.05
+==================  ==========  ============  =======  ======  ========
+
+The worst corner is ff_highrc_hot_1v89, -88.36 dBc/Hz at 1 MHz (-82.34 at
+the doubled LO), -76.29 at 300 kHz and -64.32 at 100 kHz, where the tuning
+gain per rail current is highest (0.678 MHz/uA) after ff_highrc_cold
+(0.732 MHz/uA). The control path is 16 to 18 dB above the ring at every
+corner.
 
 7.4 Room for the Drawing
 ------------------------
@@ -675,11 +712,26 @@ ff_highrc_cold      165.4     263.8     44.27    106.8    1.162    18.6 ns
 ff_highrc_hot_1v89  172.5     285.9     48.66    108.4    1.187    15.4 ns
 ==================  ========  ========  =======  =======  =======  ========
 
-Frequencies are in MHz, angles in degrees and lo_high in V. ``make
-vco_allowance``, which adds tt and the ten samples of each mismatch row,
-was started on the commit above and stopped before its end to leave the
-machine to the clean-clone sign-off, so the allowance with mismatch has not
-been run on this circuit.
+Frequencies are in MHz, angles in degrees and lo_high in V.
+
+``make vco_allowance`` on commit cdd939a (the same VCO as fa3f72e) then ran
+the tuning bench with 10 fF on each ring node at tt and at the four
+crossings, with ten mismatch samples at each crossing (11 minutes of wall
+time on two threads). Every row of rxfe_vco was met at every corner and in
+every sample. The crossings without mismatch gave the figures of the table
+above within one unit of their last digit, and tt gave f_min 156.2 MHz, f_max 266.0 MHz,
+lo_edge 104.3 degrees and lo_high 1.280 V. The figures nearest their limits
+over the samples were:
+
+==========================  ==================  ========  ======  =========
+Row                         Corner              Worst     Sample  Limit
+==========================  ==================  ========  ======  =========
+vco_drawn_low_mismatch      ff_highrc_hot_1v89  176.25    10      201 max
+vco_drawn_high_mismatch     ss_lowrc_cold       225.21    8       217 min
+lo_edge_mismatch            ss_lowrc_cold       92.214    6       90 min
+lo_edge                     ss_lowrc_cold       93.339            90 min
+lo_high                     ff_highrc_cold      1.1617            1.1 min
+==========================  ==================  ========  ======  =========
 
 7.5 Mismatch in the Sign-off
 ----------------------------
@@ -691,24 +743,79 @@ mismatch rows. At ff_highrc_hot_1v89 f_min spread from 183.2 to 191.6 MHz
 95.49 and 96.65 degrees. The remaining samples had not finished when this
 record was written.
 
-7.6 Runs Not Repeated on This Circuit
--------------------------------------
+7.6 Receiver at Two Crossings
+-----------------------------
 
-The thirty-sample runs (``make vco_mismatch``), the crossings at both
-supply ends (``make crossings``) and the receiver at 402 and 434 MHz at
-ff_highrc_hot_1v89 and ss_lowrc_cold (``make receiver_crossings``) were
-made on the previous control input only, and were not repeated on the
-gate-only input. On that circuit the thirty samples gave the spread below,
-and the receiver met every row at the four points (51.39 and 50.94 dB at
-ff_highrc_hot_1v89, 48.61 and 48.41 dB at ss_lowrc_cold, I/Q within
-0.34 degrees of 90).
+``make receiver_crossings`` on commit cdd939a ran the receiver bench at 402
+and 434 MHz at ff_highrc_hot_1v89 and ss_lowrc_cold, without mismatch
+(7 minutes of wall time on two threads). Every receiver row was met at the
+four points.
 
-==================  ==========  ======  =====  ======  ======
-Corner              Figure      Mean    Sigma  Min     Max
-==================  ==========  ======  =====  ======  ======
-ff_highrc_hot_1v89  f_min, MHz  188.24  3.96   179.12  196.97
-ff_highrc_hot_1v89  f_max, MHz  318.48  3.44   309.37  326.58
-ss_lowrc_cold       f_min, MHz  147.72  2.91   140.61  154.38
-ss_lowrc_cold       f_max, MHz  237.12  2.03   231.74  241.65
-ss_lowrc_cold       lo_edge     93.31   0.948  90.741  95.317
-==================  ==========  ======  =====  ======  ======
+==================  =======  ======  =====  ======  =======  ======  =======
+Corner              Channel  vctrl   kvco   cg_db   iq       NF      gm
+                    (MHz)    (V)     MHz/V  (dB)    (deg)    (dB)    margin
+==================  =======  ======  =====  ======  =======  ======  =======
+ff_highrc_hot_1v89  402      0.4727  87.05  51.38   89.92    8.90    0.084 V
+ff_highrc_hot_1v89  434      0.6183  129.5  50.94   89.90    9.04    0.080 V
+ss_lowrc_cold       402      0.9078  97.90  48.60   90.33    8.51    0.283 V
+ss_lowrc_cold       434      1.0700  97.91  48.41   90.32    8.55    0.276 V
+==================  =======  ======  =====  ======  =======  ======  =======
+
+LO leakage was -105.8 dBm or lower and the tail margin 57 mV or more.
+
+7.7 Thirty Mismatch Samples
+---------------------------
+
+``make vco_mismatch`` on commit cdd939a ran thirty samples of the tuning
+bench at the two crossings of architecture section 4 (17 minutes of wall
+time on two threads). Every sample met every row.
+
+==================  ==========  =======  ======  =====  ======  ======  ==========
+Corner              Figure      Nominal  Mean    Sigma  Min     Max     Mean
+                                                                        -/+ 3 sigma
+==================  ==========  =======  ======  =====  ======  ======  ==========
+ff_highrc_hot_1v89  f_min, MHz  187.64   187.35  3.63   178.13  192.87  198.23
+ff_highrc_hot_1v89  f_max, MHz  309.15   309.27  2.54   303.25  314.42  301.65
+ff_highrc_hot_1v89  lo_edge     109.25   109.17  0.266  108.46  109.67  108.38
+ss_lowrc_cold       f_min, MHz  156.43   156.22  2.83   149.07  160.49  164.69
+ss_lowrc_cold       f_max, MHz  245.27   245.24  1.81   240.81  248.62  239.82
+ss_lowrc_cold       lo_edge     96.087   95.885  0.893  93.708  97.376  93.208
+==================  ==========  =======  ======  =====  ======  ======  ==========
+
+The last column is the mean plus three sigma for f_min and the mean minus
+three sigma for f_max and lo_edge (degrees). Both ends of the range hold
+the sample mean plus or minus three sigma inside 201 and 217 MHz. The
+spread of f_min (3.63 MHz) is a little below that of the previous input
+(3.96 MHz), and that of lo_edge at ss_lowrc_cold is about the same (0.893
+against 0.948 degrees) about a mean 2.6 degrees higher.
+
+7.8 Crossings at Both Supply Ends
+---------------------------------
+
+``make crossings`` on commit cdd939a ran the receiver at 434 MHz and the
+vco, lna and testpath benches at the eight crossings (slow devices with low
+passives and fast devices with high passives, at 0 and 70 C, at 1.71 and
+1.89 V) on a scratch copy, without mismatch (8.6 minutes of wall time on
+seven threads). Every row that those benches judge was met at every
+crossing. The vco bench gave:
+
+===================  ========  ========  =======  =======  ========
+Crossing             f_min     f_max     lo_edge  lo_high  idd
+                     (MHz)     (MHz)     (deg)    (V)      (mA)
+===================  ========  ========  =======  =======  ========
+ss_lowrc_hot         160.26    246.67    101.08   1.371    0.656
+ss_lowrc_cold        156.43    245.27    96.09    1.377    0.647
+ff_highrc_hot        191.39    293.32    109.90   1.133    0.623
+ff_highrc_cold       179.94    286.81    108.09   1.135    0.606
+ss_lowrc_hot_1v89    156.61    277.39    100.05   1.404    0.733
+ss_lowrc_cold_1v89   152.85    281.01    94.78    1.399    0.730
+ff_highrc_hot_1v89   187.64    309.15    109.25   1.164    0.662
+ff_highrc_cold_1v89  176.19    308.84    107.93   1.161    0.655
+===================  ========  ========  =======  =======  ========
+
+The bottom of the range is highest at ff_highrc_hot (1.71 V), 191.39 MHz,
+0.44 MHz above the 190.95 MHz that 5 percent below 201 MHz asks for, so the
+range target of architecture section 4 is missed there by 0.2 percent. The
+top is lowest at ss_lowrc_cold, 245.27 MHz, 13 percent above 217 MHz. The
+lowest LO high level is 1.133 V at ff_highrc_hot.
+
