@@ -116,6 +116,9 @@ xrp7    vdd   lo7   vss   sky130_fd_pr__res_high_po w=0.35 l=108
 * 40.6 aF/um of fringe). Coupling to neighbours is not counted. Each ring node
 * runs between two stages of the folded row and drops to its rounding
 * resistor.
+* The drawing may add up to 10 fF on each ring node in all, the room that
+* make vco_allowance holds every rxfe_vco row with, before these estimates
+* leave the schematic for the extraction.
 cwr0    r0    vss   4f       $ 40 um metal 1
 cwr1    r1    vss   4f       $ 40 um metal 1
 cwr2    r2    vss   4f       $ 40 um metal 1

@@ -657,7 +657,8 @@ the LO at 219.856 and 219.855 MHz. ``signoff sim signoff/rxfe.toml receiver
 --corner ff_cold --samples 0`` then took 3.5 minutes of wall time for both
 channels (6.7 CPU minutes) and ``signoff sim signoff/rxfe.toml model
 --corner ff_cold --samples 0`` 5.1 minutes, with kvco 159.5 and 153.1
-MHz/V, as before the fix.
+MHz/V, as before the fix. The clean-clone CI of commit 0ddecc0, with the kick,
+took 24.4 minutes and passed.
 
 3 Mixer
 =======

@@ -533,6 +533,53 @@ tail_margin_v         0.0753   0.0847    0.0624
 6 CI Time
 =========
 
+The clean-clone CI of commit 0ddecc0 (``git clone`` into an empty folder,
+``bash .ci/run`` with an empty HOME on eight cores, nothing else running)
+took 1461 s of wall time, of which 1456 s were the three sign-offs running
+at the same time: rxfe SIGNOFF PASS, rxfe_core SIGNOFF PASS and rxfe_vco
+SIGNOFF OPEN with only the undrawn VCO's rows open.
+
+==============  ===========  =============  ============
+Configuration   Wall (s)     CPU (min)      Verdict
+==============  ===========  =============  ============
+rxfe            1400         141.7          PASS
+rxfe_core       1456         23.7           PASS
+rxfe_vco        1411         21.4           OPEN
+Total                        186.8
+==============  ===========  =============  ============
+
+The run times of that CI, from ``python3 doc/run_times.py`` (spans from
+file times; the runs of rxfe_core and rxfe_vco are slowed by their lower
+priority, so their spans are several times their CPU time):
+
+=================================  ====  ===========  =========  ==============
+Bench                              Runs  Longest run  Sum        Budget
+                                         (min)        (min)      (CPU min)
+=================================  ====  ===========  =========  ==============
+rxfe receiver                      20    5.12         80.1       80
+rxfe model                         5     6.17         29.2       50, with model_fit
+rxfe model_fit                     5     1.80         8.7
+rxfe testpath                      15    1.33         15.9       23
+rxfe vco                           5     2.02         9.5        19, with lna, logic and flow
+rxfe lna                           5     0.05         0.2
+rxfe logic                         1     0.02         0.0
+rxfe flow                          1     1.80         1.8
+rxfe fault bb_amp_diode_width      5     1.89         8.0        15, every fault
+rxfe fault lna_feedback_length     5     0.03         0.1
+rxfe fault test_ctrl_step_level    1     0.01         0.0
+rxfe_core core                     50    6.46         72.0       18
+rxfe_vco tuning                    35    7.62         69.8       23
+=================================  ====  ===========  =========  ==============
+
+The clean-clone CI of commit fa3f72e took 82 minutes (4913 s) and failed:
+its control searches at ff_cold fell back to ngspice's transient operating
+point (Receive Front End Design Notes, section 2.19), and a receiver sample
+at tt and the model at ff_cold ran past their 30 minutes. That run also
+shared the machine with runs outside CI for part of its time. The ring's
+start was changed to a current kick in commit cdd939a.
+
+The earlier runs below are kept for comparison.
+
 The clean-clone CI of commit e74d26b (``git clone`` into an empty folder,
 ``bash .ci/run`` with an empty HOME on eight cores) took 1356 s of wall
 time, of which 1351 s were the three sign-offs running at the same time.
@@ -602,17 +649,17 @@ capacitance extraction of the drawn core, unless a run says otherwise.
 
 The tuning bench sweeps the control source to 0.3, 0.9 and 1.5 V at the
 full supply ahead of its transients and prints the largest magnitude of the
-pin current. The clean-clone sign-off of commit fa3f72e gives the figures
-below.
+pin current. The clean-clone sign-offs of commits fa3f72e and 0ddecc0 give
+the same figures, below.
 
 ==================  ==============
 Corner              Pin current
 ==================  ==============
-tt                  1.4e-11 nA
-ss_lowrc_hot        1.4e-11 nA
-ss_lowrc_cold       1.4e-11 nA
-ff_highrc_cold      1.4e-11 nA
-ff_highrc_hot_1v89  1.4e-11 nA
+tt                  1.36e-11 nA
+ss_lowrc_hot        1.36e-11 nA
+ss_lowrc_cold       1.36e-11 nA
+ff_highrc_cold      1.36e-11 nA
+ff_highrc_hot_1v89  1.36e-11 nA
 ==================  ==============
 
 The figure is the same at every corner because it is the simulator's floor
@@ -736,12 +783,13 @@ lo_high                     ff_highrc_cold      1.1617            1.1 min
 7.5 Mismatch in the Sign-off
 ----------------------------
 
-The clean-clone sign-off of commit fa3f72e ran the ten samples of the
-mismatch rows. At ff_highrc_hot_1v89 f_min spread from 183.2 to 191.6 MHz
-(4.7 % below 201 MHz at worst), and at ss_lowrc_hot f_max from 245.6 to
-248.7 MHz. At ss_lowrc_cold the first two samples of lo_edge_mismatch read
-95.49 and 96.65 degrees. The remaining samples had not finished when this
-record was written.
+The clean-clone sign-off of commit 0ddecc0 ran the ten samples of each
+mismatch row of rxfe_vco, and every sample met its row. At
+ff_highrc_hot_1v89 f_min spread from 183.2 to 191.6 MHz (4.7 % below
+201 MHz at worst, sample 10), at ss_lowrc_hot f_max from 245.6 to
+248.7 MHz, and at ss_lowrc_cold lo_edge from 94.92 to 96.78 degrees
+(lo_edge_mismatch, sample 8 lowest). The sign-off of commit fa3f72e gave the
+same f_min and f_max spreads and the same first two lo_edge samples.
 
 7.6 Receiver at Two Crossings
 -----------------------------
