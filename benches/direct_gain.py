@@ -73,6 +73,7 @@ vcontrol control 0 {vctrl:.5f}
 rcontrol control vctrl 10k
 {receiver.port_loads()}
 {receiver.bench_ports()}
+* ring start, as in benches/receiver/receiver.sp
 ikick xdut.lo4 xdut.lo0 pulse(0 100u 0 0.1n 0.1n 1n 1)
 """
     waves = ["v(ant)", "v(bb_ip)", "v(bb_in)", "v(bb_qp)", "v(bb_qn)", "v(xdut.lo0)", "v(xdut.lo4)"]

@@ -9,8 +9,10 @@ Receive Front End Design Notes
 Each note below records a first cut that failed in simulation, why it
 failed, and what was changed. The opening paragraph of each section names
 the runs its figures came from. Sections 1 to 5.2 predate the drawn core
-and come from the schematic, and from section 5.3 on the mixer core is its
-capacitance extraction unless a note says schematic.
+and come from the schematic unless a note names the extracted core, and
+from section 5.3 on the mixer core is its capacitance extraction unless a
+note says schematic. Sections 2.17 to 2.19 were written after the core was
+drawn: their runs hold the schematic VCO and the extracted mixer core.
 
 1 LNA
 =====

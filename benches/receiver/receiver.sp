@@ -61,9 +61,10 @@ ratest   atest    0        1meg
 xdut     ant vctrl bb_ip bb_in bb_qp bb_qn atest ib_lna ib_mix ib_vco ib_bb ib_pk
 +        tsel0 tsel1 tsel2 tsel3 tsel4 tsel5 tsel6 tsel7 pk_en pk_rst vdd 0 rxfe
 
-* start the ring with a 100 fC kick across the first phase pair; holding the
-* two phases with .ic instead made the operating point fail gmin and source
-* stepping at ff_cold, and the run fell back to a slow transient operating point
+* start the ring with a 110 fC kick (100 uA for 1 ns plus its edges) from the
+* opposite phase into lo0; holding the two phases with .ic instead made the
+* operating point fail gmin and source stepping at ff_cold, and the run fell
+* back to a slow transient operating point
 ikick    xdut.lo4 xdut.lo0 pulse(0 100u 0 0.1n 0.1n 1n 1)
 
 .save v(ant) v(xdut.mix_ip) v(xdut.mix_in) v(xdut.mix_qp) v(xdut.mix_qn)

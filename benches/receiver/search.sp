@@ -32,9 +32,10 @@ vrf      rf       0        0.55
 * wire loads, from rxfe
 @WIRE_LOADS@
 
-* start the ring with a 100 fC kick across the first phase pair; holding the
-* two phases with .ic instead made the operating point fail gmin and source
-* stepping at ff_cold, and the run fell back to a slow transient operating point
+* start the ring with a 110 fC kick (100 uA for 1 ns plus its edges) from the
+* opposite phase into lo0; holding the two phases with .ic instead made the
+* operating point fail gmin and source stepping at ff_cold, and the run fell
+* back to a slow transient operating point
 ikick    lo4 lo0 pulse(0 100u 0 0.1n 0.1n 1n 1)
 
 .save v(lo0) v(lo4)
