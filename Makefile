@@ -68,10 +68,11 @@ mixer_check:
 	cd build/mixer_check && ngspice -b run.sp > run.log 2>&1
 	grep " = " build/mixer_check/run.log
 
-# drawn mixer core, from source
+# drawn mixer core and VCO, from source
 layout:
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/mixer_core.py build/layout/mixer_core.gds
+	$(PYTHON_EXE) layout/vco.py build/layout/vco.gds
 
 layout_png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/mixer_core.gds doc/mixer_core_layout.png

@@ -4,44 +4,15 @@
 
 import sys
 
-import klayout.db as db
-
-# ----------------------------------------------------------------------------
-# Layers (GDS layer, datatype)
-# ----------------------------------------------------------------------------
-
-DIFF   = (65, 20)
-TAP    = (65, 44)
-POLY   = (66, 20)
-LICON  = (66, 44)
-NPC    = (95, 20)
-NSDM   = (93, 44)
-PSDM   = (94, 20)
-LI     = (67, 20)
-MCON   = (67, 44)
-MET1   = (68, 20)
-VIA1   = (68, 44)
-MET2   = (69, 20)
-VIA2   = (69, 44)
-MET3   = (70, 20)
-TEXT   = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+from kit import (BAR, ENDCAP, LI, LICON, MCON, MET1, MET2, MET3, NEAR, PAD, PITCH, PSDM, RING, TAP,
+                 TRACK, Drawing, Row, island_width)
 
 # ----------------------------------------------------------------------------
 # Dimensions, um
 # ----------------------------------------------------------------------------
 
 FINGER     = 5.0     # finger width of every device
-SD         = 0.29    # source or drain strip, contact plus 0.06 to each gate
-ENDCAP     = 0.15    # poly past diffusion on the far side
-BAR        = (-0.85, -0.45)   # gate bar, local y
-PAD        = -0.65   # gate contact centre, local y
-STRIP      = 0.27    # metal 1 on a source or drain strip
-COLUMN     = 0.29    # metal 1 from a gate contact
-TRACK      = 0.40    # metal 2 track and metal 3 line
-PITCH      = 0.90    # track pitch
 FAR        = FINGER + 0.8   # first track beyond the drains
-NEAR       = -1.5           # first track below the gate bar
-RING       = 0.60    # guard ring width, tap and metals
 AXIS_GAP   = 1.60    # between the sp and sn halves of a switch row
 ISLAND_GAP = 0.99    # between switch islands
 DROP       = 0.91    # LO drop offset, spaces all 16 drops evenly
@@ -50,134 +21,6 @@ GAP        = 0.60    # between the track stacks of two rows
 RISER_X    = 19.5
 RING_X     = 22.0
 TAIL_LENGTH = 0.5     # tail and its diode, for a low vdsat at the 0.16 V tail node
-
-
-def snap(value):
-    dbu = round(value * 1000)
-    assert dbu % 5 == 0, f"{value} is off the 5 nm grid"
-    return dbu
-
-
-class Drawing:
-
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("mixer_core")
-
-    def shapes(self, layer):
-        return self.top.shapes(self.layout.layer(*layer))
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.shapes(layer).insert(db.Box(snap(min(x1, x2)), snap(min(y1, y2)),
-                                         snap(max(x1, x2)), snap(max(y1, y2))))
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, layer, text, x, y):
-        self.shapes(TEXT[layer]).insert(db.Text(text, db.Trans(snap(x), snap(y))))
-
-    def via1(self, x, y):
-        self.square(VIA1, x, y, 0.15)
-
-    def via2(self, x, y):
-        self.square(VIA2, x, y, 0.20)
-
-    def save(self, path):
-        self.layout.write(path)
-
-
-# ----------------------------------------------------------------------------
-# Device rows
-# ----------------------------------------------------------------------------
-
-class Row:
-    """Finger arrays in one band. Local y runs from the gate bar (negative)
-    through the diffusion (0 to FINGER) to the far tracks; flip mirrors it."""
-
-    def __init__(self, drawing, y_ref, flip=False):
-        self.drawing = drawing
-        self.y_ref = y_ref
-        self.sign = -1 if flip else 1
-        self.x_min, self.x_max = 1e9, -1e9
-
-    def y(self, local):
-        return self.y_ref + self.sign * local
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.drawing.box(layer, x1, self.y(y1), x2, self.y(y2))
-
-    def track_y(self, index, far=True):
-        return FAR + PITCH * index if far else NEAR - PITCH * index
-
-    def island(self, x_left, fingers, length):
-        """Diffusion with its gates and contacted strips; returns the strip
-        centres and the gate spans."""
-        width = fingers * (SD + length) + SD
-        self.box(DIFF, x_left, 0, x_left + width, FINGER)
-        self.x_min = min(self.x_min, x_left)
-        self.x_max = max(self.x_max, x_left + width)
-        gates = []
-        for index in range(fingers):
-            x = x_left + SD + index * (SD + length)
-            self.box(POLY, x, BAR[0], x + length, FINGER + ENDCAP)
-            gates.append((x, x + length))
-        strips = [x_left + SD / 2 + index * (SD + length) for index in range(fingers + 1)]
-        for x in strips:
-            for index in range(14):
-                self.box(LICON, x - 0.085, 0.205 + 0.34 * index, x + 0.085, 0.375 + 0.34 * index)
-            self.box(LI, x - 0.085, 0.125, x + 0.085, 4.875)
-            for index in range(13):
-                self.box(MCON, x - 0.085, 0.255 + 0.36 * index, x + 0.085, 0.425 + 0.36 * index)
-        return strips, gates
-
-    def strip_to(self, x, track):
-        """Metal 1 from a strip to the track at local y, with its via."""
-        reach = track + 0.16 if track > 0 else track - 0.16
-        start = 0.195 if track > 0 else 4.805
-        self.box(MET1, x - STRIP / 2, start, x + STRIP / 2, reach)
-        self.drawing.via1(x, self.y(track))
-
-    def gate_bar(self, x1, x2):
-        self.box(POLY, x1, BAR[0], x2, BAR[1])
-
-    def gate_contact(self, x):
-        """Poly contact up to a metal 1 pad at the gate bar."""
-        self.box(LICON, x - 0.085, PAD - 0.085, x + 0.085, PAD + 0.085)
-        self.box(NPC, x - 0.2, PAD - 0.2, x + 0.2, PAD + 0.2)
-        self.box(LI, x - 0.165, PAD - 0.165, x + 0.165, PAD + 0.165)
-        self.box(MCON, x - 0.085, PAD - 0.085, x + 0.085, PAD + 0.085)
-        self.box(MET1, x - COLUMN / 2, PAD - 0.225, x + COLUMN / 2, PAD + 0.225)
-
-    def gate_to(self, x, track):
-        self.gate_contact(x)
-        self.box(MET1, x - COLUMN / 2, PAD, x + COLUMN / 2, track - 0.16)
-        self.drawing.via1(x, self.y(track))
-
-    def track(self, index, x1, x2, far=True):
-        y = self.track_y(index, far)
-        self.box(MET2, x1, y - TRACK / 2, x2, y + TRACK / 2)
-        return self.y(y)
-
-    def dummy(self, x_left, fingers, length, ring_x):
-        """Island with every terminal strapped on metal 1 to the guard ring."""
-        strips, gates = self.island(x_left, fingers, length)
-        self.gate_bar(gates[0][0], gates[-1][1])
-        centre = (strips[0] + strips[-1]) / 2
-        self.gate_contact(centre)
-        self.box(MET1, centre, PAD - 0.225, ring_x, PAD + 0.225)
-        for x in strips:
-            self.box(MET1, x - STRIP / 2, 0.195, x + STRIP / 2, FINGER + 0.6)
-        self.box(MET1, strips[0] - STRIP / 2, FINGER + 0.3, strips[-1] + STRIP / 2, FINGER + 0.6)
-        self.box(MET1, centre, FINGER + 0.3, ring_x, FINGER + 0.6)
-
-    def implant(self):
-        self.box(NSDM, self.x_min - 0.125, -0.125, self.x_max + 0.125, FINGER + 0.125)
-
-
-def island_width(fingers, length):
-    return fingers * (SD + length) + SD
 
 
 # ----------------------------------------------------------------------------
@@ -329,7 +172,7 @@ def tap_strip(drawing, y):
 # ----------------------------------------------------------------------------
 
 def draw():
-    drawing = Drawing()
+    drawing = Drawing("mixer_core")
     below = TRACK / 2 - (NEAR - PITCH)     # a tail row reaches this far under its diffusion
     above = FAR + TRACK / 2
     row_pitch = below + above + GAP
