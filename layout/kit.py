@@ -193,16 +193,34 @@ class Row:
 # Passives, from the layers that Magic's sky130A tech extracts as each device
 # ----------------------------------------------------------------------------
 
-def resistor(drawing, x, y, width, length):
+class Turned:
+    """A drawing seen with x and y exchanged, to lay a vertical piece across."""
+
+    def __init__(self, drawing):
+        self.drawing = drawing
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.drawing.box(layer, y1, x1, y2, x2)
+
+    def square(self, layer, x, y, size):
+        self.drawing.square(layer, y, x, size)
+
+
+def resistor(drawing, x, y, width, length, across=False):
     """Vertical sky130_fd_pr__res_high_po centred at x, with its body (POLYRES,
     which Magic extracts as l) from y to y + length and a 2 um slot-contact
     head at each end. Returns the centres of the bottom and top heads, each a
-    metal 1 pad of the resistor's width."""
+    metal 1 pad of the resistor's width. With across, x and y are exchanged:
+    the body runs along x from x to x + length, centred at y."""
+    if across:
+        heads = resistor(Turned(drawing), y, x, width, length)
+        return [(hx, hy) for hy, hx in heads]
     half = width / 2
     bottom, top = y - 2.08, y + length + 2.08
     drawing.box(POLY, x - half, bottom, x + half, top)
     drawing.box(POLYRES, x - half, y, x + half, y + length)
-    drawing.box(RPM, x - half - 0.2, bottom - 0.2, x + half + 0.2, top + 0.2)
+    implant = max(half + 0.2, 0.635)     # rpm.1a, 1.27 um at least
+    drawing.box(RPM, x - implant, bottom - 0.2, x + implant, top + 0.2)
     drawing.box(PSDM, x - half - 0.2, bottom - 0.2, x + half + 0.2, top + 0.2)
     drawing.box(NPC, x - half - 0.095, bottom - 0.095, x + half + 0.095, top + 0.095)
     slots = math.floor((width - 0.35) / 0.71 + 1e-6) + 1
