@@ -198,7 +198,9 @@ def draw():
     outputs_q = ["mix_qp", "mix_qn"]
     q_drops, q_tracks = switch_row(drawing, q_ref, Q_SWITCHES, outputs_q, -DROP, flip=True)
     bus_bottom = q_ref - BAR[0] + 1.0
-    bus_lines = ["vss"] + [f"lo{phase}" for phase in range(8)] + ["vss"]
+    # Half a line of lo7 beside lo0 and half a line of lo0 beside lo7 give the
+    # end phases the same LO coupling as the others; a shield fills each half.
+    bus_lines = ["vss", "lo7"] + [f"lo{phase}" for phase in range(8)] + ["lo0", "vss"]
     bus_top = bus_bottom + (len(bus_lines) - 1) * BUS_PITCH + TRACK
     i_ref = bus_top + 1.0 - BAR[0]
     outputs_i = ["mix_ip", "mix_in"]
@@ -206,18 +208,37 @@ def draw():
 
     # LO bus on metal 3, shields at both ends; every drop crosses the whole bus
     line_y = {}
+    reach = switch_centre(3) + DROP + 1.8
+    shield = RING_X + RING / 2
     for index, net in enumerate(bus_lines):
         y = bus_top - TRACK / 2 - index * BUS_PITCH
-        extent = RING_X + RING / 2 if net == "vss" else switch_centre(3) + DROP + 0.6
-        drawing.box(MET3, -extent, y - TRACK / 2, extent, y + TRACK / 2)
         if net == "vss":
+            drawing.box(MET3, -shield, y - TRACK / 2, shield, y + TRACK / 2)
+        elif index in (1, len(bus_lines) - 2):
+            side = -1 if index == 1 else 1
+            drawing.box(MET3, side * reach, y - TRACK / 2, side * 0.2, y + TRACK / 2)
+            drawing.box(MET3, -side * shield, y - TRACK / 2, -side * 0.2, y + TRACK / 2)
+        else:
+            drawing.box(MET3, -reach, y - TRACK / 2, reach, y + TRACK / 2)
+            line_y[net] = y
+            drawing.label(MET3, net, (-reach + 1.4) * (-1) ** index, y)
+        if net == "vss" or index in (1, len(bus_lines) - 2):
             for side in (-1, 1):
+                if net != "vss" and side == (-1 if index == 1 else 1):
+                    continue
                 drawing.via2(side * RING_X, y)
                 drawing.box(MET2, side * RING_X - 0.2, y - 0.2, side * RING_X + 0.2, y + 0.2)
                 drawing.via1(side * RING_X, y)
-        else:
-            line_y[net] = y
-            drawing.label(MET3, net, (-extent + 0.2) * (-1) ** index, y)
+
+    # the half lines join their phases at the bus ends, lo7 left and lo0 right
+    for side, dummy, net in ((-1, 1, "lo7"), (1, len(bus_lines) - 2, "lo0")):
+        x = side * (reach - 0.2)
+        y_dummy = bus_top - TRACK / 2 - dummy * BUS_PITCH
+        low, high = sorted((y_dummy, line_y[net]))
+        drawing.box(MET2, x - TRACK / 2, low - 0.2, x + TRACK / 2, high + 0.2)
+        drawing.via2(x, y_dummy)
+        drawing.via2(x, line_y[net])
+
     for drops, end, away in ((i_drops, bus_bottom - 0.3, 0.2), (q_drops, bus_top + 0.3, -0.2)):
         for phase, x, y_pad in drops:
             drawing.box(MET2, x - TRACK / 2, y_pad + away, x + TRACK / 2, end)
