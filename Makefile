@@ -9,7 +9,7 @@ CORNER ?= tt
 PYTHON_EXE ?= python3
 
 .PHONY: all setup test receiver lna vco tuning testpath model model_fit logic flow signoff mixer_check layout layout_png crossings direct_gain iip3_trials phase_noise datasheet \
-        vco_allowance vco_mismatch receiver_crossings
+        vco_allowance vco_mismatch receiver_crossings parasitics
 
 all: receiver
 
@@ -73,6 +73,12 @@ layout:
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/mixer_core.py build/layout/mixer_core.gds
 	$(PYTHON_EXE) layout/vco.py build/layout/vco.gds
+
+# wiring capacitance of both drawn blocks, from Magic's extraction
+parasitics: layout
+	signoff extract $(VCO_CONFIG) vco
+	signoff extract $(CORE_CONFIG) mixer_core
+	python3 doc/parasitics.py $(if $(LABEL),--label "$(LABEL)") build/extracted/vco.spice build/extracted/mixer_core.spice
 
 layout_png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/mixer_core.gds doc/mixer_core_layout.png
