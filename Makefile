@@ -82,6 +82,7 @@ parasitics: layout
 
 layout_png: layout
 	$(PYTHON_EXE) layout/render.py build/layout/mixer_core.gds doc/mixer_core_layout.png
+	$(PYTHON_EXE) layout/render.py build/layout/vco.gds doc/vco_layout.png
 
 # crossings beyond the signed-off corners, on a scratch copy, outside CI
 crossings:

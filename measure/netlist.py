@@ -100,6 +100,7 @@ RING_INSTANCES = ("xs1", "xs2", "xs3", "xs4")
 RING_NODES = tuple(f"r{index}" for index in range(8))
 RAIL = "vring"
 RAIL_INSIDE = "vring_ring"
+FLAT_RING_DEVICES = 32      # eight transistors in each of four stages, fingers apart
 
 
 def _logical_lines(text):
@@ -122,9 +123,12 @@ def ring_variant(text, drop_ring=False, extra=(), name="vco"):
     current. With drop_ring the stages are removed. extra lines are added
     inside the subcircuit, where the ring nodes r0 to r7, vring, vring_ring
     and vss can be named.
+
+    A flat extraction has no stage instances, so there the ring is every
+    transistor with a terminal on a ring node.
     """
     lines = _logical_lines(text)
-    out, inside, found, stages = [], False, False, []
+    out, inside, found, stages, flat = [], False, False, [], []
     for line in lines:
         words = line.split()
         lower = [word.lower() for word in words]
@@ -138,6 +142,11 @@ def ring_variant(text, drop_ring=False, extra=(), name="vco"):
             inside = False
             out.extend(extra)
             out.append(line)
+            continue
+        if inside and lower and ring_transistor(lower):
+            flat.append(lower[0])
+            if not drop_ring:
+                out.append(" ".join(RAIL_INSIDE if word.lower() == RAIL else word for word in words))
             continue
         if inside and lower and lower[0] in RING_INSTANCES:
             nodes = [word for word in lower[1:] if "=" not in word]
@@ -154,7 +163,21 @@ def ring_variant(text, drop_ring=False, extra=(), name="vco"):
         raise MeasureError(f"no subcircuit {name} in the netlist")
     if inside:
         raise MeasureError(f"subcircuit {name} has no .ends")
+    if flat and stages:
+        raise MeasureError(f"{name} holds both ring stages and ring transistors of its own")
+    if flat:
+        if len(flat) < FLAT_RING_DEVICES:
+            raise MeasureError(f"{name} holds {len(flat)} ring transistors, fewer than the "
+                               f"{FLAT_RING_DEVICES} of four stages")
+        return "\n".join(out) + "\n"
     missing = sorted(set(RING_INSTANCES) - set(stages))
     if missing:
         raise MeasureError(f"{name} lacks the ring stages {', '.join(missing)}")
     return "\n".join(out) + "\n"
+
+
+def ring_transistor(words):
+    """A kit transistor line of a flat netlist with a terminal on a ring node."""
+    nodes = [word for word in words[1:] if "=" not in word]
+    return (words[0].startswith("x") and len(nodes) == 5 and nodes[-1].endswith("fet_01v8")
+            and any(node in RING_NODES for node in nodes[:3]))
