@@ -35,9 +35,224 @@ def ring(drawing):
 # Control path
 # ----------------------------------------------------------------------------
 
+from kit import (COLUMN, LI, LICON, MCON, MET1, MET2, NSDM, NWELL, PSDM, SD, TAP, Row, island_width,
+                 resistor)
+
+ISLAND_GAP     = 0.60                    # main island to its dummies
+RING_LEFT      = 37.20                   # dummy and tap ties of the mirror rows
+RING_RIGHT     = 68.12
+MIRROR_X       = 40.27                   # first bias finger, the column grid
+SPINE          = (30.0, 36.5)            # vring on metal 3
+VDD_RAIL       = (31.0, 32.2)            # metal 2 beside the spine
+RISER_X        = {"pb": 69.5, "pt": 71.0, "nd": 72.5, "ib": 129.5, "vctrl": 146.8}
+TOP_ROW_Y      = 22.95
+ROW_OFFSETS    = [0.0, 4.8, 16.2, 21.0, 32.4, 37.2, 48.6]
+FLOOR_OFFSETS  = (-10.2, 56.1)           # above the top row, below the bottom row
+REFERENCE      = (74.0, -5.65)           # left tie and row y
+V_TO_I         = (126.93, 131.0, 12.0, 21.0)   # left tie, first finger, xnv y, xpv y
+RESISTOR_END   = 157.4                   # right end of both resistor bodies
+RESISTOR_Y     = {"xrn": 6.0, "xrp": 29.5}
+EDGE           = 160.0
+
+# Strip patterns: - source, m mirror output, d diode. The rows of odd length
+# end on a single drain finger, which is how the odd finger counts are met.
+BIAS_STRIPS    = "-m-m-m-m-m-m-m-d-m-m-m-m-m-m-m-d"
+TUNING_STRIPS  = ["d-m-m-m-d-m-m-m-d-m-m-d-m-m", "-m-m-d-m-m-d-m-d-m-m-d-m-m-"]
+FLOOR_STRIPS   = "-m-d-m-m-d-m-"
+REF_STRIPS     = "-m-m-d-m-m-"
+V_TO_I_STRIPS  = "-m-m-m-m-"
+
+KINDS = {
+    "bias":   dict(kind="p", finger=4.0, length=0.5, gate="pb", rail="vdd", near=["pb", "vdd"],
+                   far=["pb", "vring"], nets={"-": "vdd", "m": "vring", "d": "pb"}),
+    "tuning": dict(kind="p", finger=4.0, length=0.5, gate="pt", rail="vdd", near=["pt", "vdd"],
+                   far=["pt", "vring"], nets={"-": "vdd", "m": "vring", "d": "pt"}),
+    "floor":  dict(kind="n", finger=2.0, length=1.0, gate="nd", rail="vss", near=["nd", "vss"],
+                   far=["nd", "vring"], nets={"-": "vss", "m": "vring", "d": "nd"}),
+    "ref":    dict(kind="n", finger=2.0, length=4.0, gate="ib", rail="vss", near=["ib", "vss"],
+                   far=["pb", "ib"], nets={"-": "vss", "m": "pb", "d": "ib"}),
+    "xnv":    dict(kind="n", finger=2.0, length=1.0, gate="vctrl", rail="vss",
+                   near=["vctrl", "pt", "vss"], far=["snv"], nets={"-": "snv", "m": "pt"}),
+    "xpv":    dict(kind="p", finger=4.0, length=1.0, gate="vctrl", rail="vdd",
+                   near=["vctrl", "nd", "vdd"], far=["spv"], nets={"-": "spv", "m": "nd"}),
+}
+
+# Column from the top. Every other row is flipped, so that near sides share a
+# vdd track and far sides share a vring track.
+MIRROR_ROWS = [("bias", BIAS_STRIPS), ("bias", BIAS_STRIPS[::-1]), ("tuning", TUNING_STRIPS[0]),
+               ("bias", BIAS_STRIPS[::-1]), ("tuning", TUNING_STRIPS[1]),
+               ("bias", BIAS_STRIPS[::-1]), ("bias", BIAS_STRIPS)]
+
+
+def tap_strip(row, y, x1, x2):
+    """Contacted tap along a row at local y, on metal 1 from x1 to x2."""
+    implant = PSDM if row.kind == "n" else NSDM
+    row.box(TAP, x1, y - 0.205, x2, y + 0.205)
+    row.box(implant, x1 - 0.125, y - 0.33, x2 + 0.125, y + 0.33)
+    row.box(LI, x1, y - 0.165, x2, y + 0.165)
+    row.box(MET1, x1, y - 0.165, x2, y + 0.165)
+    for index in range(int((x2 - x1 - 0.5) / 0.5 + 1e-6) + 1):
+        x = x1 + 0.25 + 0.5 * index
+        for layer in (LICON, MCON):
+            row.box(layer, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+
+
+def device_row(drawing, y_ref, flip, name, strips, x_main, rings, reach):
+    """One island with a shorted dummy at each end and its tap, the tracks of
+    each net in reach stretched to that x. Returns (net, y, x1, x2) tracks."""
+    spec = KINDS[name]
+    finger, length = spec["finger"], spec["length"]
+    near, far, gate, rail = spec["near"], spec["far"], spec["gate"], spec["rail"]
+    row = Row(drawing, y_ref, flip, finger, spec["kind"])
+    fingers = len(strips) - 1
+    width = island_width(fingers, length)
+
+    dummy_fingers = 1 if length > 2 else 2
+    dummy_width = island_width(dummy_fingers, length)
+    row.dummy(x_main - ISLAND_GAP - dummy_width, dummy_fingers, length, rings[0])
+    row.dummy(x_main + width + ISLAND_GAP, dummy_fingers, length, rings[1])
+
+    centres, gates = row.island(x_main, fingers, length)
+    row.gate_bar(gates[0][0], gates[-1][1])
+    for index, (x, letter) in enumerate(zip(centres, strips)):
+        net = spec["nets"][letter]
+        if net in far:
+            row.strip_to(x, row.track_y(far.index(net)))
+            if 0 < index < fingers:
+                row.gate_to(x, row.track_y(near.index(gate), far=False))
+        else:
+            row.strip_to(x, row.track_y(near.index(net), far=False))
+
+    # rail ties and tap
+    rail_y = row.track_y(near.index(rail), far=False)
+    for x in rings:
+        row.box(MET1, x - COLUMN / 2, rail_y - 0.16, x + COLUMN / 2, finger + 0.6)
+        drawing.via1(x, row.y(rail_y))
+    tap_strip(row, rail_y, *rings)
+    row.implant()
+
+    tracks = []
+    for is_far, nets in ((False, near), (True, far)):
+        for index, net in enumerate(nets):
+            x1, x2 = rings if net == rail else (x_main, x_main + width)
+            if net in reach:
+                x1, x2 = min(x1, reach[net]), max(x2, reach[net])
+            y = row.track(index, x1 - 0.2, x2 + 0.2, far=is_far)
+            tracks.append((net, y, x1 - 0.2, x2 + 0.2))
+    return tracks
+
+
+def riser(drawing, x, ys):
+    drawing.box(MET3, x - 0.3, min(ys) - 0.3, x + 0.3, max(ys) + 0.3)
+    for y in ys:
+        drawing.via2(x, y)
+
+
+def head_via(drawing, x, y):
+    drawing.square(MET2, x, y, 1.0)
+    for dx in (-0.25, 0.25):
+        for dy in (-0.25, 0.25):
+            drawing.via1(x + dx, y + dy)
+
+
 def control(drawing):
     """Returns {"vdd": [...], "vss": [...]} as ring() does."""
-    return {"vdd": [], "vss": []}
+    tracks = []
+    rings = (RING_LEFT, RING_RIGHT)
+
+    # bias and tuning mirrors, one n-well
+    row_ys = [TOP_ROW_Y - offset for offset in ROW_OFFSETS]
+    for index, ((name, strips), y) in enumerate(zip(MIRROR_ROWS, row_ys)):
+        # The tuning rows stay on the bias finger grid, because the drain
+        # columns of facing rows meet at their shared vring track.
+        x_main = MIRROR_X if name == "bias" else MIRROR_X + 2 * (SD + 0.5)
+        gate = KINDS[name]["gate"]
+        reach = {"vdd": sum(VDD_RAIL) / 2, gate: RISER_X[gate]}
+        tracks += device_row(drawing, y, index % 2 == 1, name, strips, x_main, rings, reach)
+    well_bottom = row_ys[-1] - 2.4 - 0.205 - 0.5
+    drawing.box(NWELL, RING_LEFT - 0.5, well_bottom, RING_RIGHT + 0.5, row_ys[0] + 4.5)
+
+    # floor pair, a row above and below the column
+    vss, vdd = [], [(VDD_RAIL[0], -75.0, VDD_RAIL[1], 75.0)]
+    floor_width = island_width(len(FLOOR_STRIPS) - 1, 1.0)
+    x_floor = MIRROR_X + (island_width(len(BIAS_STRIPS) - 1, 0.5) - floor_width) / 2
+    for offset, flip, edge in ((FLOOR_OFFSETS[0], True, 75.0), (FLOOR_OFFSETS[1], False, -75.0)):
+        row = device_row(drawing, TOP_ROW_Y - offset, flip, "floor", FLOOR_STRIPS, x_floor, rings,
+                         {"nd": RISER_X["nd"]})
+        tracks += row
+        rail = [y for net, y, _, _ in row if net == "vss"][0]
+        x = x_floor + floor_width / 2
+        vss.append((x - 0.6, min(rail, edge), x + 0.6, max(rail, edge)))
+
+    # bias reference
+    left, y_ref = REFERENCE
+    dummy_width = island_width(1, 4.0)
+    width = island_width(len(REF_STRIPS) - 1, 4.0)
+    x_main = left + 2 * ISLAND_GAP + dummy_width
+    right = x_main + width + 2 * ISLAND_GAP + dummy_width
+    reference = device_row(drawing, y_ref, False, "ref", REF_STRIPS, x_main, (left, right),
+                           {"pb": RISER_X["pb"], "ib": RISER_X["ib"]})
+    tracks += reference
+    rail = [y for net, y, _, _ in reference if net == "vss"][0]
+    x = x_main + width / 2
+    vss.append((x - 0.6, -75.0, x + 0.6, rail))
+    ib = [y for net, y, _, _ in reference if net == "ib"]
+    drawing.box(MET2, RISER_X["ib"], max(ib) - 0.2, EDGE - 0.2, max(ib) + 0.2)
+    drawing.label(MET2, "ib", EDGE - 0.5, max(ib))
+
+    # V-to-I pair, gates facing across their rails
+    left, x_main, y_n, y_p = V_TO_I
+    head_x = RESISTOR_END + 1.0
+    width = island_width(len(V_TO_I_STRIPS) - 1, 1.0)
+    right = x_main + width + 2 * ISLAND_GAP + island_width(2, 1.0)
+    xnv = device_row(drawing, y_n, True, "xnv", V_TO_I_STRIPS, x_main, (left, right),
+                     {"pt": RISER_X["pt"], "vctrl": RISER_X["vctrl"],
+                      "snv": RESISTOR_END - 34.0 - 1.0})
+    xpv = device_row(drawing, y_p, False, "xpv", V_TO_I_STRIPS, x_main, (left, right),
+                     {"nd": RISER_X["nd"], "vctrl": RISER_X["vctrl"],
+                      "spv": RESISTOR_END - 53.3 - 1.0})
+    tracks += xnv + xpv
+    drawing.box(NWELL, left - 0.5, y_p - 3.3 - 0.205 - 0.5, right + 0.5, y_p + 4.5)
+    rails = {net: y for net, y, _, _ in xnv + xpv if net in ("vss", "vdd")}
+    vss.append((right, rails["vss"] - 0.5, EDGE, rails["vss"] + 0.5))
+    vdd.append((right, rails["vdd"] - 0.5, EDGE, rails["vdd"] + 0.5))
+    centre = (y_n + y_p) / 2
+    drawing.box(MET3, RISER_X["vctrl"] - 0.3, centre - 0.3, EDGE - 0.1, centre + 0.3)
+    drawing.label(MET3, "vctrl", EDGE - 0.5, centre)
+
+    # degeneration resistors, rail heads dropped onto the V-to-I tap rails
+    snv_head, vss_head = resistor(drawing, RESISTOR_END - 34.0, RESISTOR_Y["xrn"], 1.41, 34.0,
+                                  across=True)
+    spv_head, vdd_head = resistor(drawing, RESISTOR_END - 53.3, RESISTOR_Y["xrp"], 1.41, 53.3,
+                                  across=True)
+    for head in (snv_head, vss_head, spv_head, vdd_head):
+        head_via(drawing, *head)
+    snv = [y for net, y, _, _ in xnv if net == "snv"][0]
+    spv = [y for net, y, _, _ in xpv if net == "spv"][0]
+    drawing.box(MET2, snv_head[0] - 0.3, snv_head[1], snv_head[0] + 0.3, snv + 0.2)
+    drawing.box(MET2, spv_head[0] - 0.3, spv - 0.2, spv_head[0] + 0.3, spv_head[1])
+    drawing.box(MET2, head_x - 0.5, vss_head[1], head_x + 0.5, rails["vss"])
+    vdd.append((head_x - 0.6, rails["vdd"], head_x + 0.6, 75.0))
+
+    # risers
+    for net, x in RISER_X.items():
+        riser(drawing, x, sorted({y for name, y, _, _ in tracks if name == net}))
+
+    # vring spine and one metal 3 strap per vring track
+    straps = {}
+    for net, y, x1, x2 in tracks:
+        if net == "vring":
+            low, high = straps.get(round(y, 3), (x1, x2))
+            straps[round(y, 3)] = (min(low, x1), max(high, x2))
+    drawing.box(MET3, SPINE[0], min(straps) - 0.4, SPINE[1], max(straps) + 0.4)
+    for y, (x1, x2) in straps.items():
+        drawing.box(MET3, SPINE[0], y - 0.4, x2, y + 0.4)
+        for index in range(int((x2 - x1 - 0.6) / 1.0) + 1):
+            drawing.via2(x1 + 0.3 + index * 1.0, y)
+
+    for box in vdd + vss:
+        drawing.box(MET2, *box)
+    return {"vdd": vdd, "vss": vss}
 
 
 # ----------------------------------------------------------------------------
