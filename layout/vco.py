@@ -47,11 +47,13 @@ def control(drawing):
 # Upper half in its own coordinates; the lower half is its mirror image, with
 # every phase four on. Bus slots from the outside in: vss, open, the dummy
 # beside the first phase, four phases, the dummy beside the last, open, vss.
+# The track pitch is half the capacitor pitch plus the bus pitch, which gives
+# every LO line the same length (139.7 um) from its capacitor to its port.
 CAP_X      = [-15.5 + 6.2 * index for index in range(6)]   # dummy, cf0 to cf3, dummy
 CAP_Y      = 83.3
 PLATE      = (80.6, 86.0)      # merged bottom plates, y
 ARRIVAL_Y  = 79.0              # metal 2 to metal 4 step below each capacitor
-TRACK_Y    = [99.8 - 3.5 * index for index in range(4)]    # pitch (cap pitch + bus pitch) / 2
+TRACK_Y    = [99.8 - 3.5 * index for index in range(4)]
 SHIELD_Y   = 103.3             # vss above the top track; the plates lie below the bottom one
 PULL_UP_Y  = [116.0 - 2.2 * index for index in range(6)]   # in CAP_X order
 SLOT_X     = [-32.9 + 0.8 * slot for slot in range(10)]
@@ -110,7 +112,7 @@ def lo_half(view, sign):
     phases = [first + index for index in range(4)]
     vss, vdd = [], []
 
-    # capacitors on one bottom plate, tied to the rail below
+    # capacitors on one vss plate
     for x in CAP_X:
         mim(view, x, CAP_Y, 5.0, 5.0)
     view.box(MET3, CAP_X[0] - 2.7, PLATE[0], CAP_X[-1] + 2.7, PLATE[1])
@@ -124,7 +126,7 @@ def lo_half(view, sign):
         view.box(MET3, x - 0.3, PLATE[1] - 0.1, x + 0.3, PLATE[1] + 0.8)
         view.via3(x, PLATE[1] + 0.45)
 
-    # pull-ups, staircase so that no riser crosses a body
+    # pull-ups in a staircase, so that no riser crosses a body
     heads = [resistor(view, x + 1.0, y, 0.35, 108.0, across=True) for x, y in zip(CAP_X, PULL_UP_Y)]
     for index, ((west_x, west_y), (east_x, east_y)) in enumerate(heads):
         view.box(MET1, east_x - 0.25, east_y - 0.16, east_x + 0.25, east_y + 0.16)
@@ -135,7 +137,7 @@ def lo_half(view, sign):
         else:
             view.box(MET2, east_x - 0.3, east_y - 0.2, VDD_X + 1.0, east_y + 0.2)
 
-    # dummy pull-ups to vss, the top one up to the rail, the bottom one to the shield and out east
+    # dummy pull-ups to vss
     (west_x, west_y), (east_x, east_y) = heads[0]
     for x in (west_x, east_x):
         view.box(MET2, x - 0.2, west_y - 0.2, x + 0.2, TAP_Y)
@@ -172,7 +174,7 @@ def lo_half(view, sign):
     for y in (PLATE[1] - 0.2, SHIELD_Y):
         view.via2(-24.1, y)
 
-    # each phase: arrival, capacitor, bus track and pull-up on one metal 4 riser
+    # arrival, capacitor, track and pull-up of each phase on one metal 4 riser
     for index, phase in enumerate(phases):
         x = CAP_X[index + 1]
         arrival = LO_X[index]
@@ -190,7 +192,7 @@ def lo_half(view, sign):
         view.box(MET3, EDGE_X, PORT_Y[slot] - 0.2, SLOT_X[slot] + 0.2, PORT_Y[slot] + 0.2)
         view.label(MET3, f"lo{phase}", EDGE_X + 0.2, PORT_Y[slot])
 
-    # shields, the outer one above the tracks and the inner one from the plates down to the axis
+    # shields
     view.box(MET3, SLOT_X[0] - 0.2, SHIELD_Y - 0.2, CAP_X[-1] + 0.3, SHIELD_Y + 0.2)
     view.box(MET3, SLOT_X[0] - 0.2, PORT_Y[0] - 0.2, SLOT_X[0] + 0.2, SHIELD_Y + 0.2)
     view.box(MET3, EDGE_X, PORT_Y[0] - 0.2, SLOT_X[0] + 0.2, PORT_Y[0] + 0.2)
