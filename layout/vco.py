@@ -308,7 +308,7 @@ class Mirrored:
         self.square(VIA3, x, y, 0.20)
 
 
-def riser(view, x, y, lowest):
+def lo_riser(view, x, y, lowest):
     """Vias from metal `lowest` up to metal 4, each level 0.45 um west of the
     one above, ending at x."""
     vias = {1: view.via1, 2: view.via2, 3: view.via3}
@@ -395,8 +395,8 @@ def lo_half(view, sign):
         arrival = LO_X[index]
         view.box(MET2, arrival - 0.2, LO_Y, arrival + 0.2, ARRIVAL_Y + 0.2)
         view.box(MET2, min(arrival, x - 0.45) - 0.2, ARRIVAL_Y - 0.2, max(arrival, x - 0.45) + 0.2, ARRIVAL_Y + 0.2)
-        riser(view, x, ARRIVAL_Y, 2)
-        riser(view, x, PULL_UP_Y[index + 1], 1)
+        lo_riser(view, x, ARRIVAL_Y, 2)
+        lo_riser(view, x, PULL_UP_Y[index + 1], 1)
         view.box(MET4, x - 0.2, ARRIVAL_Y, x + 0.2, PULL_UP_Y[index + 1])
 
         slot = index + 3
