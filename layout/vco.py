@@ -2,10 +2,11 @@
 # vco.py    drawn eight-phase ring VCO, klayout.db script
 # ----------------------------------------------------------------------------
 
+import math
 import sys
 
-from kit import (COLUMN, LI, LICON, MCON, MET1, MET2, MET3, NSDM, NWELL, PAD, PSDM, RING, STRIP, TAP,
-                 TRACK, Drawing, Row, resistor)
+from kit import (BAR, COLUMN, DIFF, ENDCAP, LI, LICON, MCON, MET1, MET2, MET3, NSDM, NWELL, PAD, POLY, PSDM,
+                 RING, SD, STRIP, TAP, Drawing, Row, island_width, resistor)
 
 # ----------------------------------------------------------------------------
 # Floor plan, um. The ring sits on the row axis y = 0 nearest the mixer
@@ -31,30 +32,36 @@ STAGES         = {"xs1": ("r7", "r3", "r0", "r4"), "xs2": ("r0", "r4", "r1", "r5
                   "xs3": ("r1", "r5", "r2", "r6"), "xs4": ("r2", "r6", "r3", "r7")}
 FOLDED         = ["xs1", "xs4", "xs2", "xs3"]
 
-# Heights above the axis, um; the lower half is the mirror image
+# Heights above the axis, um; the n half below is the mirror image
 STRAP_HALF     = 1.0     # vring strap on metal 2
-SOURCE_VIA     = 0.6     # PMOS sources drop onto the strap here
+SOURCE_VIA     = 0.6     # PMOS sources drop onto the strap
+CROSS_Y        = 1.555   # crossings leave the xpin drain at its axis end
 P_EDGE         = 7.3     # outer edge of the PMOS diffusion
-STUB_Y         = 8.8     # drain stubs and crossing landings
-RUN_Y          = [9.8, 10.8, 11.8, 12.8]   # stage-to-stage runs
-N_EDGE         = 14.3    # inner edge of the NMOS diffusion
-FEED_Y         = [14.7, 15.3, 15.9, 16.5]  # resistor feeds leave the NMOS drains
-VSS_Y          = 18.1
-PTAP_Y         = 19.4
-NWELL_RING_Y   = 21.0
-BODY_Y         = 24.4    # near end of each LO resistor body
+STUB_Y         = 8.6     # drain stub between the rows
+N_EDGE         = 9.8     # inner edge of the NMOS diffusion
+PTAP_Y         = 13.4
+NWELL_RING_Y   = 15.0
+BODY_Y         = 18.4    # near end of each LO resistor body
+HEAD_Y         = BODY_Y - 1.0
+
+# Stage-to-stage runs over the PMOS of the other half, by ring node modulo 4
+RUN_Y          = {0: 6.0, 1: 5.2, 2: 6.8, 3: 4.4}
+RUN_WIDTH      = 0.32
+
+# Resistor feeds leave the NMOS drains on metal 2, by ring node modulo 4
+FEED_Y         = {0: 10.8, 1: 11.8, 2: 12.3, 3: 11.3}
+FEED_WIDTH     = 0.32
 
 # Stage columns, um from the left edge of the stage's xpin island
-STAGE_PITCH    = 4.6
-STAGE_LEFT     = -7.82
-GATE_IN        = 0.145   # xpin and xnin gates
+STAGE_LEFT     = -6.85
+STAGE_PITCH    = 4.1
+GATE_IN        = -0.3    # xpin and xnin gates
 DRAIN_IN       = 0.935   # xpin and xnin drains
-LATCH_LEFT     = 2.14    # xplp and xnlp islands
-DRAIN_LATCH    = 2.285
-GATE_LATCH     = 4.035   # xplp and xnlp gates, clear of the crossings
-CROSSING       = {1: 2.735, -1: 3.385}     # down from the outp stub, up from the outn stub
-FEED_TAP       = {"r0": DRAIN_LATCH, "r1": DRAIN_IN, "r2": DRAIN_IN, "r3": DRAIN_LATCH}
-FEED_LEVEL     = {"r0": 0, "r1": 1, "r2": 3, "r3": 2}
+GATE_LATCH     = 2.145   # xplp and xnlp gates
+LATCH_LEFT     = 2.42    # xplp and xnlp islands, sources left
+DRAIN_LATCH    = 3.355
+CROSSING       = {1: 1.795, -1: 2.495}     # down from the p half, up from the n half
+FEED_TAP       = {0: DRAIN_IN, 1: DRAIN_IN, 2: DRAIN_IN, 3: DRAIN_LATCH}
 
 RESISTOR_W     = 1.41
 RESISTOR_L     = 42.75
@@ -62,7 +69,8 @@ DUMMY_X        = 7.5
 
 
 def ring_nodes():
-    """Driver slot and half, receiver slot and half of every ring node."""
+    """Driver and receiver (slot, half) of every ring node, half 1 being the
+    p half above the axis."""
     nodes = {}
     for slot, stage in enumerate(FOLDED):
         inp, inn, outp, outn = STAGES[stage]
@@ -73,89 +81,90 @@ def ring_nodes():
     return nodes
 
 
-def pad_via1(drawing, x, y):
-    drawing.box(MET1, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-    drawing.box(MET2, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+def contact(drawing, x, y):
+    """li to metal 2 on a drain strip."""
+    drawing.square(MCON, x, y, 0.17)
+    drawing.square(MET1, x, y, 0.32)
+    drawing.square(MET2, x, y, 0.32)
     drawing.via1(x, y)
 
 
-def pad_via2(drawing, x, y):
-    drawing.box(MET2, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-    drawing.box(MET3, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+def via2_pad(drawing, x, y):
+    drawing.square(MET2, x, y, 0.37)
+    drawing.square(MET3, x, y, 0.33)
     drawing.via2(x, y)
 
 
-def tap_column(drawing, x, half_height):
-    """Contacted n tap along y, for the n-well strip of the PMOS rows."""
-    drawing.box(TAP, x - 0.205, -half_height, x + 0.205, half_height)
-    drawing.box(NSDM, x - 0.33, -half_height - 0.125, x + 0.33, half_height + 0.125)
-    drawing.box(LI, x - 0.165, -half_height, x + 0.165, half_height)
-    drawing.box(MET1, x - 0.205, -half_height - 1.1, x + 0.205, half_height + 1.1)
-    for index in range(int(2 * (half_height - 0.2) / 0.5) + 1):
-        y = -(half_height - 0.2) + 0.5 * index
-        drawing.square(LICON, x, y, 0.17)
-        drawing.square(MCON, x, y, 0.17)
-
-
-def tap_ring(drawing, x1, y1, x2, y2, implant):
-    """Guard ring of tap on li and metal 1; an n tap ring gets its n-well."""
-    half = RING / 2
-    sides = [(x1 - half, y1 - half, x2 + half, y1 + half), (x1 - half, y2 - half, x2 + half, y2 + half),
-             (x1 - half, y1 - half, x1 + half, y2 + half), (x2 - half, y1 - half, x2 + half, y2 + half)]
-    for box in sides:
-        drawing.box(TAP, *box)
-        drawing.box(LI, *box)
-        drawing.box(MET1, *box)
-        drawing.box(implant, box[0] - 0.125, box[1] - 0.125, box[2] + 0.125, box[3] + 0.125)
-        if implant == NSDM:
-            drawing.box(NWELL, box[0] - 0.18, box[1] - 0.18, box[2] + 0.18, box[3] + 0.18)
-    points = []
-    for index in range(int((x2 - x1 - 1.0) / 0.5)):
-        points += [(x1 + 0.75 + 0.5 * index, y) for y in (y1, y2)]
-    for index in range(int((y2 - y1 - 1.0) / 0.5)):
-        points += [(x, y1 + 0.75 + 0.5 * index) for x in (x1, x2)]
-    for x, y in points:
-        drawing.square(LICON, x, y, 0.17)
-        drawing.square(MCON, x, y, 0.17)
+def island(row, x_left, fingers, length, sources):
+    """Row.island with mcons on the source strips only. The drains keep li
+    alone and are contacted where they are tapped, which keeps metal 1 off
+    the drain fingers and their coupling to the sources low."""
+    width = island_width(fingers, length)
+    row.box(DIFF, x_left, 0, x_left + width, row.finger)
+    row.x_min = min(row.x_min, x_left)
+    row.x_max = max(row.x_max, x_left + width)
+    gates = []
+    for index in range(fingers):
+        x = x_left + SD + index * (SD + length)
+        row.box(POLY, x, BAR[0], x + length, row.finger + ENDCAP)
+        gates.append((x, x + length))
+    strips = [x_left + SD / 2 + index * (SD + length) for index in range(fingers + 1)]
+    licons = math.floor((row.finger - 0.58) / 0.34 + 1e-6) + 1
+    mcons = math.floor((row.finger - 0.68) / 0.36 + 1e-6) + 1
+    for number, x in enumerate(strips):
+        for index in range(licons):
+            row.box(LICON, x - 0.085, 0.205 + 0.34 * index, x + 0.085, 0.375 + 0.34 * index)
+        row.box(LI, x - 0.085, 0.125, x + 0.085, row.finger - 0.125)
+        if number in sources:
+            for index in range(mcons):
+                row.box(MCON, x - 0.085, 0.255 + 0.36 * index, x + 0.085, 0.425 + 0.36 * index)
+    return strips, gates
 
 
 def half_stage(drawing, left, side):
-    """One half of a stage, p half above (side 1), n half below (side -1):
-    the inverter and latch PMOS by the axis, their NMOS outside, drains and
-    gates joined on metal 1 columns across the band between them."""
+    """One half of a stage, the p half above (side 1) and the n half below:
+    inverter and latch PMOS by the axis, their NMOS outside, each drain and
+    gate pair joined across the gap between the rows."""
     pmos = {finger: Row(drawing, side * P_EDGE, side > 0, finger, "p") for finger in (6.0, 4.0)}
     nmos = {finger: Row(drawing, side * N_EDGE, side < 0, finger, "n") for finger in (3.0, 2.0)}
-    source_track = P_EDGE - SOURCE_VIA
-    vss_track = VSS_Y - N_EDGE
 
     # inverter, xpin S D S over xnin S D
-    strips, gates = pmos[6.0].island(left, 2, 0.5)
-    pmos[6.0].gate_bar(left - 0.1, gates[-1][1])
+    strips, gates = island(pmos[6.0], left, 2, 0.5, (0, 2))
+    pmos[6.0].gate_bar(left + GATE_IN - 0.2, gates[-1][1])
     for x in (strips[0], strips[2]):
-        pmos[6.0].strip_to(x, source_track)
-    strips, gates = nmos[3.0].island(left - 0.1, 1, 0.6)
-    nmos[3.0].gate_bar(left - 0.1, gates[-1][1])
-    nmos[3.0].strip_to(strips[0], vss_track)
+        pmos[6.0].strip_to(x, P_EDGE - SOURCE_VIA)
+    strips, gates = island(nmos[3.0], left - 0.1, 1, 0.6, (0,))
+    nmos[3.0].gate_bar(left + GATE_IN - 0.2, gates[-1][1])
+    nmos[3.0].box(MET1, strips[0] - STRIP / 2, 0.195, strips[0] + STRIP / 2, PTAP_Y - N_EDGE)
 
-    # latch, xplp D S over xnlp D S, the gate contact beyond the sources
-    for row, finger in ((pmos[4.0], 4.0), (nmos[2.0], 2.0)):
-        strips, gates = row.island(left + LATCH_LEFT, 1, 0.5)
-        row.gate_bar(gates[0][0], left + GATE_LATCH + 0.2)
-        row.strip_to(strips[1], source_track if row.kind == "p" else vss_track)
+    # latch, xplp S D over xnlp S D, gate contact left of the sources
+    for row in (pmos[4.0], nmos[2.0]):
+        strips, gates = island(row, left + LATCH_LEFT, 1, 0.5, (0,))
+        row.gate_bar(left + GATE_LATCH - 0.2, gates[-1][1])
+        if row.kind == "p":
+            row.strip_to(strips[0], P_EDGE - SOURCE_VIA)
+        else:
+            row.box(MET1, strips[0] - STRIP / 2, 0.195, strips[0] + STRIP / 2, PTAP_Y - N_EDGE)
 
-    # drain and gate columns
-    def y(height):
-        return side * height
-
-    for column, (p_finger, n_finger) in ((DRAIN_IN, (6.0, 3.0)), (DRAIN_LATCH, (4.0, 2.0))):
+    # drain columns and their stub, gate contacts
+    for column in (DRAIN_IN, DRAIN_LATCH):
         x = left + column
-        drawing.box(MET1, x - STRIP / 2, y(P_EDGE - p_finger + 0.195), x + STRIP / 2, y(N_EDGE + n_finger - 0.195))
+        for row in (pmos[6.0], nmos[3.0]):
+            row.box(MCON, x - 0.085, 0.17, x + 0.085, 0.34)
+        drawing.box(MET1, x - STRIP / 2, side * (P_EDGE - 0.4), x + STRIP / 2, side * (N_EDGE + 0.4))
+        drawing.via1(x, side * STUB_Y)
+    drawing.box(MET2, left + DRAIN_IN - 0.16, side * STUB_Y - 0.16, left + DRAIN_LATCH + 0.16, side * STUB_Y + 0.16)
     for column, p_finger, n_finger in ((GATE_IN, 6.0, 3.0), (GATE_LATCH, 4.0, 2.0)):
-        x = left + column
-        pmos[p_finger].gate_contact(x)
-        nmos[n_finger].gate_contact(x)
-        drawing.box(MET1, x - COLUMN / 2, y(P_EDGE - PAD), x + COLUMN / 2, y(N_EDGE + PAD))
+        pmos[p_finger].gate_contact(left + column)
+        nmos[n_finger].gate_contact(left + column)
     return pmos, nmos
+
+
+def gate_drop(drawing, x, y):
+    """Gate column from metal 2 at y up through both gate contacts."""
+    side = 1 if y > 0 else -1
+    drawing.box(MET1, x - COLUMN / 2, y - side * 0.16, x + COLUMN / 2, side * (N_EDGE + PAD))
+    drawing.via1(x, y)
 
 
 def ring(drawing):
@@ -164,98 +173,110 @@ def ring(drawing):
     nodes = ring_nodes()
     lefts = [STAGE_LEFT + slot * STAGE_PITCH for slot in range(len(FOLDED))]
     first, last = lefts[0], lefts[-1]
-    tap_left, tap_right = first - 2.23, last + 6.41
+    dummy_left, dummy_right = first + GATE_IN - 0.65, last + LATCH_LEFT + 1.08 + 0.45
+    tap_left, tap_right = dummy_left - 1.18 - 0.655, dummy_right + 1.08 + 0.655
     ring_left, ring_right = tap_left - 1.385, tap_right + 1.385
     well_left, well_right = ring_left - 1.6, ring_right + 1.6
 
-    # stages and the dummies at both ends of every row
+    # stages, and a dummy at both ends of every row
     for side in (1, -1):
         for left in lefts:
             pmos, nmos = half_stage(drawing, left, side)
-        pmos[6.0].dummy(first - 1.58, 1, 0.5, tap_left)
-        pmos[4.0].dummy(last + GATE_LATCH + 0.645, 1, 0.5, tap_right)
-        nmos[3.0].dummy(first - 1.68, 1, 0.6, ring_left)
-        nmos[2.0].dummy(last + GATE_LATCH + 0.645, 1, 0.5, ring_right)
-        p_x1, p_x2 = first - 1.58, last + GATE_LATCH + 1.725
-        drawing.box(PSDM, p_x1 - 0.125, side * (P_EDGE + 0.125), p_x2 + 0.125, side * 1.175)
-        drawing.box(NSDM, first - 1.805, side * (N_EDGE - 0.125), p_x2 + 0.125, side * (N_EDGE + 3.125))
+        pmos[6.0].dummy(dummy_left - 1.08, 1, 0.5, tap_left)
+        pmos[4.0].dummy(dummy_right, 1, 0.5, tap_right)
+        nmos[3.0].dummy(dummy_left - 1.18, 1, 0.6, ring_left)
+        nmos[2.0].dummy(dummy_right, 1, 0.5, ring_right)
+        x1, x2 = dummy_left - 1.18 - 0.125, dummy_right + 1.08 + 0.125
+        drawing.box(PSDM, x1, side * (P_EDGE + 0.125), x2, side * (P_EDGE - 6.125))
+        drawing.box(NSDM, x1, side * (N_EDGE - 0.125), x2, side * (N_EDGE + 3.125))
 
-    # n-well strip of both PMOS rows, tapped at its ends
+    # n-well of both PMOS rows, tapped at its ends
     drawing.box(NWELL, tap_left - 0.385, -P_EDGE - 0.18, tap_right + 0.385, P_EDGE + 0.18)
     for x in (tap_left, tap_right):
-        tap_column(drawing, x, P_EDGE - 0.1)
+        drawing.box(TAP, x - 0.205, -P_EDGE + 0.1, x + 0.205, P_EDGE - 0.1)
+        drawing.box(NSDM, x - 0.33, -P_EDGE - 0.025, x + 0.33, P_EDGE + 0.025)
+        drawing.box(LI, x - 0.165, -P_EDGE + 0.1, x + 0.165, P_EDGE - 0.1)
+        drawing.box(MET1, x - 0.205, -STUB_Y - 0.15, x + 0.205, STUB_Y + 0.15)
+        for index in range(28):
+            drawing.square(LICON, x, -6.75 + 0.5 * index, 0.17)
+            drawing.square(MCON, x, -6.75 + 0.5 * index, 0.17)
 
-    # guard rings, p taps inside the n-well ring
-    tap_ring(drawing, ring_left, -PTAP_Y, ring_right, PTAP_Y, PSDM)
-    tap_ring(drawing, well_left, -NWELL_RING_Y, well_right, NWELL_RING_Y, NSDM)
+    # p tap ring, then the n-well ring
+    guard_ring(drawing, ring_left, ring_right, PTAP_Y, PSDM)
+    guard_ring(drawing, well_left, well_right, NWELL_RING_Y, NSDM)
 
-    # vring strap, joined on metal 3 past the last stage
-    strap_end = last + 6.2
-    drawing.box(MET2, first - 0.2, -STRAP_HALF, strap_end, STRAP_HALF)
-    join_x1, join_x2 = RAIL_JOIN[:2]
-    drawing.box(MET3, last + 4.4, -RAIL_JOIN[2], join_x2, RAIL_JOIN[2])
+    # vring strap, joined on metal 3 past the last crossing
+    drawing.box(MET2, first - 0.2, -STRAP_HALF, dummy_right + 1.0, STRAP_HALF)
+    drawing.box(MET3, last + 3.1, -RAIL_JOIN[2], RAIL_JOIN[1], RAIL_JOIN[2])
     for column in range(4):
         for line in range(3):
-            drawing.via2(last + 4.7 + 0.4 * column, -0.4 + 0.4 * line)
+            drawing.via2(last + 3.5 + 0.4 * column, -0.4 + 0.4 * line)
 
-    # drain stubs, crossings and the runs between stages
-    run_x1 = first + GATE_IN - 0.3
-    run_x2 = last + GATE_LATCH + 0.3
-    for side in (1, -1):
-        band = [node for node in sorted(nodes) if nodes[node]["receiver"][1] == side]
-        band.sort(key=lambda node: int(node[1:]) % 4)
-        for index, node in enumerate(band):
-            run_y = side * RUN_Y[index]
-            drawing.box(MET2, run_x1, run_y - TRACK / 2, run_x2, run_y + TRACK / 2)
-            slot, half_side = nodes[node]["driver"]
-            start = DRAIN_IN if half_side == side else GATE_LATCH
-            drawing.via1(lefts[slot] + start, run_y)
-            drawing.via1(lefts[nodes[node]["receiver"][0]] + GATE_IN, run_y)
-    for node, ends in nodes.items():
-        slot, side = ends["driver"]
-        left = lefts[slot]
-        x = left + CROSSING[side]
-        stub_y, far_y = side * STUB_Y, -side * STUB_Y
-        drawing.box(MET2, left + DRAIN_IN - 0.2, stub_y - TRACK / 2, x + 0.2, stub_y + TRACK / 2)
-        drawing.via1(left + DRAIN_IN, stub_y)
-        drawing.via1(left + DRAIN_LATCH, stub_y)
-        pad_via2(drawing, x, stub_y)
-        connect_y = -side * RUN_Y[0]
-        drawing.box(MET3, x - 0.165, min(stub_y, connect_y) - 0.165, x + 0.165, max(stub_y, connect_y) + 0.165)
-        gate = left + GATE_LATCH
-        drawing.box(MET3, x - 0.165, connect_y - 0.165, gate + 0.165, connect_y + 0.165)
-        drawing.box(MET3, gate - 0.165, min(far_y, connect_y) - 0.165, gate + 0.165, max(far_y, connect_y) + 0.165)
-        pad_via2(drawing, gate, far_y)
-        drawing.via1(gate, far_y)
-
-    # LO rounding resistors, r k at the near head and lo k at the far head
-    reach = {}
+    # runs, each over the other half from its stage to the next, all of one length
+    length = 2 * STAGE_PITCH + CROSSING[-1] - GATE_IN + 0.4
+    stage_right = last + LATCH_LEFT + 1.08
     for node, ends in nodes.items():
         index = int(node[1:]) % 4
         slot, side = ends["driver"]
-        tap = lefts[slot] + FEED_TAP[f"r{index}"]
-        reach[node] = abs(LO_X[index] - tap) + BODY_Y - 1.0 - FEED_Y[FEED_LEVEL[f"r{index}"]]
+        receiver, region = ends["receiver"]
+        y = region * RUN_Y[index]
+        ends_x = [lefts[receiver] + GATE_IN]
+        if region == side:
+            contact(drawing, lefts[slot] + DRAIN_IN, y)
+            ends_x.append(lefts[slot] + DRAIN_IN)
+        else:
+            gate_drop(drawing, lefts[slot] + GATE_LATCH, y)
+            ends_x += [lefts[slot] + GATE_LATCH, lefts[slot] + CROSSING[side]]
+        gate_drop(drawing, lefts[receiver] + GATE_IN, y)
+        run = length - (RUN_Y[2] - RUN_Y[index])
+        x1, x2 = min(ends_x) - 0.2, max(ends_x) + 0.2
+        if region != side:
+            x2 = max(x2, min(x1 + run, stage_right))
+        x1 = x2 - run
+        drawing.box(MET2, x1, y - RUN_WIDTH / 2, x2, y + RUN_WIDTH / 2)
+
+    # crossings, from the xpin drain by the axis to the other half
+    for node, ends in nodes.items():
+        index = int(node[1:]) % 4
+        slot, side = ends["driver"]
+        left = lefts[slot]
+        x = left + CROSSING[side]
+        start = side * CROSS_Y
+        jog = CROSSING[-1] - DRAIN_IN
+        contact(drawing, left + DRAIN_IN, start)
+        drawing.box(MET2, x - jog, start - 0.16, x, start + 0.16)
+        via2_pad(drawing, x, start)
+        end = -side * RUN_Y[index]
+        drawing.box(MET3, x - 0.165, min(start, end) - 0.165, x + 0.165, max(start, end) + 0.165)
+        via2_pad(drawing, x, end)
+        if ends["receiver"][1] == side:
+            gate = left + GATE_LATCH
+            drawing.box(MET2, min(x, gate) - 0.2, end - 0.16, max(x, gate) + 0.2, end + 0.16)
+            gate_drop(drawing, gate, end)
+
+    # LO rounding resistors, with a vss dummy at each end of both arrays
+    reach = {}
+    for node, ends in nodes.items():
+        index = int(node[1:]) % 4
+        tap = lefts[ends["driver"][0]] + FEED_TAP[index]
+        reach[node] = abs(LO_X[index] - tap) + HEAD_Y - FEED_Y[index]
     longest = max(reach.values())
     for node, ends in nodes.items():
         index = int(node[1:]) % 4
         slot, side = ends["driver"]
-        tap = lefts[slot] + FEED_TAP[f"r{index}"]
+        tap = lefts[slot] + FEED_TAP[index]
         x = LO_X[index]
-        feed_y = side * FEED_Y[FEED_LEVEL[f"r{index}"]]
-        spare = longest - reach[node]
+        y = side * FEED_Y[index]
         x1, x2 = sorted((tap, x))
         if x < tap:
-            x1 -= spare
+            x1 -= longest - reach[node]
         else:
-            x2 += spare
-        drawing.box(MET2, x1 - 0.2, feed_y - TRACK / 2, x2 + 0.2, feed_y + TRACK / 2)
-        drawing.via1(tap, feed_y)
-        pad_via2(drawing, x, feed_y)
-        head_y = side * (BODY_Y - 1.0)
-        drawing.box(MET3, x - 0.165, min(feed_y, head_y) - 0.165, x + 0.165, max(feed_y, head_y) + 0.165)
-        pad_via2(drawing, x, head_y)
-
-    vss_ties = []
+            x2 += longest - reach[node]
+        drawing.box(MET2, x1 - 0.16, y - FEED_WIDTH / 2, x2 + 0.16, y + FEED_WIDTH / 2)
+        contact(drawing, tap, y)
+        via2_pad(drawing, x, y)
+        drawing.box(MET3, x - 0.165, min(y, side * HEAD_Y), x + 0.165, max(y, side * HEAD_Y))
+        via2_pad(drawing, x, side * HEAD_Y)
     for side in (1, -1):
         for x in [-DUMMY_X] + LO_X + [DUMMY_X]:
             if side > 0:
@@ -268,32 +289,53 @@ def ring(drawing):
                         drawing.via1(head[0] + dx, head[1] + dy)
                 drawing.box(MET2, head[0] - 0.5, head[1] - 0.7, head[0] + 0.5, head[1] + 0.7)
             if abs(x) == DUMMY_X:
-                vss_y = side * (VSS_Y + 0.5)
-                drawing.box(MET2, x - 0.5, min(far[1], vss_y), x + 0.5, max(far[1], vss_y))
+                drawing.box(MET2, x - 0.5, min(far[1], side * PTAP_Y), x + 0.5, max(far[1], side * PTAP_Y))
             else:
-                edge = side * LO_Y
-                drawing.box(MET2, x - 0.3, min(far[1], edge), x + 0.3, max(far[1], edge))
+                drawing.box(MET2, x - 0.3, min(far[1], side * LO_Y), x + 0.3, max(far[1], side * LO_Y))
 
     # rails
     rails = {"vdd": [], "vss": []}
-    x1 = RING_REGION[0]
-    vdd = (x1, -0.6, tap_left + 0.205, 0.6)
+    vdd = (RING_REGION[0], -0.6, tap_left + 0.205, 0.6)
     drawing.box(MET2, *vdd)
     rails["vdd"].append(vdd)
     for x in (tap_left, well_left):
         for y in (-0.3, 0.3):
             drawing.via1(x, y)
     for side in (1, -1):
-        y = side * 4.0
+        y = side * STUB_Y
         drawing.box(MET2, tap_right - 0.2, y - 0.3, well_right + 0.2, y + 0.3)
         drawing.via1(tap_right, y)
         drawing.via1(well_right, y)
-        vss = (x1, side * VSS_Y - 0.5, ring_right + 0.3, side * VSS_Y + 0.5)
+        vss = (RING_REGION[0], side * PTAP_Y - 0.5, ring_right + 0.3, side * PTAP_Y + 0.5)
         drawing.box(MET2, *vss)
         rails["vss"].append(vss)
-        for x in (ring_left, ring_right):
-            drawing.via1(x, side * VSS_Y)
+        for index in range(int((ring_right - ring_left) / 2.0) + 1):
+            drawing.via1(ring_left + 2.0 * index, side * PTAP_Y)
+        drawing.via1(ring_right, side * PTAP_Y)
     return rails
+
+
+def guard_ring(drawing, x1, x2, y, implant):
+    """Tap ring on li and metal 1 from x1 to x2 and -y to y; an n tap ring
+    gets its n-well."""
+    half = RING / 2
+    sides = [(x1 - half, -y - half, x2 + half, -y + half), (x1 - half, y - half, x2 + half, y + half),
+             (x1 - half, -y - half, x1 + half, y + half), (x2 - half, -y - half, x2 + half, y + half)]
+    for box in sides:
+        drawing.box(TAP, *box)
+        drawing.box(LI, *box)
+        drawing.box(MET1, *box)
+        drawing.box(implant, box[0] - 0.125, box[1] - 0.125, box[2] + 0.125, box[3] + 0.125)
+        if implant == NSDM:
+            drawing.box(NWELL, box[0] - 0.18, box[1] - 0.18, box[2] + 0.18, box[3] + 0.18)
+    points = []
+    for index in range(int((x2 - x1 - 1.0) / 0.5)):
+        points += [(x1 + 0.75 + 0.5 * index, -y), (x1 + 0.75 + 0.5 * index, y)]
+    for index in range(int((2 * y - 1.0) / 0.5)):
+        points += [(x1, -y + 0.75 + 0.5 * index), (x2, -y + 0.75 + 0.5 * index)]
+    for x, y_point in points:
+        drawing.square(LICON, x, y_point, 0.17)
+        drawing.square(MCON, x, y_point, 0.17)
 
 
 # ----------------------------------------------------------------------------
