@@ -5,7 +5,7 @@
 import math
 import sys
 
-from kit import (BAR, COLUMN, DIFF, ENDCAP, LI, LICON, MCON, MET1, MET2, MET3, NSDM, NWELL, PAD, POLY, PSDM,
+from kit import (BAR, DIFF, ENDCAP, LI, LICON, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL, PAD, POLY, PSDM,
                  RING, SD, STRIP, TAP, Drawing, Row, island_width, resistor)
 
 # ----------------------------------------------------------------------------
@@ -32,35 +32,38 @@ STAGES         = {"xs1": ("r7", "r3", "r0", "r4"), "xs2": ("r0", "r4", "r1", "r5
                   "xs3": ("r1", "r5", "r2", "r6"), "xs4": ("r2", "r6", "r3", "r7")}
 FOLDED         = ["xs1", "xs4", "xs2", "xs3"]
 
-# Heights above the axis, um; the n half below is the mirror image
+# Heights above the axis, um, mirrored below it
 STRAP_HALF     = 1.0     # vring strap on metal 2
 SOURCE_VIA     = 0.6     # PMOS sources drop onto the strap
-CROSS_Y        = 1.555   # crossings leave the xpin drain at its axis end
+CROSS_Y        = 1.555   # crossings leave the xpin drains here
 P_EDGE         = 7.3     # outer edge of the PMOS diffusion
-STUB_Y         = 8.6     # drain stub between the rows
+STUB_Y         = 7.0     # stub joining the two drain columns
 N_EDGE         = 9.8     # inner edge of the NMOS diffusion
 PTAP_Y         = 13.4
 NWELL_RING_Y   = 15.0
 BODY_Y         = 18.4    # near end of each LO resistor body
 HEAD_Y         = BODY_Y - 1.0
 
-# Stage-to-stage runs over the PMOS of the other half, by ring node modulo 4
-RUN_Y          = {0: 6.0, 1: 5.2, 2: 6.8, 3: 4.4}
+# Stage-to-stage runs between the rows of the other half, by ring node modulo 4
+RUN_Y          = {0: 8.4, 1: 9.6, 2: 7.8, 3: 9.0}
 RUN_WIDTH      = 0.32
+RUN_TRIM       = {0: 1.6, 1: 4.1, 2: 0.0, 3: 2.4}  # extra length that evens out the extracted load
 
-# Resistor feeds leave the NMOS drains on metal 2, by ring node modulo 4
-FEED_Y         = {0: 10.8, 1: 11.8, 2: 12.3, 3: 11.3}
-FEED_WIDTH     = 0.32
+# Resistor feeds rise from the NMOS drains on metal 2 and turn on metal 3,
+# at a height by ring node modulo 4
+FEED_Y         = 11.3
+FEED_TURN      = {0: 12.2, 1: 12.9, 2: 13.6, 3: 14.3}
 
 # Stage columns, um from the left edge of the stage's xpin island
-STAGE_LEFT     = -6.85
-STAGE_PITCH    = 4.1
-GATE_IN        = -0.3    # xpin and xnin gates
+STAGE_LEFT     = -6.2
+STAGE_PITCH    = 3.6
+GATE_IN        = 0.49    # xpin and xnin gates, contacted over the first finger
 DRAIN_IN       = 0.935   # xpin and xnin drains
-GATE_LATCH     = 2.145   # xplp and xnlp gates
-LATCH_LEFT     = 2.42    # xplp and xnlp islands, sources left
-DRAIN_LATCH    = 3.355
-CROSSING       = {1: 1.795, -1: 2.495}     # down from the p half, up from the n half
+LATCH_LEFT     = 2.14    # xplp and xnlp islands, sources left
+GATE_LATCH     = 2.68
+DRAIN_LATCH    = 3.075
+COLUMN_WIDTH   = 0.23    # gate and drain columns between the rows
+CROSSING       = {1: 1.5, -1: 2.2}         # down from the p half, up from the n half
 FEED_TAP       = {0: DRAIN_IN, 1: DRAIN_IN, 2: DRAIN_IN, 3: DRAIN_LATCH}
 
 RESISTOR_W     = 1.41
@@ -121,49 +124,66 @@ def island(row, x_left, fingers, length, sources):
     return strips, gates
 
 
+def gate_contact(row, x):
+    """Row.gate_contact with a column narrow enough to sit on a gate finger
+    beside the drain column."""
+    row.box(LICON, x - 0.085, PAD - 0.085, x + 0.085, PAD + 0.085)
+    row.box(NPC, x - 0.2, PAD - 0.2, x + 0.2, PAD + 0.2)
+    row.box(LI, x - 0.165, PAD - 0.165, x + 0.165, PAD + 0.165)
+    row.box(MCON, x - 0.085, PAD - 0.085, x + 0.085, PAD + 0.085)
+    row.box(MET1, x - COLUMN_WIDTH / 2, PAD - 0.225, x + COLUMN_WIDTH / 2, PAD + 0.225)
+
+
 def half_stage(drawing, left, side):
     """One half of a stage, the p half above (side 1) and the n half below:
     inverter and latch PMOS by the axis, their NMOS outside, each drain and
-    gate pair joined across the gap between the rows."""
+    gate pair joined by a column between the rows."""
     pmos = {finger: Row(drawing, side * P_EDGE, side > 0, finger, "p") for finger in (6.0, 4.0)}
     nmos = {finger: Row(drawing, side * N_EDGE, side < 0, finger, "n") for finger in (3.0, 2.0)}
+    to_ring = PTAP_Y - N_EDGE
 
     # inverter, xpin S D S over xnin S D
     strips, gates = island(pmos[6.0], left, 2, 0.5, (0, 2))
-    pmos[6.0].gate_bar(left + GATE_IN - 0.2, gates[-1][1])
+    pmos[6.0].gate_bar(gates[0][0], gates[-1][1])
     for x in (strips[0], strips[2]):
         pmos[6.0].strip_to(x, P_EDGE - SOURCE_VIA)
     strips, gates = island(nmos[3.0], left - 0.1, 1, 0.6, (0,))
-    nmos[3.0].gate_bar(left + GATE_IN - 0.2, gates[-1][1])
-    nmos[3.0].box(MET1, strips[0] - STRIP / 2, 0.195, strips[0] + STRIP / 2, PTAP_Y - N_EDGE)
+    nmos[3.0].gate_bar(gates[0][0], gates[0][1])
+    nmos[3.0].box(MET1, strips[0] - STRIP / 2, 0.195, strips[0] + STRIP / 2, to_ring)
 
-    # latch, xplp S D over xnlp S D, gate contact left of the sources
+    # latch, xplp S D over xnlp S D
     for row in (pmos[4.0], nmos[2.0]):
         strips, gates = island(row, left + LATCH_LEFT, 1, 0.5, (0,))
-        row.gate_bar(left + GATE_LATCH - 0.2, gates[-1][1])
+        row.gate_bar(gates[0][0], gates[0][1])
         if row.kind == "p":
             row.strip_to(strips[0], P_EDGE - SOURCE_VIA)
         else:
-            row.box(MET1, strips[0] - STRIP / 2, 0.195, strips[0] + STRIP / 2, PTAP_Y - N_EDGE)
+            row.box(MET1, strips[0] - STRIP / 2, 0.195, strips[0] + STRIP / 2, to_ring)
 
-    # drain columns and their stub, gate contacts
+    # drain columns joined by their stub, gate columns
     for column in (DRAIN_IN, DRAIN_LATCH):
         x = left + column
         for row in (pmos[6.0], nmos[3.0]):
             row.box(MCON, x - 0.085, 0.17, x + 0.085, 0.34)
-        drawing.box(MET1, x - STRIP / 2, side * (P_EDGE - 0.4), x + STRIP / 2, side * (N_EDGE + 0.4))
+        drawing.box(MET1, x - COLUMN_WIDTH / 2, side * (STUB_Y - 0.16), x + COLUMN_WIDTH / 2, side * (N_EDGE + 0.4))
+        drawing.square(MET1, x, side * STUB_Y, 0.32)
         drawing.via1(x, side * STUB_Y)
     drawing.box(MET2, left + DRAIN_IN - 0.16, side * STUB_Y - 0.16, left + DRAIN_LATCH + 0.16, side * STUB_Y + 0.16)
     for column, p_finger, n_finger in ((GATE_IN, 6.0, 3.0), (GATE_LATCH, 4.0, 2.0)):
-        pmos[p_finger].gate_contact(left + column)
-        nmos[n_finger].gate_contact(left + column)
+        x = left + column
+        gate_contact(pmos[p_finger], x)
+        gate_contact(nmos[n_finger], x)
+        drawing.box(MET1, x - COLUMN_WIDTH / 2, side * (P_EDGE - PAD), x + COLUMN_WIDTH / 2, side * (N_EDGE + PAD))
     return pmos, nmos
 
 
 def gate_drop(drawing, x, y):
-    """Gate column from metal 2 at y up through both gate contacts."""
+    """Gate column on to metal 2 at y, lengthened when y lies past the NMOS
+    gate contact."""
     side = 1 if y > 0 else -1
-    drawing.box(MET1, x - COLUMN / 2, y - side * 0.16, x + COLUMN / 2, side * (N_EDGE + PAD))
+    top = max(abs(y) + 0.16, N_EDGE + PAD + 0.225)
+    drawing.box(MET1, x - COLUMN_WIDTH / 2, side * (P_EDGE - PAD), x + COLUMN_WIDTH / 2, side * top)
+    drawing.box(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
     drawing.via1(x, y)
 
 
@@ -173,7 +193,7 @@ def ring(drawing):
     nodes = ring_nodes()
     lefts = [STAGE_LEFT + slot * STAGE_PITCH for slot in range(len(FOLDED))]
     first, last = lefts[0], lefts[-1]
-    dummy_left, dummy_right = first + GATE_IN - 0.65, last + LATCH_LEFT + 1.08 + 0.45
+    dummy_left, dummy_right = first - 0.55, last + LATCH_LEFT + 1.08 + 0.45
     tap_left, tap_right = dummy_left - 1.18 - 0.655, dummy_right + 1.08 + 0.655
     ring_left, ring_right = tap_left - 1.385, tap_right + 1.385
     well_left, well_right = ring_left - 1.6, ring_right + 1.6
@@ -196,7 +216,7 @@ def ring(drawing):
         drawing.box(TAP, x - 0.205, -P_EDGE + 0.1, x + 0.205, P_EDGE - 0.1)
         drawing.box(NSDM, x - 0.33, -P_EDGE - 0.025, x + 0.33, P_EDGE + 0.025)
         drawing.box(LI, x - 0.165, -P_EDGE + 0.1, x + 0.165, P_EDGE - 0.1)
-        drawing.box(MET1, x - 0.205, -STUB_Y - 0.15, x + 0.205, STUB_Y + 0.15)
+        drawing.box(MET1, x - 0.205, -P_EDGE - 1.45, x + 0.205, P_EDGE + 1.45)
         for index in range(28):
             drawing.square(LICON, x, -6.75 + 0.5 * index, 0.17)
             drawing.square(MCON, x, -6.75 + 0.5 * index, 0.17)
@@ -207,33 +227,45 @@ def ring(drawing):
 
     # vring strap, joined on metal 3 past the last crossing
     drawing.box(MET2, first - 0.2, -STRAP_HALF, dummy_right + 1.0, STRAP_HALF)
-    drawing.box(MET3, last + 3.1, -RAIL_JOIN[2], RAIL_JOIN[1], RAIL_JOIN[2])
+    drawing.box(MET3, last + 2.8, -RAIL_JOIN[2], RAIL_JOIN[1], RAIL_JOIN[2])
     for column in range(4):
         for line in range(3):
-            drawing.via2(last + 3.5 + 0.4 * column, -0.4 + 0.4 * line)
+            drawing.via2(last + 3.1 + 0.4 * column, -0.4 + 0.4 * line)
 
-    # runs, each over the other half from its stage to the next, all of one length
-    length = 2 * STAGE_PITCH + CROSSING[-1] - GATE_IN + 0.4
-    stage_right = last + LATCH_LEFT + 1.08
+    # runs between the rows of the other half, one length of run, crossing
+    # and gate columns for every node
+    pad_top = N_EDGE + PAD + 0.225
+    runs, totals = {}, {}
     for node, ends in nodes.items():
         index = int(node[1:]) % 4
         slot, side = ends["driver"]
         receiver, region = ends["receiver"]
-        y = region * RUN_Y[index]
-        ends_x = [lefts[receiver] + GATE_IN]
+        height = RUN_Y[index]
+        extra = height + 2 * max(0.0, height + 0.16 - pad_top)
         if region == side:
-            contact(drawing, lefts[slot] + DRAIN_IN, y)
-            ends_x.append(lefts[slot] + DRAIN_IN)
+            ends_x = [lefts[slot] + DRAIN_IN]
+            extra += abs(GATE_LATCH - CROSSING[side]) + 0.4
+        else:
+            ends_x = [lefts[slot] + GATE_LATCH, lefts[slot] + CROSSING[side]]
+        ends_x.append(lefts[receiver] + GATE_IN)
+        runs[node] = (min(ends_x) - 0.2, max(ends_x) + 0.2, extra)
+        totals[node] = runs[node][1] - runs[node][0] + extra
+    longest = max(totals.values())
+    stage_right = last + LATCH_LEFT + 1.08
+    for node, ends in nodes.items():
+        slot, side = ends["driver"]
+        receiver, region = ends["receiver"]
+        y = region * RUN_Y[int(node[1:]) % 4]
+        x1, x2, extra = runs[node]
+        length = longest - extra + RUN_TRIM[int(node[1:]) % 4]
+        if region == side:
+            drawing.box(MET1, lefts[slot] + DRAIN_IN - 0.13, y - 0.16, lefts[slot] + DRAIN_IN + 0.13, y + 0.16)
+            drawing.via1(lefts[slot] + DRAIN_IN, y)
         else:
             gate_drop(drawing, lefts[slot] + GATE_LATCH, y)
-            ends_x += [lefts[slot] + GATE_LATCH, lefts[slot] + CROSSING[side]]
+            x2 = max(x2, min(x1 + length, stage_right))
         gate_drop(drawing, lefts[receiver] + GATE_IN, y)
-        run = length - (RUN_Y[2] - RUN_Y[index])
-        x1, x2 = min(ends_x) - 0.2, max(ends_x) + 0.2
-        if region != side:
-            x2 = max(x2, min(x1 + run, stage_right))
-        x1 = x2 - run
-        drawing.box(MET2, x1, y - RUN_WIDTH / 2, x2, y + RUN_WIDTH / 2)
+        drawing.box(MET2, x2 - length, y - RUN_WIDTH / 2, x2, y + RUN_WIDTH / 2)
 
     # crossings, from the xpin drain by the axis to the other half
     for node, ends in nodes.items():
@@ -254,29 +286,23 @@ def ring(drawing):
             drawing.box(MET2, min(x, gate) - 0.2, end - 0.16, max(x, gate) + 0.2, end + 0.16)
             gate_drop(drawing, gate, end)
 
-    # LO rounding resistors, with a vss dummy at each end of both arrays
-    reach = {}
+    # LO rounding resistors, each fed over the same length from its NMOS
+    # drains, and a vss dummy at each end of both arrays
+    taps = {node: lefts[ends["driver"][0]] + FEED_TAP[int(node[1:]) % 4] for node, ends in nodes.items()}
+    widest = max(abs(LO_X[int(node[1:]) % 4] - tap) for node, tap in taps.items())
     for node, ends in nodes.items():
         index = int(node[1:]) % 4
-        tap = lefts[ends["driver"][0]] + FEED_TAP[index]
-        reach[node] = abs(LO_X[index] - tap) + HEAD_Y - FEED_Y[index]
-    longest = max(reach.values())
-    for node, ends in nodes.items():
-        index = int(node[1:]) % 4
-        slot, side = ends["driver"]
-        tap = lefts[slot] + FEED_TAP[index]
-        x = LO_X[index]
-        y = side * FEED_Y[index]
-        x1, x2 = sorted((tap, x))
-        if x < tap:
-            x1 -= longest - reach[node]
-        else:
-            x2 += longest - reach[node]
-        drawing.box(MET2, x1 - 0.16, y - FEED_WIDTH / 2, x2 + 0.16, y + FEED_WIDTH / 2)
-        contact(drawing, tap, y)
-        via2_pad(drawing, x, y)
-        drawing.box(MET3, x - 0.165, min(y, side * HEAD_Y), x + 0.165, max(y, side * HEAD_Y))
-        via2_pad(drawing, x, side * HEAD_Y)
+        side = ends["driver"][1]
+        tap, x = taps[node], LO_X[index]
+        start, turn, head = side * FEED_Y, side * FEED_TURN[index], side * HEAD_Y
+        contact(drawing, tap, start)
+        drawing.box(MET2, tap - 0.15, min(start, turn), tap + 0.15, max(start, turn))
+        via2_pad(drawing, tap, turn)
+        spare = widest - abs(x - tap)
+        x1, x2 = (x - spare, tap) if x < tap else (tap, x + spare)
+        drawing.box(MET3, x1 - 0.165, turn - 0.15, x2 + 0.165, turn + 0.15)
+        via2_pad(drawing, x, turn)
+        drawing.box(MET2, x - 0.15, min(turn, head), x + 0.15, max(turn, head))
     for side in (1, -1):
         for x in [-DUMMY_X] + LO_X + [DUMMY_X]:
             if side > 0:
@@ -289,7 +315,7 @@ def ring(drawing):
                         drawing.via1(head[0] + dx, head[1] + dy)
                 drawing.box(MET2, head[0] - 0.5, head[1] - 0.7, head[0] + 0.5, head[1] + 0.7)
             if abs(x) == DUMMY_X:
-                drawing.box(MET2, x - 0.5, min(far[1], side * PTAP_Y), x + 0.5, max(far[1], side * PTAP_Y))
+                drawing.box(MET2, x - 0.5, min(far[1], side * (PTAP_Y - 0.3)), x + 0.5, max(far[1], side * (PTAP_Y - 0.3)))
             else:
                 drawing.box(MET2, x - 0.3, min(far[1], side * LO_Y), x + 0.3, max(far[1], side * LO_Y))
 
@@ -306,12 +332,13 @@ def ring(drawing):
         drawing.box(MET2, tap_right - 0.2, y - 0.3, well_right + 0.2, y + 0.3)
         drawing.via1(tap_right, y)
         drawing.via1(well_right, y)
-        vss = (RING_REGION[0], side * PTAP_Y - 0.5, ring_right + 0.3, side * PTAP_Y + 0.5)
+        vss = (RING_REGION[0], side * PTAP_Y - 0.5, ring_left + 2.0, side * PTAP_Y + 0.5)
         drawing.box(MET2, *vss)
         rails["vss"].append(vss)
-        for index in range(int((ring_right - ring_left) / 2.0) + 1):
-            drawing.via1(ring_left + 2.0 * index, side * PTAP_Y)
-        drawing.via1(ring_right, side * PTAP_Y)
+        for index in range(4):
+            drawing.via1(ring_left + 0.5 * index, side * PTAP_Y)
+        for x in (-DUMMY_X, DUMMY_X):
+            drawing.via1(x, side * PTAP_Y)
     return rails
 
 
