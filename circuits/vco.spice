@@ -108,31 +108,4 @@ xrp5    vdd   lo5   vss   sky130_fd_pr__res_high_po w=0.35 l=108
 xrp6    vdd   lo6   vss   sky130_fd_pr__res_high_po w=0.35 l=108
 xrp7    vdd   lo7   vss   sky130_fd_pr__res_high_po w=0.35 l=108
 
-* ----------------------------------------------------------------------------
-* Wire load estimates
-* ----------------------------------------------------------------------------
-
-* Metal 1 taken at 0.1 fF/um to substrate (the PDK gives 25.8 aF/um2 and
-* 40.6 aF/um of fringe). Coupling to neighbours is not counted. Each ring node
-* runs between two stages of the folded row and drops to its rounding
-* resistor.
-* The drawing may add up to 10 fF on each ring node in all, the room that
-* make vco_allowance holds every rxfe_vco row with, before these estimates
-* leave the schematic for the extraction.
-cwr0    r0    vss   4f       $ 40 um metal 1
-cwr1    r1    vss   4f       $ 40 um metal 1
-cwr2    r2    vss   4f       $ 40 um metal 1
-cwr3    r3    vss   4f       $ 40 um metal 1
-cwr4    r4    vss   4f       $ 40 um metal 1
-cwr5    r5    vss   4f       $ 40 um metal 1
-cwr6    r6    vss   4f       $ 40 um metal 1
-cwr7    r7    vss   4f       $ 40 um metal 1
-cwring  vring vss   20f      $ 100 um strap of metal 2, 3 um wide
-cwpb    pb    vss   3f       $ 30 um metal 1
-cwpt    pt    vss   3f       $ 30 um metal 1
-cwnd    nd    vss   3f       $ 30 um metal 1
-cwsnv   snv   vss   1f       $ 10 um metal 1
-cwspv   spv   vss   1f       $ 10 um metal 1
-cwvc    vctrl vss   2f       $ 20 um metal 1
-
 .ends vco

@@ -190,6 +190,32 @@ class Row:
 
 
 # ----------------------------------------------------------------------------
+# Guard rings
+# ----------------------------------------------------------------------------
+
+def tap_ring(drawing, x1, y1, x2, y2):
+    """p tap ring on li and metal 1, RING wide, centred on the rectangle."""
+    half = RING / 2
+    sides = [(x1 - half, y1 - half, x2 + half, y1 + half), (x1 - half, y2 - half, x2 + half, y2 + half),
+             (x1 - half, y1 - half, x1 + half, y2 + half), (x2 - half, y1 - half, x2 + half, y2 + half)]
+    for box in sides:
+        drawing.box(TAP, *box)
+        drawing.box(LI, *box)
+        drawing.box(MET1, *box)
+        drawing.box(PSDM, box[0] - 0.125, box[1] - 0.125, box[2] + 0.125, box[3] + 0.125)
+
+    # contacts along each side, clear of the corners
+    points = []
+    for index in range(int((x2 - x1 - 1.0) / 0.5)):
+        points += [(x1 + 0.75 + 0.5 * index, y) for y in (y1, y2)]
+    for index in range(int((y2 - y1 - 1.0) / 0.5)):
+        points += [(x, y1 + 0.75 + 0.5 * index) for x in (x1, x2)]
+    for x, y in points:
+        drawing.square(LICON, x, y, 0.17)
+        drawing.square(MCON, x, y, 0.17)
+
+
+# ----------------------------------------------------------------------------
 # Passives, from the layers that Magic's sky130A tech extracts as each device
 # ----------------------------------------------------------------------------
 

@@ -4,8 +4,8 @@
 
 import sys
 
-from kit import (BAR, ENDCAP, LI, LICON, MCON, MET1, MET2, MET3, NEAR, PAD, PITCH, PSDM, RING, TAP,
-                 TRACK, Drawing, Row, island_width)
+from kit import (BAR, ENDCAP, LI, LICON, MET1, MET2, MET3, NEAR, PAD, PITCH, PSDM, RING, TAP,
+                 TRACK, Drawing, Row, island_width, tap_ring)
 
 # ----------------------------------------------------------------------------
 # Dimensions, um
@@ -135,26 +135,8 @@ def switch_row(drawing, y_ref, switches, outputs, drop_offset, flip):
 # ----------------------------------------------------------------------------
 
 def guard_ring(drawing, y1, y2):
-    x1, x2 = -RING_X, RING_X
-    half = RING / 2
-    sides = [(x1 - half, y1 - half, x2 + half, y1 + half), (x1 - half, y2 - half, x2 + half, y2 + half),
-             (x1 - half, y1 - half, x1 + half, y2 + half), (x2 - half, y1 - half, x2 + half, y2 + half)]
-    for box in sides:
-        drawing.box(TAP, *box)
-        drawing.box(LI, *box)
-        drawing.box(MET1, *box)
-        drawing.box(PSDM, box[0] - 0.125, box[1] - 0.125, box[2] + 0.125, box[3] + 0.125)
-
-    # contacts along each side, clear of the corners
-    points = []
-    for index in range(int((x2 - x1 - 1.0) / 0.5)):
-        points += [(x1 + 0.75 + 0.5 * index, y) for y in (y1, y2)]
-    for index in range(int((y2 - y1 - 1.0) / 0.5)):
-        points += [(x, y1 + 0.75 + 0.5 * index) for x in (x1, x2)]
-    for x, y in points:
-        drawing.square(LICON, x, y, 0.17)
-        drawing.square(MCON, x, y, 0.17)
-    drawing.label(MET1, "vss", x1, (y1 + y2) / 2)
+    tap_ring(drawing, -RING_X, y1, RING_X, y2)
+    drawing.label(MET1, "vss", -RING_X, (y1 + y2) / 2)
 
 
 def tap_strip(drawing, y):

@@ -5,8 +5,8 @@
 import math
 import sys
 
-from kit import (BAR, DIFF, ENDCAP, LI, LICON, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, PAD, POLY, PSDM,
-                 RING, SD, STRIP, TAP, VIA1, VIA2, VIA3, Drawing, Row, island_width, mim, resistor)
+from kit import (BAR, COLUMN, DIFF, ENDCAP, LI, LICON, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, PAD, POLY,
+                 PSDM, RING, SD, STRIP, TAP, VIA1, VIA2, VIA3, Drawing, Row, island_width, mim, resistor, tap_ring)
 
 # ----------------------------------------------------------------------------
 # Floor plan, um. The ring sits on the row axis y = 0 nearest the mixer
@@ -369,8 +369,6 @@ def guard_ring(drawing, x1, x2, y, implant):
 # Control path
 # ----------------------------------------------------------------------------
 
-from kit import (COLUMN, LI, LICON, MCON, MET1, MET2, NSDM, NWELL, PSDM, SD, TAP, Row, island_width,
-                 resistor)
 
 ISLAND_GAP     = 0.60                    # main island to its dummies
 RING_LEFT      = 37.20                   # dummy and tap ties of the mirror rows
@@ -777,16 +775,100 @@ def lo_chain(drawing):
     return joins
 
 
+# Cell rails: a p tap ring carrying vss on metal 1 and 2 round the cell, and
+# a metal 4 ring inside it carrying vdd. Each part's straps are carried out
+# to them on metal 2, vdd through a via stack at its end.
+VSS_FRAME = (-46.0, -120.0, 165.0, 120.0)
+VDD_FRAME = (-43.0, -117.5, 162.0, 117.5)
+VDD_WIDTH = 2.0
+PART_EDGES = (-25.0, 160.0)       # the left and right edges that parts' straps reach
+STACK_Y = 115.6                   # vdd stacks of vertical straps, below the LO vss rail
+DOGLEG_Y = -76.5                  # between the control path and LO_BOTTOM
+
+
+def vdd_stack(drawing, x, y):
+    drawing.box(MET2, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    drawing.via2(x, y)
+    drawing.box(MET3, x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    drawing.via3(x, y)
+    drawing.box(MET4, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+
+
+def frames(drawing):
+    x1, y1, x2, y2 = VSS_FRAME
+    tap_ring(drawing, x1, y1, x2, y2)
+    half = RING / 2
+    for box in [(x1 - half, y1 - half, x2 + half, y1 + half), (x1 - half, y2 - half, x2 + half, y2 + half),
+                (x1 - half, y1 - half, x1 + half, y2 + half), (x2 - half, y1 - half, x2 + half, y2 + half)]:
+        drawing.box(MET2, *box)
+    for index in range(int((x2 - x1 - 2.0) / 2.0)):
+        for y in (y1, y2):
+            drawing.via1(x1 + 1.0 + 2.0 * index, y)
+    for index in range(int((y2 - y1 - 2.0) / 2.0)):
+        for x in (x1, x2):
+            drawing.via1(x, y1 + 1.0 + 2.0 * index)
+    drawing.label(MET2, "vss", x1, 0.0)
+
+    x1, y1, x2, y2 = VDD_FRAME
+    half = VDD_WIDTH / 2
+    for box in [(x1 - half, y1 - half, x2 + half, y1 + half), (x1 - half, y2 - half, x2 + half, y2 + half),
+                (x1 - half, y1 - half, x1 + half, y2 + half), (x2 - half, y1 - half, x2 + half, y2 + half)]:
+        drawing.box(MET4, *box)
+    drawing.label(MET4, "vdd", x1, 0.0)
+
+
+def carry(drawing, net, box):
+    """A part's strap out to its rail."""
+    x1, y1, x2, y2 = box
+    middle = (y1 + y2) / 2
+    if x1 <= PART_EDGES[0] or x2 >= PART_EDGES[1]:
+        ends = [side for side, reached in ((0, x1 <= PART_EDGES[0]), (1, x2 >= PART_EDGES[1])) if reached]
+        for side in ends:
+            if net == "vss":
+                target = VSS_FRAME[0 if side == 0 else 2]
+            else:
+                target = VDD_FRAME[0 if side == 0 else 2]
+                vdd_stack(drawing, target, middle)
+            drawing.box(MET2, min(target, x1), y1, max(target, x2), y2)
+        return
+    centre = (x1 + x2) / 2
+    for sign, end in ((1, y2), (-1, y1)):
+        if abs(end) < 75.0 - 1e-6 or sign * end < 0:
+            continue
+        if net == "vss":
+            drawing.box(MET2, x1, end, x2, sign * VSS_FRAME[3])
+        else:
+            drawing.box(MET2, x1, end, x2, sign * STACK_Y)
+            vdd_stack(drawing, centre, sign * STACK_Y)
+            drawing.box(MET4, centre - 0.4, sign * STACK_Y, centre + 0.4, sign * VDD_FRAME[3])
+
+
 # ----------------------------------------------------------------------------
 # Cell
 # ----------------------------------------------------------------------------
 
 def draw():
     drawing = Drawing("vco")
-    joins = [ring(drawing), control(drawing), lo_chain(drawing)]
-    x1, x2, half = RAIL_JOIN
-    drawing.box(MET3, x1, -half, x2, half)
-    assert all(set(join) == {"vdd", "vss"} for join in joins)
+    rings, path, chain = ring(drawing), control(drawing), lo_chain(drawing)
+    frames(drawing)
+
+    for net in ("vdd", "vss"):
+        for box in rings[net] + chain[net]:
+            carry(drawing, net, box)
+
+    # the control path's straps: the xrp head strap is joined through the
+    # xpv rail, and the reference row's vss turns right below the control
+    # path because an LO pull-up lies under its way down
+    for box in path["vdd"]:
+        if box[0] > 150.0 and box[2] < PART_EDGES[1]:
+            continue
+        carry(drawing, "vdd", box)
+    for box in path["vss"]:
+        if 90.0 < box[0] < 110.0:
+            drawing.box(MET2, box[0], DOGLEG_Y - 0.6, box[2], box[1])
+            drawing.box(MET2, box[0], DOGLEG_Y - 0.6, VSS_FRAME[2], DOGLEG_Y + 0.6)
+            continue
+        carry(drawing, "vss", box)
     return drawing
 
 
