@@ -67,7 +67,7 @@ CROSSING       = {1: 1.5, -1: 2.2}         # down from the p half, up from the n
 FEED_TAP       = {0: DRAIN_IN, 1: DRAIN_IN, 2: DRAIN_IN, 3: DRAIN_LATCH}
 
 RESISTOR_W     = 1.41
-RESISTOR_L     = 42.75
+RESISTOR_L     = 50.0
 DUMMY_X        = 7.5
 
 
@@ -598,6 +598,7 @@ def control(drawing):
 # every LO line the same length (139.7 um) from its capacitor to its port.
 CAP_X      = [-15.5 + 6.2 * index for index in range(6)]   # dummy, cf0 to cf3, dummy
 CAP_Y      = 83.3
+CAP_SIDE   = 4.0
 PLATE      = (80.6, 86.0)      # merged bottom plates, y
 ARRIVAL_Y  = 79.0              # metal 2 to metal 4 step below each capacitor
 TRACK_Y    = [99.8 - 3.5 * index for index in range(4)]
@@ -661,7 +662,7 @@ def lo_half(view, sign):
 
     # capacitors on one vss plate
     for x in CAP_X:
-        mim(view, x, CAP_Y, 5.0, 5.0)
+        mim(view, x, CAP_Y, CAP_SIDE, CAP_SIDE)
     view.box(MET3, CAP_X[0] - 2.7, PLATE[0], CAP_X[-1] + 2.7, PLATE[1])
     view.box(MET2, -25.0, PLATE[0], CAP_X[-1] + 2.7, PLATE[1])
     vss.append((-25.0, PLATE[0], CAP_X[-1] + 2.7, PLATE[1]))
