@@ -247,3 +247,46 @@ def test_ring_without_its_stages_fails():
         ring_variant((CASES / "ring_vco_garbled.spice").read_text())
     with pytest.raises(MeasureError):
         ring_variant((CASES / "ring_vco.spice").read_text(), name="nothing")
+
+
+def flat_vco(stages=4):
+    """A flat extraction's vco: eight transistors a stage, drains and sources
+    either way round, a rail mirror finger and a wiring capacitor."""
+    lines = [".subckt vco vctrl lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 ib vdd vss",
+             "X0 vring pb vdd vdd sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=0.5"]
+    number = 1
+    for stage in range(stages):
+        inp, inn, outp, outn = f"r{(stage + 7) % 8}", f"r{(stage + 3) % 8}", f"r{stage}", f"r{stage + 4}"
+        for drain, gate in ((outn, inp), (outp, inn), (outp, outn), (outn, outp)):
+            lines.append(f"X{number} {drain} {gate} vring vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5")
+            lines.append(f"X{number + 1} vss {gate} {drain} vss sky130_fd_pr__nfet_01v8 w=3 l=0.6")
+            number += 2
+    lines += ["X99 lo0 r0 vss sky130_fd_pr__res_high_po_1p41 l=50", "C0 r0 vring 2.3f", ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+def test_flat_ring_takes_its_rail_through_a_new_node():
+    lines = subcircuit_lines(ring_variant(flat_vco(), extra=["vrailmeter vring vring_ring 0"]), "vco")
+    ring = [line.split() for line in lines if "fet_01v8" in line and "pb" not in line]
+    assert len(ring) == 32
+    assert all("vring" not in words[1:4] for words in ring)
+    assert sum("vring_ring" in words[1:4] for words in ring) == 16
+    assert "x0 vring pb vdd vdd sky130_fd_pr__pfet_01v8 ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=0.5" in lines
+    assert "c0 r0 vring 2.3f" in lines
+    assert "x99 lo0 r0 vss sky130_fd_pr__res_high_po_1p41 l=50" in lines
+
+
+def test_flat_ring_dropped():
+    lines = subcircuit_lines(ring_variant(flat_vco(), drop_ring=True), "vco")
+    assert [line.split()[0] for line in lines] == ["x0", "x99", "c0"]
+
+
+def test_flat_ring_short_of_four_stages_fails():
+    with pytest.raises(MeasureError, match="fewer"):
+        ring_variant(flat_vco(stages=3))
+
+
+def test_flat_ring_beside_stage_instances_fails():
+    text = flat_vco().replace("C0 r0", "xs1 r7 r3 r0 r4 vring vdd vss vco_stage\nC0 r0")
+    with pytest.raises(MeasureError, match="both"):
+        ring_variant(text)
