@@ -9,7 +9,7 @@ CORNER ?= tt
 PYTHON_EXE ?= python3
 
 .PHONY: all setup test receiver lna vco tuning testpath model model_fit logic flow signoff mixer_check layout layout_png crossings direct_gain iip3_trials phase_noise datasheet \
-        vco_allowance vco_mismatch receiver_crossings parasitics
+        vco_mismatch receiver_crossings parasitics
 
 all: receiver
 
@@ -73,10 +73,11 @@ layout:
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/mixer_core.py build/layout/mixer_core.gds
 	$(PYTHON_EXE) layout/vco.py build/layout/vco.gds
+	signoff extract -D fingers= $(VCO_CONFIG) vco
+	python3 layout/fingers.py vco build/extracted/vco.spice build/layout/vco_fingers.spice
 
 # wiring capacitance of both drawn blocks, from Magic's extraction
 parasitics: layout
-	signoff extract $(VCO_CONFIG) vco
 	signoff extract $(CORE_CONFIG) mixer_core
 	python3 doc/parasitics.py $(if $(LABEL),--label "$(LABEL)") build/extracted/vco.spice build/extracted/mixer_core.spice
 
@@ -91,10 +92,6 @@ crossings:
 # receiver at both band edges at two crossings, on a scratch copy, outside CI
 receiver_crossings:
 	python3 benches/receiver_crossings.py
-
-# rxfe_vco rows with 10 fF on each ring node, on a scratch copy, outside CI
-vco_allowance:
-	python3 benches/vco_allowance.py
 
 # thirty mismatch samples of the tuning bench at two crossings, outside CI
 vco_mismatch: layout

@@ -181,10 +181,9 @@ outside CI), and `make receiver_crossings` runs the receiver at 402 and
 434 MHz at ff_highrc_hot_1v89 and ss_lowrc_cold on a scratch copy whose
 limits gain those corners (about 7 minutes on two threads). Three VCO runs
 also stay outside CI.
-`make vco_allowance` runs every rxfe_vco row at each of its corners on a
-scratch copy with 10 fF on each ring node, with the samples of the rows
-that have them, and prints every verdict (about 11 minutes on two
-threads). `make vco_mismatch` runs thirty
+`make parasitics` writes the wiring capacitance of every ring node and LO
+line of both drawn blocks from their extractions (doc/parasitics.rst).
+`make vco_mismatch` runs thirty
 samples of the tuning bench at ss_lowrc_cold and ff_highrc_hot_1v89 and
 prints the spread of the range and LO edge (about 17 minutes on two
 threads). `make phase_noise` estimates the VCO's phase noise at 100 kHz,
