@@ -1196,6 +1196,23 @@ The core bench first fitted its phasors over exactly one period of the
 fit refused the run. The transient now runs to 255 ns and the fit takes
 everything from 50 ns on.
 
+6.6 End lines of the LO bus
+---------------------------
+
+The bus ran vss, lo0 to lo7, vss, so lo0 and lo7 had one LO neighbour and
+a shield. The extraction gave them 4.97 and 5.06 fF to the other phases
+against 8.22 to 8.31 fF for lo1 to lo6, with the same total near 12.8 fF.
+Whole lines of lo7 beside lo0 and of lo0 beside lo7 doubled the lo0 to lo7
+coupling to 6.66 fF, because each line adds the same pair. The bus now has
+half a line of lo7 beside lo0 (left half) and half a line of lo0 beside lo7
+(right half), each joined to its phase at the bus end, with a shield over
+the other half. Every phase then couples 9.1 to 9.4 fF to the others and
+3.6 to 3.9 fF to each neighbour, and lo0 and lo7 carry 3.9 fF more in all.
+The core bench at tt and 434 MHz (``signoff sim signoff/rxfe_core.toml
+core --corner tt --samples 0 --at channel_mhz=434``) read an I/Q phase of
+90.014 degrees and an I/Q gain difference of 0.024 dB, against 90.149
+degrees and 0.17 dB before.
+
 7 Test-Mode Controller
 ======================
 
@@ -1531,3 +1548,70 @@ from -24.7 dBm to -24.4 dBm at ff_hot, and iip3_dbm from -36.82 dBm to
 by the baseband amplifier, so the row stays unmet as section 8.5 records.
 The baseband cubic term from the amplifiers alone reads 21.988 at tt, the
 same as the fixture's sweep to five digits.
+
+9 Drawn VCO
+===========
+
+These figures come from ``signoff run signoff/rxfe_vco.toml --only
+drc,lvs,pex`` and ``signoff extract`` while the VCO was drawn, from the
+tuning bench on the extracted VCO (``signoff sim signoff/rxfe_vco.toml
+tuning --corner NAME --samples 0``), from the receiver at tt and 418 MHz,
+and from scratch copies of the tuning deck whose extracted netlist was
+edited by hand as each note says.
+
+9.1 Implant of the narrow resistors
+-----------------------------------
+
+The first pull-up resistor, 0.35 um wide, had its high-poly implant 0.2 um
+past the poly, and KLayout's deck flagged rpm.1a (1.27 um at least). The
+implant is now 1.27 um wide at least for every width.
+
+9.2 Ring nodes above the allowance
+----------------------------------
+
+The first drawn ring gave about 21 fF of wiring on each ring node. With
+the drains kept on li, one crossing of the axis on metal 3 for each node
+and the stage-to-stage runs between the rows of the other half, the nodes
+read 13.31 to 13.60 fF, of which about 7 fF lies beside the devices (gate
+poly beside the drain li, the drain li beside the source strips, the gate
+contacts and the resistor head). With the schematic's rounding chain the
+top of the range fell to 213.28 MHz at ss_lowrc_cold, below 217 MHz, with
+the LO edge at 93.98 degrees. Scratch copies of that run gave:
+
+- every ring node capacitor scaled to 10 fF in all: 224.07 MHz,
+- the LO wiring of the drawing left out: 212.04 MHz,
+- 10 percent more bias mirror fingers (154): 222.30 MHz,
+- 50 um rounding resistors: 229.21 MHz, but an LO high level of 1.079 V at
+  ff_highrc_cold,
+- 50 um rounding resistors with 4 um capacitors: 226.90 MHz and 1.121 V.
+
+The LO wiring costs the ring nothing, and a longer rounding resistor
+isolates the ring from the LO node, while a smaller capacitor gives back
+the LO level that the resistor and the drawing's LO wiring take. The
+resistors are now 51 um long and the capacitors 4 um square. At 52 um the
+top reached 230.88 MHz and the LO high level fell to 1.116 V, so 51 um
+splits the two margins.
+
+9.3 LO wiring of the drawing
+----------------------------
+
+The LO lines run about 140 um from the capacitors to the ports at the
+cell's left edge, so each carries 32 to 40 fF of wiring, 10.5 to 11.1 fF of
+it to each neighbouring phase. The half lines that close the ring of phases
+at the bus ends add about 8 fF to lo0, lo3, lo4 and lo7. The I/Q phase at
+tt read 89.99 degrees, but the LO leakage read -90.2 dBm against -107 dBm
+with the schematic VCO.
+
+9.4 Run time of the extraction
+------------------------------
+
+Magic extracts every finger as a device of its own, 389 in the VCO, and the
+receiver at tt took 7.0 minutes against 2.8 minutes with the fingers merged
+into multi-finger devices and the shorted dummies dropped
+(layout/fingers.py). The merged netlist keeps every wiring capacitor, and
+its tuning run at ss_lowrc_cold read 227.48 and 146.59 MHz at the two ends
+of the range against 226.76 and 145.71 MHz with separate fingers, because
+BSIM evaluates a multi-finger device as one. Both configurations simulate
+the merged netlist, and LVS and the capacitance check of the extraction
+still run on Magic's own.
+

@@ -316,9 +316,9 @@ run that covers it.
 
 A review of the drawn core, with the vco bench rerun at the slow, low-passive
 crossing, and of the plan for the VCO range and the CI time, gave the cases
-below. The drawn VCO's bus (F2), the model's cases and the gain step are
-taken up with the parts they concern. The table gives each case with its fix
-and the row, test or run that covers it.
+below. The model's cases and the gain step are taken up with the parts
+they concern. The table gives each case with its fix and the row, test or
+run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -338,6 +338,16 @@ and the row, test or run that covers it.
        redesigned for 5 percent beyond each end of the band.
      - rxfe_vco rows (vco_drawn_low, vco_drawn_high and their mismatch
        rows), vco_low and vco_high, ``make crossings`` at both supply ends
+   * - F2
+     - The core's LO bus ran vss, lo0 to lo7, vss, so lo0 and lo7 coupled
+       about 5.0 fF to the other phases against 8.2 to 8.3 fF for lo1 to
+       lo6.
+     - medium
+     - Half a line of lo7 beside lo0 and half a line of lo0 beside lo7,
+       each joined to its phase at a bus end (design notes 6.6). Every phase
+       couples 9.1 to 9.4 fF to the others.
+     - the per-phase coupling tables of ``make parasitics`` (Receive Front
+       End Verification, section 8), core_iq_phase
    * - F3
      - The README and datasheet results named a sign-off run older than
        the benches that landed.
@@ -415,5 +425,10 @@ table gives each case with its fix and the row, test or run that covers it.
        to 89.96 degrees at ss_lowrc_cold, and lo_edge had no mismatch run.
      - high
      - Every rxfe_vco row is held with 10 fF on each ring node, and
-       lo_edge is judged on ten samples at ss_lowrc_cold.
-     - ``make vco_allowance``, lo_edge_mismatch
+       lo_edge is judged on ten samples at ss_lowrc_cold. The drawn ring
+       nodes came to 13.3 to 13.6 fF, and longer rounding resistors with
+       smaller LO capacitors gave the top of the range back (design notes
+       9.2).
+     - ``make vco_allowance`` on cdd939a before the drawing, the ring node
+       table of ``make parasitics``, every rxfe_vco row on the extracted
+       VCO, lo_edge_mismatch

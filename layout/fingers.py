@@ -17,21 +17,15 @@ line, the wiring capacitors included, is kept as it is.
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure.netlist import logical_lines  # noqa: E402
+
 JUNCTIONS = ("ad", "as", "pd", "ps")
 
 
 class NetlistError(RuntimeError):
     pass
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw)
-    return lines
 
 
 def transistor(words):

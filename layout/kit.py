@@ -54,7 +54,23 @@ def snap(value):
     return dbu
 
 
-class Drawing:
+class Canvas:
+    """Squares and vias drawn through the box of a drawing or a view of one."""
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via1(self, x, y):
+        self.square(VIA1, x, y, 0.15)
+
+    def via2(self, x, y):
+        self.square(VIA2, x, y, 0.20)
+
+    def via3(self, x, y):
+        self.square(VIA3, x, y, 0.20)
+
+
+class Drawing(Canvas):
 
     def __init__(self, name):
         self.layout = db.Layout()
@@ -68,20 +84,8 @@ class Drawing:
         self.shapes(layer).insert(db.Box(snap(min(x1, x2)), snap(min(y1, y2)),
                                          snap(max(x1, x2)), snap(max(y1, y2))))
 
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
     def label(self, layer, text, x, y):
         self.shapes(TEXT[layer]).insert(db.Text(text, db.Trans(snap(x), snap(y))))
-
-    def via1(self, x, y):
-        self.square(VIA1, x, y, 0.15)
-
-    def via2(self, x, y):
-        self.square(VIA2, x, y, 0.20)
-
-    def via3(self, x, y):
-        self.square(VIA3, x, y, 0.20)
 
     def save(self, path):
         self.layout.write(path)
@@ -117,9 +121,10 @@ class Row:
     def track_y(self, index, far=True):
         return self.finger + 0.8 + PITCH * index if far else NEAR - PITCH * index
 
-    def island(self, x_left, fingers, length):
+    def island(self, x_left, fingers, length, contacted=None):
         """Diffusion with its gates and contacted strips; returns the strip
-        centres and the gate spans."""
+        centres and the gate spans. contacted names the strips that get
+        mcons up to metal 1 (every strip when None)."""
         width = island_width(fingers, length)
         self.box(DIFF, x_left, 0, x_left + width, self.finger)
         self.x_min = min(self.x_min, x_left)
@@ -132,10 +137,12 @@ class Row:
         strips = [x_left + SD / 2 + index * (SD + length) for index in range(fingers + 1)]
         licons = math.floor((self.finger - 0.58) / 0.34 + 1e-6) + 1
         mcons = math.floor((self.finger - 0.68) / 0.36 + 1e-6) + 1
-        for x in strips:
+        for number, x in enumerate(strips):
             for index in range(licons):
                 self.box(LICON, x - 0.085, 0.205 + 0.34 * index, x + 0.085, 0.375 + 0.34 * index)
             self.box(LI, x - 0.085, 0.125, x + 0.085, self.finger - 0.125)
+            if contacted is not None and number not in contacted:
+                continue
             for index in range(mcons):
                 self.box(MCON, x - 0.085, 0.255 + 0.36 * index, x + 0.085, 0.425 + 0.36 * index)
         return strips, gates
@@ -150,13 +157,13 @@ class Row:
     def gate_bar(self, x1, x2):
         self.box(POLY, x1, BAR[0], x2, BAR[1])
 
-    def gate_contact(self, x):
+    def gate_contact(self, x, column=COLUMN):
         """Poly contact up to a metal 1 pad at the gate bar."""
         self.box(LICON, x - 0.085, PAD - 0.085, x + 0.085, PAD + 0.085)
         self.box(NPC, x - 0.2, PAD - 0.2, x + 0.2, PAD + 0.2)
         self.box(LI, x - 0.165, PAD - 0.165, x + 0.165, PAD + 0.165)
         self.box(MCON, x - 0.085, PAD - 0.085, x + 0.085, PAD + 0.085)
-        self.box(MET1, x - COLUMN / 2, PAD - 0.225, x + COLUMN / 2, PAD + 0.225)
+        self.box(MET1, x - column / 2, PAD - 0.225, x + column / 2, PAD + 0.225)
 
     def gate_to(self, x, track):
         self.gate_contact(x)
@@ -219,7 +226,7 @@ def tap_ring(drawing, x1, y1, x2, y2):
 # Passives, from the layers that Magic's sky130A tech extracts as each device
 # ----------------------------------------------------------------------------
 
-class Turned:
+class Turned(Canvas):
     """A drawing seen with x and y exchanged, to lay a vertical piece across."""
 
     def __init__(self, drawing):
@@ -227,9 +234,6 @@ class Turned:
 
     def box(self, layer, x1, y1, x2, y2):
         self.drawing.box(layer, y1, x1, y2, x2)
-
-    def square(self, layer, x, y, size):
-        self.drawing.square(layer, y, x, size)
 
 
 def resistor(drawing, x, y, width, length, across=False):

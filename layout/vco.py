@@ -5,8 +5,8 @@
 import math
 import sys
 
-from kit import (BAR, COLUMN, DIFF, ENDCAP, LI, LICON, MCON, MET1, MET2, MET3, MET4, NPC, NSDM, NWELL, PAD, POLY,
-                 PSDM, RING, SD, STRIP, TAP, VIA1, VIA2, VIA3, Drawing, Row, island_width, mim, resistor, tap_ring)
+from kit import (COLUMN, LI, LICON, MCON, MET1, MET2, MET3, MET4, NSDM, NWELL, PAD, PSDM, RING, SD, STRIP, TAP,
+                 Canvas, Drawing, Row, island_width, mim, resistor, tap_ring)
 
 # ----------------------------------------------------------------------------
 # Floor plan, um. The ring sits on the row axis y = 0 nearest the mixer
@@ -67,7 +67,7 @@ CROSSING       = {1: 1.5, -1: 2.2}         # down from the p half, up from the n
 FEED_TAP       = {0: DRAIN_IN, 1: DRAIN_IN, 2: DRAIN_IN, 3: DRAIN_LATCH}
 
 RESISTOR_W     = 1.41
-RESISTOR_L     = 50.0
+RESISTOR_L     = 51.0
 DUMMY_X        = 7.5
 
 
@@ -98,42 +98,6 @@ def via2_pad(drawing, x, y):
     drawing.via2(x, y)
 
 
-def island(row, x_left, fingers, length, sources):
-    """Row.island with mcons on the source strips only. The drains keep li
-    alone and are contacted where they are tapped, which keeps metal 1 off
-    the drain fingers and their coupling to the sources low."""
-    width = island_width(fingers, length)
-    row.box(DIFF, x_left, 0, x_left + width, row.finger)
-    row.x_min = min(row.x_min, x_left)
-    row.x_max = max(row.x_max, x_left + width)
-    gates = []
-    for index in range(fingers):
-        x = x_left + SD + index * (SD + length)
-        row.box(POLY, x, BAR[0], x + length, row.finger + ENDCAP)
-        gates.append((x, x + length))
-    strips = [x_left + SD / 2 + index * (SD + length) for index in range(fingers + 1)]
-    licons = math.floor((row.finger - 0.58) / 0.34 + 1e-6) + 1
-    mcons = math.floor((row.finger - 0.68) / 0.36 + 1e-6) + 1
-    for number, x in enumerate(strips):
-        for index in range(licons):
-            row.box(LICON, x - 0.085, 0.205 + 0.34 * index, x + 0.085, 0.375 + 0.34 * index)
-        row.box(LI, x - 0.085, 0.125, x + 0.085, row.finger - 0.125)
-        if number in sources:
-            for index in range(mcons):
-                row.box(MCON, x - 0.085, 0.255 + 0.36 * index, x + 0.085, 0.425 + 0.36 * index)
-    return strips, gates
-
-
-def gate_contact(row, x):
-    """Row.gate_contact with a column narrow enough to sit on a gate finger
-    beside the drain column."""
-    row.box(LICON, x - 0.085, PAD - 0.085, x + 0.085, PAD + 0.085)
-    row.box(NPC, x - 0.2, PAD - 0.2, x + 0.2, PAD + 0.2)
-    row.box(LI, x - 0.165, PAD - 0.165, x + 0.165, PAD + 0.165)
-    row.box(MCON, x - 0.085, PAD - 0.085, x + 0.085, PAD + 0.085)
-    row.box(MET1, x - COLUMN_WIDTH / 2, PAD - 0.225, x + COLUMN_WIDTH / 2, PAD + 0.225)
-
-
 def half_stage(drawing, left, side):
     """One half of a stage, the p half above (side 1) and the n half below:
     inverter and latch PMOS by the axis, their NMOS outside, each drain and
@@ -142,18 +106,21 @@ def half_stage(drawing, left, side):
     nmos = {finger: Row(drawing, side * N_EDGE, side < 0, finger, "n") for finger in (3.0, 2.0)}
     to_ring = PTAP_Y - N_EDGE
 
+    # Drains keep li alone and are contacted where they are tapped, which
+    # keeps metal 1 off the drain fingers and their coupling to the sources low.
+
     # inverter, xpin S D S over xnin S D
-    strips, gates = island(pmos[6.0], left, 2, 0.5, (0, 2))
+    strips, gates = pmos[6.0].island(left, 2, 0.5, (0, 2))
     pmos[6.0].gate_bar(gates[0][0], gates[-1][1])
     for x in (strips[0], strips[2]):
         pmos[6.0].strip_to(x, P_EDGE - SOURCE_VIA)
-    strips, gates = island(nmos[3.0], left - 0.1, 1, 0.6, (0,))
+    strips, gates = nmos[3.0].island(left - 0.1, 1, 0.6, (0,))
     nmos[3.0].gate_bar(gates[0][0], gates[0][1])
     nmos[3.0].box(MET1, strips[0] - STRIP / 2, 0.195, strips[0] + STRIP / 2, to_ring)
 
     # latch, xplp S D over xnlp S D
     for row in (pmos[4.0], nmos[2.0]):
-        strips, gates = island(row, left + LATCH_LEFT, 1, 0.5, (0,))
+        strips, gates = row.island(left + LATCH_LEFT, 1, 0.5, (0,))
         row.gate_bar(gates[0][0], gates[0][1])
         if row.kind == "p":
             row.strip_to(strips[0], P_EDGE - SOURCE_VIA)
@@ -171,8 +138,9 @@ def half_stage(drawing, left, side):
     drawing.box(MET2, left + DRAIN_IN - 0.16, side * STUB_Y - 0.16, left + DRAIN_LATCH + 0.16, side * STUB_Y + 0.16)
     for column, p_finger, n_finger in ((GATE_IN, 6.0, 3.0), (GATE_LATCH, 4.0, 2.0)):
         x = left + column
-        gate_contact(pmos[p_finger], x)
-        gate_contact(nmos[n_finger], x)
+        # narrow columns sit on a gate finger beside the drain column
+        pmos[p_finger].gate_contact(x, COLUMN_WIDTH)
+        nmos[n_finger].gate_contact(x, COLUMN_WIDTH)
         drawing.box(MET1, x - COLUMN_WIDTH / 2, side * (P_EDGE - PAD), x + COLUMN_WIDTH / 2, side * (N_EDGE + PAD))
     return pmos, nmos
 
@@ -599,6 +567,8 @@ def control(drawing):
 CAP_X      = [-15.5 + 6.2 * index for index in range(6)]   # dummy, cf0 to cf3, dummy
 CAP_Y      = 83.3
 CAP_SIDE   = 4.0
+END_SIDE   = 3.5               # the end phases of each half carry 8 fF more bus wiring
+CAP_SIDES  = [CAP_SIDE, END_SIDE, CAP_SIDE, CAP_SIDE, END_SIDE, CAP_SIDE]   # in CAP_X order
 PLATE      = (80.6, 86.0)      # merged bottom plates, y
 ARRIVAL_Y  = 79.0              # metal 2 to metal 4 step below each capacitor
 TRACK_Y    = [99.8 - 3.5 * index for index in range(4)]
@@ -615,7 +585,7 @@ RIGHT_X    = 160.0
 TAP_Y      = 117.4
 
 
-class Mirrored:
+class Mirrored(Canvas):
     """The drawing seen upside down when sign is -1."""
 
     def __init__(self, drawing, sign):
@@ -625,20 +595,8 @@ class Mirrored:
     def box(self, layer, x1, y1, x2, y2):
         self.drawing.box(layer, x1, self.sign * y1, x2, self.sign * y2)
 
-    def square(self, layer, x, y, size):
-        self.drawing.square(layer, x, self.sign * y, size)
-
     def label(self, layer, text, x, y):
         self.drawing.label(layer, text, x, self.sign * y)
-
-    def via1(self, x, y):
-        self.square(VIA1, x, y, 0.15)
-
-    def via2(self, x, y):
-        self.square(VIA2, x, y, 0.20)
-
-    def via3(self, x, y):
-        self.square(VIA3, x, y, 0.20)
 
 
 def lo_riser(view, x, y, lowest):
@@ -661,8 +619,8 @@ def lo_half(view, sign):
     vss, vdd = [], []
 
     # capacitors on one vss plate
-    for x in CAP_X:
-        mim(view, x, CAP_Y, CAP_SIDE, CAP_SIDE)
+    for x, side in zip(CAP_X, CAP_SIDES):
+        mim(view, x, CAP_Y, side, side)
     view.box(MET3, CAP_X[0] - 2.7, PLATE[0], CAP_X[-1] + 2.7, PLATE[1])
     view.box(MET2, -25.0, PLATE[0], CAP_X[-1] + 2.7, PLATE[1])
     vss.append((-25.0, PLATE[0], CAP_X[-1] + 2.7, PLATE[1]))

@@ -103,7 +103,7 @@ RAIL_INSIDE = "vring_ring"
 FLAT_RING_DEVICES = 32      # eight transistors in each of four stages, fingers apart
 
 
-def _logical_lines(text):
+def logical_lines(text):
     """Lines of a netlist with continuations joined, case kept."""
     lines = []
     for raw in text.splitlines():
@@ -127,7 +127,7 @@ def ring_variant(text, drop_ring=False, extra=(), name="vco"):
     A flat extraction has no stage instances, so there the ring is every
     transistor with a terminal on a ring node.
     """
-    lines = _logical_lines(text)
+    lines = logical_lines(text)
     out, inside, found, stages, flat = [], False, False, [], []
     for line in lines:
         words = line.split()
