@@ -102,8 +102,9 @@ ff_hot    ff       1.71 V  70 C         low
 
 The receiver rows run at 402 and 434 MHz at every corner, and at 418 MHz
 with ten fixed-seed mismatch samples at tt. Wherever a bench holds
-mixer_core, the core is simulated from the capacitance extraction of its
-layout and every other block from its schematic. The rows of the
+mixer_core or vco, those two are simulated from the capacitance extractions
+of their layouts (the VCO's with its fingers merged) and every other block
+from its schematic. The rows of the
 real-number model come from the model, and the controller rows from its
 RTL and the stock flow.
 
@@ -111,8 +112,7 @@ The VCO alone is signed off in a configuration of its own at tt and at the
 four crossings below, where its range and LO shape are thinnest, with ten
 fixed-seed mismatch samples at ff_highrc_hot_1v89 (bottom of the range)
 and at ss_lowrc_hot (top). It drives the extracted core's switch gates and
-12 fF of LO run a phase. The VCO is not drawn yet, so these rows come from
-its schematic with estimated wire loads on its own nodes.
+12 fF of LO run a phase. These rows come from the VCO's extraction.
 
 ==================  =======  ======  ===========  ========
 Corner              Process  vdd     Temperature  Passives
@@ -255,9 +255,15 @@ of a sign-off run, and each title names the bench, the netlist and the run.
 
 .. figure:: mixer_core_layout.png
 
-   The drawn mixer core (44.9 by 89.7 um), rendered by ``make layout_png``
+   The drawn mixer core (44.9 by 91.3 um), rendered by ``make layout_png``
    from the GDS that its layout script writes. This is the layout whose
    extraction every bench above simulates.
+
+.. figure:: vco_layout.png
+
+   The drawn VCO (211.9 by 240.9 um), rendered by ``make layout_png`` from
+   the GDS that its layout script writes. Every bench above simulates its
+   extraction with the fingers merged.
 
 5 Real-Number Model
 ===================
@@ -499,9 +505,9 @@ items below were not verified by the sign-off, or were verified only in part.
   and at ff_highrc_hot_1v89 and ss_lowrc_hot for the VCO alone. The
   baseband offsets with mismatch are recorded in section 4 of Receive
   Front End Verification and are held by no row.
-- Only mixer_core is drawn. The other blocks carry estimated wire loads
-  on their own nodes, and the runs between blocks are estimated in the top
-  level.
+- Only mixer_core and vco are drawn. The other blocks carry estimated
+  wire loads on their own nodes, and the runs between blocks are estimated
+  in the top level.
 - The testpath bench resets the detector for 20 ns and reads it about
   90 ns later. The controller's own timing (pk_rst for 320 ns, atest read
   5.12 us later, then the same for pk_ref) was simulated once outside CI,

@@ -13,6 +13,8 @@ and come from the schematic unless a note names the extracted core, and
 from section 5.3 on the mixer core is its capacitance extraction unless a
 note says schematic. Sections 2.17 to 2.19 were written after the core was
 drawn: their runs hold the schematic VCO and the extracted mixer core.
+Section 6.6 and section 9 were written while the VCO was drawn, and their
+runs hold both extracted blocks unless a note says otherwise.
 
 1 LNA
 =====
@@ -1600,7 +1602,11 @@ cell's left edge, so each carries 32 to 40 fF of wiring, 10.5 to 11.1 fF of
 it to each neighbouring phase. The half lines that close the ring of phases
 at the bus ends add about 8 fF to lo0, lo3, lo4 and lo7. The I/Q phase at
 tt read 89.99 degrees, but the LO leakage read -90.2 dBm against -107 dBm
-with the schematic VCO.
+with the schematic VCO. A scratch copy with the vss wiring of those four
+lines lowered to that of the others gave -99.7 dBm, so the unequal LO load
+set the leakage. The capacitors of lo0, lo3, lo4 and lo7 are now 3.5 um
+square, about 8 fF less than the others, and the receiver at tt reads
+-100.4 dBm and 90.12 degrees.
 
 9.4 Run time of the extraction
 ------------------------------
@@ -1612,6 +1618,6 @@ into multi-finger devices and the shorted dummies dropped
 its tuning run at ss_lowrc_cold read 227.48 and 146.59 MHz at the two ends
 of the range against 226.76 and 145.71 MHz with separate fingers, because
 BSIM evaluates a multi-finger device as one. Both configurations simulate
-the merged netlist, and LVS and the capacitance check of the extraction
-still run on Magic's own.
+the merged netlist (the cell's extracted key), and signoff's pex check
+holds it to the schematic and to Magic's capacitance.
 

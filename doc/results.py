@@ -101,14 +101,16 @@ NO_NETLIST = ("logic", "flow")
 
 CELLS_TITLE = re.compile(r"^\* The cells of bench (?P<bench>\S+)$")
 CELL_TITLE = re.compile(r"^\* (?P<cell>[A-Za-z_]\w*)(?:, (?P<source>.+))?$")
-EXTRACTED = "extracted by Magic"
+EXTRACTED = ("extracted by Magic", "extracted by the project")   # the project's is Magic's, fingers merged
 
 
 def read_cells(path):
     """Bench name and {cell: extracted} of one run's cells.spice.
 
     signoff writes a comment line before each cell's subcircuits, which
-    ends in ", extracted by Magic" where the cell came from its layout.
+    ends in ", extracted by Magic" where the cell came from its layout, or in
+    ", extracted by the project" where the configuration gave its own netlist
+    (the VCO's, Magic's extraction with its fingers merged).
     Helper subcircuits (vco_stage) sit under the cell that uses them.
     """
     try:
@@ -125,12 +127,15 @@ def read_cells(path):
         words = line.lower().split()
         if inside is None and CELL_TITLE.match(line):
             match = CELL_TITLE.match(line)
-            if match["source"] not in (None, EXTRACTED):
+            if match["source"] not in (None, *EXTRACTED):
                 raise ResultsError(f"{path} line {number}: unknown source {match['source']!r}")
+            # signoff repeats a netlist of the project's own under its bare name
+            if match["cell"] == cell and match["source"] is None and not defined[cell]:
+                continue
             cell = match["cell"]
             if cell in cells:
                 raise ResultsError(f"{path} line {number}: {cell} given twice")
-            cells[cell] = match["source"] == EXTRACTED
+            cells[cell] = match["source"] in EXTRACTED
             defined[cell] = False
         elif words[:1] == [".subckt"]:
             if inside is not None:
@@ -154,7 +159,7 @@ def read_cells(path):
 
 
 def netlist_words(cells):
-    """Netlist column for one set of cells, naming those Magic extracted."""
+    """Netlist column for one set of cells, naming the extracted ones."""
     extracted = sorted(name for name, drawn in cells.items() if drawn)
     if not extracted:
         return "schematic"
@@ -221,7 +226,7 @@ def main():
     lines = [START, "",
              f"The tables below give every row of the sign-off, from {sys.argv[1]}.",
              "Worst is the value nearest its limit over every corner, channel and sample.",
-             "Netlist names the cells that the row's bench simulated from their Magic extraction,",
+             "Netlist names the cells that the row's bench simulated from their extraction,",
              "as the cells.spice of its runs gives them, and every other cell came from its schematic.",
              "Run names the bench or check that printed it.",
              ""]

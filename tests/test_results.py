@@ -44,6 +44,13 @@ def test_schematic_only():
     assert netlist_words(cells) == "schematic"
 
 
+def test_project_extraction_counts_as_extracted():
+    bench, cells = read_cells(CASES / "cells_own.spice")
+    assert bench == "tuning"
+    assert cells == {"vco": True, "mixer_core": True, "mixer_bias": False}
+    assert netlist_words(cells) == "extracted mixer_core and vco"
+
+
 def test_two_extracted_cells_in_either_order():
     assert netlist_words({"vco": True, "mixer_core": True, "lna": False}) == "extracted mixer_core and vco"
     assert netlist_words({"mixer_core": True, "vco": True}) == "extracted mixer_core and vco"
