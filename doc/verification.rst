@@ -533,6 +533,49 @@ tail_margin_v         0.0753   0.0847    0.0624
 6 CI Time
 =========
 
+The clean-clone CI of commit 08fd2c4, the first with the VCO drawn
+(``git clone`` into an empty folder, ``bash .ci/run`` with an empty HOME
+on eight cores, nothing else running), took 1158 s of wall time, of which
+1152 s were the three sign-offs running at the same time. All three gave
+SIGNOFF PASS, and 329 tests passed.
+
+==============  ===========  =============  ============
+Configuration   Wall (s)     CPU (min)      Verdict
+==============  ===========  =============  ============
+rxfe            1096         110.5          PASS
+rxfe_core       1152         19.3           PASS
+rxfe_vco        1117         17.5           PASS
+Total                        147.3
+==============  ===========  =============  ============
+
+The run times of that CI, from ``python3 doc/run_times.py`` (spans from
+file times, which the lower priority of rxfe_core and rxfe_vco stretches):
+
+=================================  ====  ===========  =========  ==============
+Bench                              Runs  Longest run  Sum        Budget
+                                         (min)        (min)      (CPU min)
+=================================  ====  ===========  =========  ==============
+rxfe receiver                      20    3.39         60.1       80
+rxfe model                         5     4.88         23.7       50, with model_fit
+rxfe model_fit                     5     1.50         7.0
+rxfe testpath                      15    0.99         13.7       23
+rxfe vco                           5     1.39         6.7        19, with lna, logic and flow
+rxfe lna                           5     0.03         0.2
+rxfe logic                         1     0.01         0.0
+rxfe flow                          1     1.42         1.4
+rxfe fault bb_amp_diode_width      5     1.37         6.6        15, every fault
+rxfe fault lna_feedback_length     5     0.03         0.1
+rxfe fault test_ctrl_step_level    1     0.01         0.0
+rxfe_core core                     50    4.53         56.9       18
+rxfe_vco tuning                    35    5.92         55.2       23
+=================================  ====  ===========  =========  ==============
+
+The VCO is simulated with its extracted fingers merged (Receive Front End
+Design Notes, section 9.4). With every finger a device of its own the
+receiver took 7.0 minutes at tt against 2.8 minutes merged.
+
+The earlier runs below are kept for comparison.
+
 The clean-clone CI of commit 0ddecc0 (``git clone`` into an empty folder,
 ``bash .ci/run`` with an empty HOME on eight cores, nothing else running)
 took 1461 s of wall time, of which 1456 s were the three sign-offs running
@@ -867,3 +910,118 @@ range target of architecture section 4 is missed there by 0.2 percent. The
 top is lowest at ss_lowrc_cold, 245.27 MHz, 13 percent above 217 MHz. The
 lowest LO high level is 1.133 V at ff_highrc_hot.
 
+
+8 Drawn VCO
+===========
+
+The VCO is drawn by layout/vco.py (Receive Front End Design Notes, section
+9). Every figure of this section comes from both drawn blocks: the
+capacitance extraction of the core and that of the VCO with its fingers
+merged (layout/fingers.py), unless a run says otherwise. The sign-off
+figures come from the clean-clone CI of commit 08fd2c4 (section 6), whose
+three configurations all gave SIGNOFF PASS.
+
+8.1 Layout Checks
+-----------------
+
+The VCO measures 211.9 by 240.9 um (51,024 um2). In that CI it gave no
+marker in the kit's KLayout deck (one thread) or in Magic's full rules,
+matched its schematic in LVS (68 devices and 12 ports after parallel
+fingers were merged), and the merged netlist held 1143 fF of wiring
+capacitance, the same as Magic's own extraction of 389 devices. The
+extracted rounding resistors, LO capacitors and pull-ups have the lengths
+and sides of the schematic (51 um, 4 and 3.5 um, 108 um), checked in the
+extracted netlist because LVS compares no resistor length.
+
+8.2 Wiring Capacitance
+----------------------
+
+The tables below are written by ``make parasitics`` from Magic's
+extractions of both blocks. Every ring node carries 13.3 to 13.6 fF,
+3.3 to 3.6 fF above the 10 fF that the schematic was held with, and the
+rounding chain was changed to give the range back (design notes 9.2).
+The eight nodes lie within 2.2 percent of each other, and each couples
+0.7 to 1.0 fF to each neighbouring phase. In the core every phase couples
+9.1 to 9.4 fF to the others and 3.6 to 3.9 fF to each neighbour (design
+review F2). In the VCO's LO bus every phase couples 10.5 to 11.1 fF to
+each neighbour, and the end phases of each half carry about 8 fF more
+to vss, which their smaller capacitors balance.
+
+.. include:: parasitics.rst
+
+8.3 Corners of rxfe_vco
+-----------------------
+
+The tuning bench of the CI run gave the figures below, each at its corner
+without mismatch. Every row of rxfe_vco was met.
+
+==================  ============  ======  ============  =============  ==============  ==================
+Figure              Limit         tt      ss_lowrc_hot  ss_lowrc_cold  ff_highrc_cold  ff_highrc_hot_1v89
+==================  ============  ======  ============  =============  ==============  ==================
+f_min_mhz           at most 201   159.31  152.49        148.40         168.23          174.66
+f_max_mhz           at least 217  264.01  230.02        228.76         258.77          278.83
+start_ns            at most 500   16.32   16.21         16.72          18.39           15.32
+lo_top_deg          at most 60    46.96   46.97         47.82          49.00           54.17
+lo_edge_deg         at least 90   102.84  99.71         97.42          105.21          106.44
+lo_high_v           at least 1.1  1.2420  1.3367        1.3411         1.1403          1.1729
+idd_ma                            0.666   0.649         0.641          0.602           0.660
+vctrl_current_na    at most 1     1e-11   1e-11         1e-11          1e-11           1e-11
+==================  ============  ======  ============  =============  ==============  ==================
+
+The ten fixed-seed samples of each mismatch row spread as below, and
+every sample met every row.
+
+===========  ==================  ======  ========  ======  =====
+Figure       Corner              Least   Greatest  Mean    Sigma
+===========  ==================  ======  ========  ======  =====
+f_min_mhz    ff_highrc_hot_1v89  172.03  179.20    175.47  2.02
+f_max_mhz    ss_lowrc_hot        228.38  231.23    230.20  0.96
+lo_edge_deg  ss_lowrc_cold       96.95   98.40     97.51   0.47
+===========  ==================  ======  ========  ======  =====
+
+8.4 Corners of rxfe
+-------------------
+
+The vco bench of the CI run gave the figures below. Every row was met.
+
+==============  ============  =======  =======  =======  =======  =======
+Figure          Limit         tt       ss_hot   ss_cold  ff_cold  ff_hot
+==============  ============  =======  =======  =======  =======  =======
+f_min_mhz       at most 201   159.31   170.03   163.06   146.68   158.17
+f_max_mhz       at least 217  264.01   241.61   239.15   277.82   258.03
+start_ns        at most 500   16.32    17.92    19.08    14.07    15.49
+lo_top_deg      at most 60    46.96    51.28    47.01    46.21    46.49
+lo_edge_deg     at least 90   102.84   106.72   104.36   97.79    100.84
+lo_high_v       at least 1.1  1.2420   1.1997   1.1998   1.2974   1.2634
+idd_ma          at most 1     0.666    0.599    0.588    0.732    0.680
+==============  ============  =======  =======  =======  =======  =======
+
+8.5 Receiver on Both Drawn Blocks
+---------------------------------
+
+The receiver of the CI run gave the figures below at both band edges of
+every corner. Every receiver row was met, no run needed a secant
+correction, and eight of the ten samples took a second settled run.
+
+=========  =======  =======  ==============  =======  ============  ===========
+Corner     Channel  vctrl    kvco_mhz_per_v  cg_db    iq_phase_deg  lo_leak_dbm
+=========  =======  =======  ==============  =======  ============  ===========
+tt         402      0.7873   112.83          51.22    90.14         -101.39
+tt         434      0.9393   95.68           50.91    90.12         -101.03
+ss_hot     402      0.7559   85.20           50.50    90.04         -104.91
+ss_hot     434      0.9685   65.98           50.06    90.01         -104.71
+ss_cold    402      0.8729   79.05           54.30    90.13         -105.30
+ss_cold    434      1.0762   77.46           53.90    90.11         -104.95
+ff_cold    402      0.8352   140.78          49.39    90.20         -98.45
+ff_cold    434      0.9566   120.67          49.20    90.20         -97.95
+ff_hot     402      0.7826   113.87          44.96    90.12         -98.37
+ff_hot     434      0.9347   95.44           44.68    90.11         -97.92
+=========  =======  =======  ==============  =======  ============  ===========
+
+With mismatch at tt and 418 MHz (ten samples) the I/Q phase spread from
+89.70 to 90.39 degrees and the LO leakage from -104.95 to -98.93 dBm. The
+VCO gain at the channel's control is 140.78 MHz/V at most (ff_cold,
+402 MHz, at a control of 0.835 V), within the 150 MHz/V target, against
+159.6 MHz/V on the schematic VCO. The LO leakage keeps the -85 dBm target with mismatch, but misses
+the -100 dBm nominal target at ff_cold and ff_hot (-97.92 dBm at worst),
+where the schematic VCO gave -105.7 dBm or less.
