@@ -1025,3 +1025,83 @@ VCO gain at the channel's control is 140.78 MHz/V at most (ff_cold,
 159.6 MHz/V on the schematic VCO. The LO leakage keeps the -85 dBm target with mismatch, but misses
 the -100 dBm nominal target at ff_cold and ff_hot (-97.92 dBm at worst),
 where the schematic VCO gave -105.7 dBm or less.
+
+8.6 Receiver at Two Crossings
+-----------------------------
+
+``make receiver_crossings`` ran the receiver on both drawn blocks at 402
+and 434 MHz at ff_highrc_hot_1v89 and ss_lowrc_cold on a scratch copy of
+commit 08fd2c4 (328 s of wall time on two threads, beside two other runs
+outside CI). Every row was met, with no correction and one settled run
+each.
+
+==============  ======================  ======================  =================  =================
+Figure          ff_highrc_hot_1v89 402  ff_highrc_hot_1v89 434  ss_lowrc_cold 402  ss_lowrc_cold 434
+==============  ======================  ======================  =================  =================
+vctrl_v         0.6319                  0.7716                  1.029              1.222
+kvco_mhz_per_v  111.7                   115.9                   89.13              74.64
+cg_db           51.06                   50.61                   48.41              48.20
+nf_dsb_db       9.174                   9.351                   8.63               8.684
+iq_phase_deg    90.02                   90.00                   90.24              90.23
+lo_leak_dbm     -105.1                  -104.9                  -98.78             -98.26
+power_mw        5.135                   5.170                   4.593              4.678
+==============  ======================  ======================  =================  =================
+
+8.7 Crossings at Both Supply Ends
+---------------------------------
+
+``make crossings`` ran the lna, vco, testpath and receiver (434 MHz)
+benches at the eight crossings of passives against transistors at 1.71
+and 1.89 V on a scratch copy of commit 08fd2c4, without mismatch (505 s of
+wall time on seven threads, beside ``make phase_noise``). Every row was
+met at every crossing. The vco bench gave the figures below, and the
+receiver read an I/Q phase of 89.99 to 90.24 degrees and an LO leakage of
+-97.87 to -105.28 dBm.
+
+===================  =========  =========  ========  ========  ============  ===========
+Crossing             f_min_mhz  f_max_mhz  start_ns  lo_top    lo_edge_deg   lo_high_v
+                                                     _deg
+===================  =========  =========  ========  ========  ============  ===========
+ss_lowrc_hot         152.49     230.02     16.21     46.97     99.71         1.3367
+ss_lowrc_cold        148.40     228.76     16.72     47.82     97.42         1.3411
+ff_highrc_hot        178.15     264.84     16.98     54.22     106.97        1.1380
+ff_highrc_cold       168.23     258.77     18.39     49.00     105.21        1.1403
+ss_lowrc_hot_1v89    148.75     258.35     14.61     46.35     99.04         1.3742
+ss_lowrc_cold_1v89   144.76     261.35     14.49     47.42     96.37         1.3676
+ff_highrc_hot_1v89   174.66     278.83     15.32     54.17     106.44        1.1729
+ff_highrc_cold_1v89  164.70     277.74     16.49     49.34     104.87        1.1702
+===================  =========  =========  ========  ========  ============  ===========
+
+8.8 Thirty Mismatch Samples
+---------------------------
+
+``make vco_mismatch`` ran thirty fixed-seed samples of the tuning bench at
+ff_highrc_hot_1v89 and ss_lowrc_cold on commit 08fd2c4 (1019 s of wall
+time on two threads, beside the other runs of this section). Every sample
+met every row.
+
+===========  ==================  =======  ======  =====  ======  ======  ==============
+Figure       Corner              Nominal  Mean    Sigma  Least   Most    Mean -/+ 3 sigma
+===========  ==================  =======  ======  =====  ======  ======  ==============
+f_min_mhz    ff_highrc_hot_1v89  174.66   175.29  2.97   169.84  181.66  184.20
+f_max_mhz    ss_lowrc_cold       228.76   228.86  1.58   226.15  231.81  224.12
+lo_edge_deg  ss_lowrc_cold       97.42    97.47   0.57   96.55   98.48   95.75
+===========  ==================  =======  ======  =====  ======  ======  ==============
+
+The last column is the mean plus three sigma for f_min_mhz and the mean
+less three sigma for the others.
+
+8.9 Margins of the Range
+------------------------
+
+Over every corner of both configurations, the eight crossings and every
+sample above, the bottom of the range is highest in sample 25 of the
+thirty at ff_highrc_hot_1v89 (181.66 MHz, 9.6 percent below 201 MHz), and
+the top is lowest in sample 30 of the thirty at ss_lowrc_cold (226.15 MHz,
+4.2 percent above 217 MHz). Without mismatch the bottom keeps 11.4 percent
+(178.15 MHz at ff_highrc_hot) and the top 5.4 percent (228.76 MHz at
+ss_lowrc_cold), so the 5 percent target of architecture section 4 is met
+at every corner and crossing, and the sample mean plus or minus three
+sigma lies inside 201 and 217 MHz (184.20 and 224.12 MHz). The thinnest LO
+shape margins are lo_edge at ss_lowrc_cold_1v89 (96.37 degrees, 7.1
+percent) and lo_high at ff_highrc_hot (1.138 V, 3.5 percent).
