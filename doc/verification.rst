@@ -1105,3 +1105,29 @@ at every corner and crossing, and the sample mean plus or minus three
 sigma lies inside 201 and 217 MHz (184.20 and 224.12 MHz). The thinnest LO
 shape margins are lo_edge at ss_lowrc_cold_1v89 (96.37 degrees, 7.1
 percent) and lo_high at ff_highrc_hot (1.138 V, 3.5 percent).
+
+8.10 Phase Noise Estimate
+-------------------------
+
+``make phase_noise`` ran on the drawn VCO at every corner of rxfe_vco on
+commit 08fd2c4 (1538 s of wall time on two threads, beside the other runs
+of this section), with the method of section 7.3. The replaced ring
+reproduced the running rail current within 0.03 percent at every corner.
+The table gives the estimate at 209 MHz in dBc/Hz at the VCO.
+
+==================  =======  ===========  =======  ========  ========  =========  =======
+Corner              vctrl    Kf           Control  Ring      Sum       Lowest     FOM
+                    (V)      (MHz/uA)     1 MHz    1 MHz     1 MHz     pole MHz   (dB)
+==================  =======  ===========  =======  ========  ========  =========  =======
+tt                  0.8695   0.5447       -90.85   -107.80   -90.76    32.59      137.43
+ss_lowrc_hot        1.0544   0.4482       -93.03   -108.63   -92.91    48.22      139.39
+ss_lowrc_cold       1.1234   0.4997       -92.31   -108.72   -92.22    54.82      138.62
+ff_highrc_cold      0.8350   0.6076       -90.14   -107.28   -90.05    34.23      137.27
+ff_highrc_hot_1v89  0.7174   0.5535       -90.26   -107.42   -90.18    29.93      136.75
+==================  =======  ===========  =======  ========  ========  =========  =======
+
+The control path sets the sum at every corner and lies 15.6 to 17.2 dB
+above the ring's own share, as on the schematic, so the -102 dBc/Hz target
+stays open (signoff/pending). The worst corner is ff_highrc_cold at
+-90.05 dBc/Hz, -84.03 dBc/Hz at the doubled LO, against -88.36 dBc/Hz on
+the schematic VCO at ff_highrc_hot_1v89.
