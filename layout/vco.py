@@ -16,8 +16,7 @@ from kit import (COLUMN, LI, LICON, MCON, MET1, MET2, MET3, MET4, NSDM, NWELL, P
 
 RING_REGION    = (-25.0, -75.0, 25.0, 75.0)    # ring, its rail strap and the LO resistors
 CONTROL_REGION = (30.0, -75.0, 160.0, 75.0)    # V-to-I, reference, floor and rail mirrors
-LO_TOP         = (-25.0, 78.0, 160.0, 118.0)   # MIM capacitors and pull-ups of lo0 to lo3
-LO_BOTTOM      = (-25.0, -118.0, 160.0, -78.0) # the same for lo4 to lo7, mirrored
+LO_REGION      = (-25.0, 78.0, 160.0, 118.0)   # MIM capacitors and pull-ups of lo0 to lo3, mirrored for lo4 to lo7
 LO_X           = [-4.5, -1.5, 1.5, 4.5]        # lo k and lo k+4 leave the resistors here
 LO_Y           = 75.0                          # at y = +LO_Y (lo0 to lo3) and -LO_Y (lo4 to lo7)
 RAIL_JOIN      = (25.0, 30.0, 2.0)             # vring strap on metal 3 from x 25 to 30, half width
@@ -734,15 +733,19 @@ def lo_chain(drawing):
     return joins
 
 
-# Cell rails: a p tap ring carrying vss on metal 1 and 2 round the cell, and
-# a metal 4 ring inside it carrying vdd. Each part's straps are carried out
+# ----------------------------------------------------------------------------
+# Cell rails
+# ----------------------------------------------------------------------------
+
+# A p tap ring carries vss on metal 1 and 2 round the cell, and
+# a metal 4 ring inside it carries vdd. Each part's straps are carried out
 # to them on metal 2, vdd through a via stack at its end.
 VSS_FRAME = (-46.0, -120.0, 165.0, 120.0)
 VDD_FRAME = (-43.0, -117.5, 162.0, 117.5)
 VDD_WIDTH = 2.0
-PART_EDGES = (-25.0, 160.0)       # the left and right edges that parts' straps reach
+PART_EDGES = (RING_REGION[0], CONTROL_REGION[2])   # the left and right edges that parts' straps reach
 STACK_Y = 115.6                   # vdd stacks of vertical straps, below the LO vss rail
-DOGLEG_Y = -76.5                  # between the control path and LO_BOTTOM
+DOGLEG_Y = (CONTROL_REGION[1] - LO_REGION[1]) / 2   # between the control path and the lower LO region
 
 
 def vdd_stack(drawing, x, y):
@@ -792,7 +795,7 @@ def carry(drawing, net, box):
         return
     centre = (x1 + x2) / 2
     for sign, end in ((1, y2), (-1, y1)):
-        if abs(end) < 75.0 - 1e-6 or sign * end < 0:
+        if abs(end) < CONTROL_REGION[3] - 1e-6 or sign * end < 0:
             continue
         if net == "vss":
             drawing.box(MET2, x1, end, x2, sign * VSS_FRAME[3])
