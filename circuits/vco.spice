@@ -74,13 +74,14 @@ xns     vring nd    vss   vss   sky130_fd_pr__nfet_01v8 w=32  l=1   nf=16  ad=4.
 * LO rounding
 * ----------------------------------------------------------------------------
 
-* About 11.7 kohm into 32 fF, the LO wiring of the drawing (30 to 40 fF),
-* the switch gates and the bus (near 1 ns). The latch alone leaves the 10 to
-* 90 percent edge near 50 degrees, so every phase is low-pass filtered to hold
-* the LO top and edge limits. The edge is shortest at vctrl = 0.3 V with slow
-* devices and low RC, and a larger capacitor costs LO high level at 1.5 V with
-* fast devices and high RC. The longer resistor keeps the ring's own nodes
-* light, which holds the top of the range after extraction.
+* About 11.7 kohm into 32 fF (27 fF on four phases), the LO wiring of the
+* drawing (30 to 40 fF), the switch gates and the bus (near 1 ns). The latch
+* alone leaves the 10 to 90 percent edge near 50 degrees, so every phase is
+* low-pass filtered to hold the LO top and edge limits. The edge is shortest
+* at vctrl = 0.3 V with slow devices and low RC, and a larger capacitor costs
+* LO high level at 1.5 V with fast devices and high RC. The longer resistor
+* keeps the ring's own nodes light, which holds the top of the range after
+* extraction.
 xrf0    r0    lo0   vss   sky130_fd_pr__res_high_po w=1.41 l=51
 xrf1    r1    lo1   vss   sky130_fd_pr__res_high_po w=1.41 l=51
 xrf2    r2    lo2   vss   sky130_fd_pr__res_high_po w=1.41 l=51
