@@ -74,7 +74,7 @@ xns     vring nd    vss   vss   sky130_fd_pr__nfet_01v8 w=32  l=1   nf=16  ad=4.
 * LO rounding
 * ----------------------------------------------------------------------------
 
-* About 11.7 kohm into 32 fF (27 fF on four phases), the LO wiring of the
+* About 11.7 kohm into 32 fF (24 fF on four phases), the LO wiring of the
 * drawing (30 to 40 fF), the switch gates and the bus (near 1 ns). The latch
 * alone leaves the 10 to 90 percent edge near 50 degrees, so every phase is
 * low-pass filtered to hold the LO top and edge limits. The edge is shortest
@@ -92,16 +92,17 @@ xrf6    r6    lo6   vss   sky130_fd_pr__res_high_po w=1.41 l=51
 xrf7    r7    lo7   vss   sky130_fd_pr__res_high_po w=1.41 l=51
 
 * The bus wiring closes the ring of phases with half lines beside lo0, lo3,
-* lo4 and lo7, which adds about 8 fF to each, so their capacitors are 3.5 um.
-* Unequal LO loads set the LO leakage (-90 dBm at tt with equal capacitors).
-xcf0    lo0   vss         sky130_fd_pr__cap_mim_m3_1 w=3.5  l=3.5
+* lo4 and lo7, which adds about 8 fF to each, so their capacitors are 3.3 um.
+* Unequal LO loads set the LO leakage (-90 dBm at tt with equal capacitors,
+* -98 dBm at ff_hot with 3.5 um ones).
+xcf0    lo0   vss         sky130_fd_pr__cap_mim_m3_1 w=3.3  l=3.3
 xcf1    lo1   vss         sky130_fd_pr__cap_mim_m3_1 w=4    l=4
 xcf2    lo2   vss         sky130_fd_pr__cap_mim_m3_1 w=4    l=4
-xcf3    lo3   vss         sky130_fd_pr__cap_mim_m3_1 w=3.5  l=3.5
-xcf4    lo4   vss         sky130_fd_pr__cap_mim_m3_1 w=3.5  l=3.5
+xcf3    lo3   vss         sky130_fd_pr__cap_mim_m3_1 w=3.3  l=3.3
+xcf4    lo4   vss         sky130_fd_pr__cap_mim_m3_1 w=3.3  l=3.3
 xcf5    lo5   vss         sky130_fd_pr__cap_mim_m3_1 w=4    l=4
 xcf6    lo6   vss         sky130_fd_pr__cap_mim_m3_1 w=4    l=4
-xcf7    lo7   vss         sky130_fd_pr__cap_mim_m3_1 w=3.5  l=3.5
+xcf7    lo7   vss         sky130_fd_pr__cap_mim_m3_1 w=3.3  l=3.3
 
 * 100 kohm pull-ups lift the LO mean by about 80 mV, which holds the LO high
 * level with fast devices and high RC at the top of the range.

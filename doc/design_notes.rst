@@ -1604,9 +1604,13 @@ at the bus ends add about 8 fF to lo0, lo3, lo4 and lo7. The I/Q phase at
 tt read 89.99 degrees, but the LO leakage read -90.2 dBm against -107 dBm
 with the schematic VCO. A scratch copy with the vss wiring of those four
 lines lowered to that of the others gave -99.7 dBm, so the unequal LO load
-set the leakage. The capacitors of lo0, lo3, lo4 and lo7 are now 3.5 um
-square, about 8 fF less than the others, and the receiver at tt reads
--100.4 dBm and 90.12 degrees.
+set the leakage. Capacitors of 3.5 um square on lo0, lo3, lo4 and lo7,
+about 8 fF less than the others, gave -100.4 dBm at tt, but the clean-clone
+sign-off of 08fd2c4 read -97.92 dBm at ff_hot and 434 MHz and -98.45 dBm at
+ff_cold. At ff_hot and 434 MHz, 3.7, 3.5, 3.3 and 3.2 um gave -93.83,
+-97.92, -104.51 and -107.69 dBm, and 3.3 um gave -109.14 dBm at tt and
+418 MHz and -105.87 dBm at ss_hot and 434 MHz. The end capacitors are now
+3.3 um square.
 
 9.4 Run time of the extraction
 ------------------------------

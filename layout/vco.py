@@ -566,7 +566,7 @@ def control(drawing):
 CAP_X      = [-15.5 + 6.2 * index for index in range(6)]   # dummy, cf0 to cf3, dummy
 CAP_Y      = 83.3
 CAP_SIDE   = 4.0
-END_SIDE   = 3.5               # the end phases of each half carry 8 fF more bus wiring
+END_SIDE   = 3.3               # the end phases of each half carry 8 fF more bus wiring
 CAP_SIDES  = [CAP_SIDE, END_SIDE, CAP_SIDE, CAP_SIDE, END_SIDE, CAP_SIDE]   # in CAP_X order
 PLATE      = (80.6, 86.0)      # merged bottom plates, y
 ARRIVAL_Y  = 79.0              # metal 2 to metal 4 step below each capacitor
