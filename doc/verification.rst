@@ -533,19 +533,19 @@ tail_margin_v         0.0753   0.0847    0.0624
 6 CI Time
 =========
 
-The clean-clone CI of commit 08fd2c4, the first with the VCO drawn
-(``git clone`` into an empty folder, ``bash .ci/run`` with an empty HOME
-on eight cores, nothing else running), took 1158 s of wall time, of which
-1152 s were the three sign-offs running at the same time. All three gave
-SIGNOFF PASS, and 329 tests passed.
+The clean-clone CI of commit 30fbfa6, with the VCO drawn (``git clone``
+into an empty folder, ``bash .ci/run`` with an empty HOME on eight cores,
+nothing else running), took 1240 s of wall time, of which 1233 s were the
+three sign-offs running at the same time. All three gave SIGNOFF PASS, and
+329 tests passed.
 
 ==============  ===========  =============  ============
 Configuration   Wall (s)     CPU (min)      Verdict
 ==============  ===========  =============  ============
-rxfe            1096         110.5          PASS
-rxfe_core       1152         19.3           PASS
-rxfe_vco        1117         17.5           PASS
-Total                        147.3
+rxfe            1182         117.1          PASS
+rxfe_core       1233         21.7           PASS
+rxfe_vco        1196         19.9           PASS
+Total                        158.7
 ==============  ===========  =============  ============
 
 The run times of that CI, from ``python3 doc/run_times.py`` (spans from
@@ -555,20 +555,24 @@ file times, which the lower priority of rxfe_core and rxfe_vco stretches):
 Bench                              Runs  Longest run  Sum        Budget
                                          (min)        (min)      (CPU min)
 =================================  ====  ===========  =========  ==============
-rxfe receiver                      20    3.39         60.1       80
-rxfe model                         5     4.88         23.7       50, with model_fit
-rxfe model_fit                     5     1.50         7.0
-rxfe testpath                      15    0.99         13.7       23
-rxfe vco                           5     1.39         6.7        19, with lna, logic and flow
-rxfe lna                           5     0.03         0.2
+rxfe receiver                      20    3.56         62.5       80
+rxfe model                         5     5.23         25.2       50, with model_fit
+rxfe model_fit                     5     1.69         7.8
+rxfe testpath                      15    1.03         14.6       23
+rxfe vco                           5     1.40         6.8        19, with lna, logic and flow
+rxfe lna                           5     0.04         0.2
 rxfe logic                         1     0.01         0.0
-rxfe flow                          1     1.42         1.4
-rxfe fault bb_amp_diode_width      5     1.37         6.6        15, every fault
-rxfe fault lna_feedback_length     5     0.03         0.1
+rxfe flow                          1     1.53         1.5
+rxfe fault bb_amp_diode_width      5     1.79         7.9        15, every fault
+rxfe fault lna_feedback_length     5     0.03         0.2
 rxfe fault test_ctrl_step_level    1     0.01         0.0
-rxfe_core core                     50    4.53         56.9       18
-rxfe_vco tuning                    35    5.92         55.2       23
+rxfe_core core                     50    4.87         61.0       18
+rxfe_vco tuning                    35    6.13         59.1       23
 =================================  ====  ===========  =========  ==============
+
+The clean-clone CI of commit 08fd2c4, the first with the VCO drawn and
+3.5 um end capacitors, took 1158 s (rxfe 110.5, rxfe_core 19.3 and
+rxfe_vco 17.5 CPU minutes) with the same verdicts.
 
 The VCO is simulated with its extracted fingers merged (Receive Front End
 Design Notes, section 9.4). With every finger a device of its own the
@@ -918,7 +922,7 @@ The VCO is drawn by layout/vco.py (Receive Front End Design Notes, section
 9). Every figure of this section comes from both drawn blocks: the
 capacitance extraction of the core and that of the VCO with its fingers
 merged (layout/fingers.py), unless a run says otherwise. The sign-off
-figures come from the clean-clone CI of commit 08fd2c4 (section 6), whose
+figures come from the clean-clone CI of commit 30fbfa6 (section 6), whose
 three configurations all gave SIGNOFF PASS.
 
 8.1 Layout Checks
@@ -927,11 +931,11 @@ three configurations all gave SIGNOFF PASS.
 The VCO measures 211.9 by 240.9 um (51,024 um2). In that CI it gave no
 marker in the kit's KLayout deck (one thread) or in Magic's full rules,
 matched its schematic in LVS (68 devices and 12 ports after parallel
-fingers were merged), and the merged netlist held 1143 fF of wiring
-capacitance, the same as Magic's own extraction of 389 devices. The
-extracted rounding resistors, LO capacitors and pull-ups have the lengths
-and sides of the schematic (51 um, 4 and 3.5 um, 108 um), checked in the
-extracted netlist because LVS compares no resistor length.
+fingers were merged), and the merged netlist held the same wiring
+capacitance as Magic's own extraction of 389 devices. The extracted
+rounding resistors, LO capacitors and pull-ups have the lengths and sides
+of the schematic (51 um, 4 and 3.3 um, 108 um), checked in the extracted
+netlist because LVS compares no resistor length.
 
 8.2 Wiring Capacitance
 ----------------------
@@ -943,9 +947,9 @@ rounding chain was changed to give the range back (design notes 9.2).
 The eight nodes lie within 2.2 percent of each other, and each couples
 0.7 to 1.0 fF to each neighbouring phase. In the core every phase couples
 9.1 to 9.4 fF to the others and 3.6 to 3.9 fF to each neighbour (design
-review F2). In the VCO's LO bus every phase couples 10.5 to 11.1 fF to
-each neighbour, and the end phases of each half carry about 8 fF more
-to vss, which their smaller capacitors balance.
+review F2). In the VCO's LO bus every phase couples 10.5 to 10.9 fF to
+each neighbour, and the end phases of each half carry about 7 fF more
+to vss, which their smaller capacitors balance (design notes 9.3).
 
 .. include:: parasitics.rst
 
@@ -958,12 +962,12 @@ without mismatch. Every row of rxfe_vco was met.
 ==================  ============  ======  ============  =============  ==============  ==================
 Figure              Limit         tt      ss_lowrc_hot  ss_lowrc_cold  ff_highrc_cold  ff_highrc_hot_1v89
 ==================  ============  ======  ============  =============  ==============  ==================
-f_min_mhz           at most 201   159.31  152.49        148.40         168.23          174.66
-f_max_mhz           at least 217  264.01  230.02        228.76         258.77          278.83
-start_ns            at most 500   16.32   16.21         16.72          18.39           15.32
-lo_top_deg          at most 60    46.96   46.97         47.82          49.00           54.17
-lo_edge_deg         at least 90   102.84  99.71         97.42          105.21          106.44
-lo_high_v           at least 1.1  1.2420  1.3367        1.3411         1.1403          1.1729
+f_min_mhz           at most 201   159.42  152.74        148.72         168.17          174.54
+f_max_mhz           at least 217  263.77  229.81        228.62         258.51          278.58
+start_ns            at most 500   16.19   16.12         16.59          18.25           15.22
+lo_top_deg          at most 60    46.60   47.05         48.02          48.56           53.55
+lo_edge_deg         at least 90   102.75  99.68         97.37          105.14          106.27
+lo_high_v           at least 1.1  1.2504  1.3448        1.3495         1.1483          1.1805
 idd_ma                            0.666   0.649         0.641          0.602           0.660
 vctrl_current_na    at most 1     1e-11   1e-11         1e-11          1e-11           1e-11
 ==================  ============  ======  ============  =============  ==============  ==================
@@ -974,9 +978,9 @@ every sample met every row.
 ===========  ==================  ======  ========  ======  =====
 Figure       Corner              Least   Greatest  Mean    Sigma
 ===========  ==================  ======  ========  ======  =====
-f_min_mhz    ff_highrc_hot_1v89  172.03  179.20    175.47  2.02
-f_max_mhz    ss_lowrc_hot        228.38  231.23    230.20  0.96
-lo_edge_deg  ss_lowrc_cold       96.95   98.40     97.51   0.47
+f_min_mhz    ff_highrc_hot_1v89  171.84  178.94    175.40  1.98
+f_max_mhz    ss_lowrc_hot        227.97  231.05    230.05  0.96
+lo_edge_deg  ss_lowrc_cold       97.02   98.30     97.43   0.40
 ===========  ==================  ======  ========  ======  =====
 
 8.4 Corners of rxfe
@@ -987,12 +991,12 @@ The vco bench of the CI run gave the figures below. Every row was met.
 ==============  ============  =======  =======  =======  =======  =======
 Figure          Limit         tt       ss_hot   ss_cold  ff_cold  ff_hot
 ==============  ============  =======  =======  =======  =======  =======
-f_min_mhz       at most 201   159.31   170.03   163.06   146.68   158.17
-f_max_mhz       at least 217  264.01   241.61   239.15   277.82   258.03
-start_ns        at most 500   16.32    17.92    19.08    14.07    15.49
-lo_top_deg      at most 60    46.96    51.28    47.01    46.21    46.49
-lo_edge_deg     at least 90   102.84   106.72   104.36   97.79    100.84
-lo_high_v       at least 1.1  1.2420   1.1997   1.1998   1.2974   1.2634
+f_min_mhz       at most 201   159.42   169.93   163.04   147.00   158.38
+f_max_mhz       at least 217  263.77   241.32   238.87   277.64   257.80
+start_ns        at most 500   16.19    17.82    18.91    13.97    15.41
+lo_top_deg      at most 60    46.60    50.82    46.68    46.38    46.22
+lo_edge_deg     at least 90   102.75   106.61   104.03   97.75    100.78
+lo_high_v       at least 1.1  1.2504   1.2081   1.2084   1.3056   1.2712
 idd_ma          at most 1     0.666    0.599    0.588    0.732    0.680
 ==============  ============  =======  =======  =======  =======  =======
 
@@ -1001,30 +1005,31 @@ idd_ma          at most 1     0.666    0.599    0.588    0.732    0.680
 
 The receiver of the CI run gave the figures below at both band edges of
 every corner. Every receiver row was met, no run needed a secant
-correction, and eight of the ten samples took a second settled run.
+correction, and seven of the ten samples took a second settled run.
 
 =========  =======  =======  ==============  =======  ============  ===========
 Corner     Channel  vctrl    kvco_mhz_per_v  cg_db    iq_phase_deg  lo_leak_dbm
 =========  =======  =======  ==============  =======  ============  ===========
-tt         402      0.7873   112.83          51.22    90.14         -101.39
-tt         434      0.9393   95.68           50.91    90.12         -101.03
-ss_hot     402      0.7559   85.20           50.50    90.04         -104.91
-ss_hot     434      0.9685   65.98           50.06    90.01         -104.71
-ss_cold    402      0.8729   79.05           54.30    90.13         -105.30
-ss_cold    434      1.0762   77.46           53.90    90.11         -104.95
-ff_cold    402      0.8352   140.78          49.39    90.20         -98.45
-ff_cold    434      0.9566   120.67          49.20    90.20         -97.95
-ff_hot     402      0.7826   113.87          44.96    90.12         -98.37
-ff_hot     434      0.9347   95.44           44.68    90.11         -97.92
+tt         402      0.7884   112.25          51.25    90.15         -109.05
+tt         434      0.9411   95.28           50.94    90.13         -108.99
+ss_hot     402      0.7585   84.83           50.55    90.04         -105.34
+ss_hot     434      0.9722   65.75           50.12    90.01         -105.41
+ss_cold    402      0.8755   78.84           54.34    90.13         -104.70
+ss_cold    434      1.0793   77.16           53.95    90.11         -104.61
+ff_cold    402      0.8349   140.15          49.40    90.22         -105.75
+ff_cold    434      0.9568   120.14          49.22    90.22         -105.32
+ff_hot     402      0.7830   113.31          44.98    90.14         -105.33
+ff_hot     434      0.9358   94.97           44.71    90.13         -104.93
 =========  =======  =======  ==============  =======  ============  ===========
 
 With mismatch at tt and 418 MHz (ten samples) the I/Q phase spread from
-89.70 to 90.39 degrees and the LO leakage from -104.95 to -98.93 dBm. The
-VCO gain at the channel's control is 140.78 MHz/V at most (ff_cold,
+89.79 to 90.39 degrees and the LO leakage from -111.49 to -104.34 dBm. The
+VCO gain at the channel's control is 140.15 MHz/V at most (ff_cold,
 402 MHz, at a control of 0.835 V), within the 150 MHz/V target, against
-159.6 MHz/V on the schematic VCO. The LO leakage keeps the -85 dBm target with mismatch, but misses
-the -100 dBm nominal target at ff_cold and ff_hot (-97.92 dBm at worst),
-where the schematic VCO gave -105.7 dBm or less.
+159.6 MHz/V on the schematic VCO. The LO leakage is -104.61 dBm at worst
+without mismatch, within the -100 dBm target. The clean-clone CI of
+08fd2c4, with 3.5 um end capacitors, read -97.92 dBm at ff_hot and 434 MHz
+and is recorded in design notes 9.3.
 
 8.6 Receiver at Two Crossings
 -----------------------------
