@@ -1610,7 +1610,8 @@ sign-off of 08fd2c4 read -97.92 dBm at ff_hot and 434 MHz and -98.45 dBm at
 ff_cold. At ff_hot and 434 MHz, 3.7, 3.5, 3.3 and 3.2 um gave -93.83,
 -97.92, -104.51 and -107.69 dBm, and 3.3 um gave -109.14 dBm at tt and
 418 MHz and -105.87 dBm at ss_hot and 434 MHz. The end capacitors are now
-3.3 um square.
+3.3 um square, and the clean-clone sign-off of 30fbfa6 reads -104.61 dBm at
+worst (ss_cold, 434 MHz) and ``make crossings`` -104.17 dBm.
 
 9.4 Run time of the extraction
 ------------------------------

@@ -1036,20 +1036,20 @@ and is recorded in design notes 9.3.
 
 ``make receiver_crossings`` ran the receiver on both drawn blocks at 402
 and 434 MHz at ff_highrc_hot_1v89 and ss_lowrc_cold on a scratch copy of
-commit 08fd2c4 (328 s of wall time on two threads, beside two other runs
+commit 30fbfa6 (364 s of wall time on two threads, beside two other runs
 outside CI). Every row was met, with no correction and one settled run
 each.
 
 ==============  ======================  ======================  =================  =================
 Figure          ff_highrc_hot_1v89 402  ff_highrc_hot_1v89 434  ss_lowrc_cold 402  ss_lowrc_cold 434
 ==============  ======================  ======================  =================  =================
-vctrl_v         0.6319                  0.7716                  1.029              1.222
-kvco_mhz_per_v  111.7                   115.9                   89.13              74.64
-cg_db           51.06                   50.61                   48.41              48.20
-nf_dsb_db       9.174                   9.351                   8.63               8.684
-iq_phase_deg    90.02                   90.00                   90.24              90.23
-lo_leak_dbm     -105.1                  -104.9                  -98.78             -98.26
-power_mw        5.135                   5.170                   4.593              4.678
+vctrl_v         0.6339                  0.7736                  1.028              1.223
+kvco_mhz_per_v  111.6                   115.8                   88.61              74.02
+cg_db           51.12                   50.68                   48.42              48.21
+nf_dsb_db       9.146                   9.318                   8.626              8.679
+iq_phase_deg    90.03                   90.01                   90.26              90.24
+lo_leak_dbm     -105.0                  -105.0                  -105.8             -105.4
+power_mw        5.136                   5.170                   4.593              4.678
 ==============  ======================  ======================  =================  =================
 
 8.7 Crossings at Both Supply Ends
@@ -1057,25 +1057,24 @@ power_mw        5.135                   5.170                   4.593           
 
 ``make crossings`` ran the lna, vco, testpath and receiver (434 MHz)
 benches at the eight crossings of passives against transistors at 1.71
-and 1.89 V on a scratch copy of commit 08fd2c4, without mismatch (505 s of
-wall time on seven threads, beside ``make phase_noise``). Every row was
-met at every crossing. The vco bench gave the figures below, and the
-receiver read an I/Q phase of 89.99 to 90.24 degrees and an LO leakage of
--97.87 to -105.28 dBm.
+and 1.89 V on a scratch copy of commit 30fbfa6, without mismatch (535 s of
+wall time on seven threads, beside ``make phase_noise`` and ``make
+vco_mismatch``). Every row was met at every crossing. The vco bench gave
+the figures below, and the receiver read an I/Q phase of 89.99 to 90.25
+degrees and an LO leakage of -104.17 to -105.39 dBm.
 
-===================  =========  =========  ========  ========  ============  ===========
-Crossing             f_min_mhz  f_max_mhz  start_ns  lo_top    lo_edge_deg   lo_high_v
-                                                     _deg
-===================  =========  =========  ========  ========  ============  ===========
-ss_lowrc_hot         152.49     230.02     16.21     46.97     99.71         1.3367
-ss_lowrc_cold        148.40     228.76     16.72     47.82     97.42         1.3411
-ff_highrc_hot        178.15     264.84     16.98     54.22     106.97        1.1380
-ff_highrc_cold       168.23     258.77     18.39     49.00     105.21        1.1403
-ss_lowrc_hot_1v89    148.75     258.35     14.61     46.35     99.04         1.3742
-ss_lowrc_cold_1v89   144.76     261.35     14.49     47.42     96.37         1.3676
-ff_highrc_hot_1v89   174.66     278.83     15.32     54.17     106.44        1.1729
-ff_highrc_cold_1v89  164.70     277.74     16.49     49.34     104.87        1.1702
-===================  =========  =========  ========  ========  ============  ===========
+===================  =========  =========  ========  ==========  ===========  =========
+Crossing             f_min_mhz  f_max_mhz  start_ns  lo_top_deg  lo_edge_deg  lo_high_v
+===================  =========  =========  ========  ==========  ===========  =========
+ss_lowrc_hot         152.74     229.81     16.12     47.05       99.68        1.3448
+ss_lowrc_cold        148.72     228.62     16.59     48.02       97.37        1.3495
+ff_highrc_hot        178.02     264.58     16.89     53.65       106.89       1.1456
+ff_highrc_cold       168.17     258.51     18.25     48.56       105.14       1.1483
+ss_lowrc_hot_1v89    149.02     258.17     14.52     46.44       98.98        1.3827
+ss_lowrc_cold_1v89   145.11     261.22     14.38     47.61       96.31        1.3762
+ff_highrc_hot_1v89   174.54     278.58     15.22     53.55       106.27       1.1805
+ff_highrc_cold_1v89  164.66     277.48     16.31     48.85       104.61       1.1782
+===================  =========  =========  ========  ==========  ===========  =========
 
 8.8 Thirty Mismatch Samples
 ---------------------------
