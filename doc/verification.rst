@@ -1080,17 +1080,17 @@ ff_highrc_cold_1v89  164.66     277.48     16.31     48.85       104.61       1.
 ---------------------------
 
 ``make vco_mismatch`` ran thirty fixed-seed samples of the tuning bench at
-ff_highrc_hot_1v89 and ss_lowrc_cold on commit 08fd2c4 (1019 s of wall
+ff_highrc_hot_1v89 and ss_lowrc_cold on commit 30fbfa6 (1090 s of wall
 time on two threads, beside the other runs of this section). Every sample
 met every row.
 
-===========  ==================  =======  ======  =====  ======  ======  ==============
+===========  ==================  =======  ======  =====  ======  ======  ================
 Figure       Corner              Nominal  Mean    Sigma  Least   Most    Mean -/+ 3 sigma
-===========  ==================  =======  ======  =====  ======  ======  ==============
-f_min_mhz    ff_highrc_hot_1v89  174.66   175.29  2.97   169.84  181.66  184.20
-f_max_mhz    ss_lowrc_cold       228.76   228.86  1.58   226.15  231.81  224.12
-lo_edge_deg  ss_lowrc_cold       97.42    97.47   0.57   96.55   98.48   95.75
-===========  ==================  =======  ======  =====  ======  ======  ==============
+===========  ==================  =======  ======  =====  ======  ======  ================
+f_min_mhz    ff_highrc_hot_1v89  174.54   175.21  2.95   169.75  181.53  184.04
+f_max_mhz    ss_lowrc_cold       228.62   228.73  1.55   225.81  231.53  224.10
+lo_edge_deg  ss_lowrc_cold       97.37    97.40   0.53   96.60   98.33   95.81
+===========  ==================  =======  ======  =====  ======  ======  ================
 
 The last column is the mean plus three sigma for f_min_mhz and the mean
 less three sigma for the others.
@@ -1099,16 +1099,17 @@ less three sigma for the others.
 ------------------------
 
 Over every corner of both configurations, the eight crossings and every
-sample above, the bottom of the range is highest in sample 25 of the
-thirty at ff_highrc_hot_1v89 (181.66 MHz, 9.6 percent below 201 MHz), and
-the top is lowest in sample 30 of the thirty at ss_lowrc_cold (226.15 MHz,
-4.2 percent above 217 MHz). Without mismatch the bottom keeps 11.4 percent
-(178.15 MHz at ff_highrc_hot) and the top 5.4 percent (228.76 MHz at
-ss_lowrc_cold), so the 5 percent target of architecture section 4 is met
-at every corner and crossing, and the sample mean plus or minus three
-sigma lies inside 201 and 217 MHz (184.20 and 224.12 MHz). The thinnest LO
-shape margins are lo_edge at ss_lowrc_cold_1v89 (96.37 degrees, 7.1
-percent) and lo_high at ff_highrc_hot (1.138 V, 3.5 percent).
+sample above, the bottom of the range is highest in sample 11 of the
+thirty at ff_highrc_hot_1v89 (181.53 MHz, 9.7 percent below 201 MHz), and
+the top is lowest in sample 1 at ss_lowrc_cold (225.81 MHz, 4.1 percent
+above 217 MHz), the same seed as sample 1 of the lo_edge_mismatch row in
+CI. Without mismatch the bottom keeps 11.4 percent (178.02 MHz at
+ff_highrc_hot) and the top 5.4 percent (228.62 MHz at ss_lowrc_cold), so
+the 5 percent target of architecture section 4 is met at every corner and
+crossing, and the sample mean plus or minus three sigma lies inside 201
+and 217 MHz (184.04 and 224.10 MHz). The thinnest LO shape margins are
+lo_edge at ss_lowrc_cold_1v89 (96.31 degrees, 7.0 percent) and lo_high at
+ff_highrc_hot (1.146 V, 4.1 percent).
 
 8.10 Phase Noise Estimate
 -------------------------
