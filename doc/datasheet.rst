@@ -219,21 +219,21 @@ VCO) the sum at 1 MHz lies between -91.74 dBc/Hz (ss_lowrc_hot) and
 
 The drawn VCO gives the estimate below at tt and 209 MHz, from its
 extraction with the extracted core (``make phase_noise`` on commit
-08fd2c4, at vctrl = 0.8695 V and 209.18 MHz, with 0.943 mW in the VCO).
+30fbfa6, at vctrl = 0.8702 V and 209.13 MHz, with 0.943 mW in the VCO).
 
 =========  ===========  ============  ==========  =========
 Offset     Rail noise   Control path  Ring        Sum
 =========  ===========  ============  ==========  =========
-100 kHz    123.5 pA     -66.45        -84.05      -66.38
-300 kHz    91.6 pA      -78.59        -95.95      -78.52
-1 MHz      74.4 pA      -90.85        -107.80     -90.76
+100 kHz    123.5 pA     -66.48        -84.05      -66.41
+300 kHz    91.6 pA      -78.63        -95.96      -78.55
+1 MHz      74.4 pA      -90.88        -107.82     -90.80
 =========  ===========  ============  ==========  =========
 
 The extracted estimate at 1 MHz is 1.4 dB below the schematic's at tt, and
-lies between -92.91 dBc/Hz (ss_lowrc_hot) and -90.05 dBc/Hz (ff_highrc_cold,
+lies between -92.95 dBc/Hz (ss_lowrc_hot) and -90.08 dBc/Hz (ff_highrc_cold,
 the worst) over the corners of rxfe_vco, with the control path's lowest
-pole at 29.9 MHz or above (Receive Front End Verification, section 8.10).
-The figure of merit at 1 MHz is 137.4 dB at tt.
+pole at 30.0 MHz or above (Receive Front End Verification, section 8.10).
+The figure of merit at 1 MHz is 137.5 dB at tt.
 
 The figure of merit is FOM = -L + 20 log10(f0 / 1 MHz) - 10 log10(P / 1 mW)
 at 1 MHz. The ring VCO of the reference paper gives -102 dBc/Hz at 1 MHz with

@@ -1115,7 +1115,7 @@ ff_highrc_hot (1.146 V, 4.1 percent).
 -------------------------
 
 ``make phase_noise`` ran on the drawn VCO at every corner of rxfe_vco on
-commit 08fd2c4 (1538 s of wall time on two threads, beside the other runs
+commit 30fbfa6 (1525 s of wall time on two threads, beside the other runs
 of this section), with the method of section 7.3. The replaced ring
 reproduced the running rail current within 0.03 percent at every corner.
 The table gives the estimate at 209 MHz in dBc/Hz at the VCO.
@@ -1124,15 +1124,15 @@ The table gives the estimate at 209 MHz in dBc/Hz at the VCO.
 Corner              vctrl    Kf           Control  Ring      Sum       Lowest     FOM
                     (V)      (MHz/uA)     1 MHz    1 MHz     1 MHz     pole MHz   (dB)
 ==================  =======  ===========  =======  ========  ========  =========  =======
-tt                  0.8695   0.5447       -90.85   -107.80   -90.76    32.59      137.43
-ss_lowrc_hot        1.0544   0.4482       -93.03   -108.63   -92.91    48.22      139.39
-ss_lowrc_cold       1.1234   0.4997       -92.31   -108.72   -92.22    54.82      138.62
-ff_highrc_cold      0.8350   0.6076       -90.14   -107.28   -90.05    34.23      137.27
-ff_highrc_hot_1v89  0.7174   0.5535       -90.26   -107.42   -90.18    29.93      136.75
+tt                  0.8702   0.5429       -90.88   -107.82   -90.80    32.68      137.46
+ss_lowrc_hot        1.0552   0.4464       -93.07   -108.63   -92.95    48.25      139.43
+ss_lowrc_cold       1.1233   0.4976       -92.36   -108.69   -92.26    54.80      138.66
+ff_highrc_cold      0.8372   0.6061       -90.16   -107.41   -90.08    34.45      137.29
+ff_highrc_hot_1v89  0.7191   0.5522       -90.28   -107.45   -90.20    29.98      136.77
 ==================  =======  ===========  =======  ========  ========  =========  =======
 
-The control path sets the sum at every corner and lies 15.6 to 17.2 dB
+The control path sets the sum at every corner and lies 15.6 to 17.3 dB
 above the ring's own share, as on the schematic, so the -102 dBc/Hz target
 stays open (signoff/pending). The worst corner is ff_highrc_cold at
--90.05 dBc/Hz, -84.03 dBc/Hz at the doubled LO, against -88.36 dBc/Hz on
+-90.08 dBc/Hz, -84.06 dBc/Hz at the doubled LO, against -88.36 dBc/Hz on
 the schematic VCO at ff_highrc_hot_1v89.
