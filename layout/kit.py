@@ -200,8 +200,9 @@ class Row:
 # Guard rings
 # ----------------------------------------------------------------------------
 
-def tap_ring(drawing, x1, y1, x2, y2):
-    """p tap ring on li and metal 1, RING wide, centred on the rectangle."""
+def tap_ring(drawing, x1, y1, x2, y2, implant=PSDM):
+    """Tap ring on li and metal 1, RING wide, centred on the rectangle: a p
+    tap with PSDM, or an n tap in its own n-well with NSDM."""
     half = RING / 2
     sides = [(x1 - half, y1 - half, x2 + half, y1 + half), (x1 - half, y2 - half, x2 + half, y2 + half),
              (x1 - half, y1 - half, x1 + half, y2 + half), (x2 - half, y1 - half, x2 + half, y2 + half)]
@@ -209,7 +210,9 @@ def tap_ring(drawing, x1, y1, x2, y2):
         drawing.box(TAP, *box)
         drawing.box(LI, *box)
         drawing.box(MET1, *box)
-        drawing.box(PSDM, box[0] - 0.125, box[1] - 0.125, box[2] + 0.125, box[3] + 0.125)
+        drawing.box(implant, box[0] - 0.125, box[1] - 0.125, box[2] + 0.125, box[3] + 0.125)
+        if implant == NSDM:
+            drawing.box(NWELL, box[0] - 0.18, box[1] - 0.18, box[2] + 0.18, box[3] + 0.18)
 
     # contacts along each side, clear of the corners
     points = []

@@ -189,8 +189,8 @@ def ring(drawing):
             drawing.square(MCON, x, -6.75 + 0.5 * index, 0.17)
 
     # p tap ring, then the n-well ring
-    guard_ring(drawing, ring_left, ring_right, PTAP_Y, PSDM)
-    guard_ring(drawing, well_left, well_right, NWELL_RING_Y, NSDM)
+    tap_ring(drawing, ring_left, -PTAP_Y, ring_right, PTAP_Y)
+    tap_ring(drawing, well_left, -NWELL_RING_Y, well_right, NWELL_RING_Y, NSDM)
 
     # vring strap, joined on metal 3 past the last crossing
     drawing.box(MET2, first - 0.2, -STRAP_HALF, dummy_right + 1.0, STRAP_HALF)
@@ -307,29 +307,6 @@ def ring(drawing):
         for x in (-DUMMY_X, DUMMY_X):
             drawing.via1(x, side * PTAP_Y)
     return rails
-
-
-def guard_ring(drawing, x1, x2, y, implant):
-    """Tap ring on li and metal 1 from x1 to x2 and -y to y; an n tap ring
-    gets its n-well."""
-    half = RING / 2
-    sides = [(x1 - half, -y - half, x2 + half, -y + half), (x1 - half, y - half, x2 + half, y + half),
-             (x1 - half, -y - half, x1 + half, y + half), (x2 - half, -y - half, x2 + half, y + half)]
-    for box in sides:
-        drawing.box(TAP, *box)
-        drawing.box(LI, *box)
-        drawing.box(MET1, *box)
-        drawing.box(implant, box[0] - 0.125, box[1] - 0.125, box[2] + 0.125, box[3] + 0.125)
-        if implant == NSDM:
-            drawing.box(NWELL, box[0] - 0.18, box[1] - 0.18, box[2] + 0.18, box[3] + 0.18)
-    points = []
-    for index in range(int((x2 - x1 - 1.0) / 0.5)):
-        points += [(x1 + 0.75 + 0.5 * index, -y), (x1 + 0.75 + 0.5 * index, y)]
-    for index in range(int((2 * y - 1.0) / 0.5)):
-        points += [(x1, -y + 0.75 + 0.5 * index), (x2, -y + 0.75 + 0.5 * index)]
-    for x, y_point in points:
-        drawing.square(LICON, x, y_point, 0.17)
-        drawing.square(MCON, x, y_point, 0.17)
 
 
 # ----------------------------------------------------------------------------
