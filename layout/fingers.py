@@ -19,7 +19,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure.netlist import logical_lines  # noqa: E402
+from measure.netlist import logical_lines, subcircuit_span, transistor_nodes  # noqa: E402
+from measure.wave import MeasureError  # noqa: E402
 
 JUNCTIONS = ("ad", "as", "pd", "ps")
 
@@ -30,8 +31,8 @@ class NetlistError(RuntimeError):
 
 def transistor(words):
     """(d, g, s, b, model, parameters) of a kit transistor line, or None."""
-    nodes = [word for word in words[1:] if "=" not in word]
-    if not (words[0].lower().startswith("x") and len(nodes) == 5 and nodes[-1].endswith("fet_01v8")):
+    nodes = transistor_nodes(words)
+    if nodes is None:
         return None
     parameters = {}
     for word in words[1 + len(nodes):]:
@@ -59,29 +60,15 @@ def shorted(words):
 
 def merged(text, cell):
     """The netlist with the fingers of subcircuit cell merged."""
-    out, inside, found = [], False, False
-    groups, order, rest = {}, {}, []
-    for line in logical_lines(text):
+    lines = logical_lines(text)
+    try:
+        start, end = subcircuit_span(lines, cell)
+    except MeasureError as error:
+        raise NetlistError(str(error)) from None
+    out, groups, order, rest = lines[:start + 1], {}, {}, []
+    for line in lines[start + 1:end]:
         words = line.split()
-        if words[:2] == [".subckt", cell]:
-            if found:
-                raise NetlistError(f"subcircuit {cell} is defined twice")
-            inside, found = True, True
-            out.append(line)
-            continue
-        if inside and words[:1] == [".ends"]:
-            for key, fingers in groups.items():
-                drain, source = order[key]
-                _, gate, _, bulk, model, length, width = key
-                total = {name: sum(finger[name] for finger in fingers) for name in JUNCTIONS}
-                out.append(f"Xf{len(out)} {drain} {gate} {source} {bulk} {model} "
-                           + " ".join(f"{name}={total[name]:.6g}" for name in JUNCTIONS)
-                           + f" w={width * len(fingers):.6g} l={length:.6g} nf={len(fingers)}")
-            out.extend(rest)
-            out.append(line)
-            inside = False
-            continue
-        if not inside or not words or words[0].startswith("*"):
+        if not words or words[0].startswith("*"):
             out.append(line)
             continue
         if shorted(words):
@@ -99,11 +86,15 @@ def merged(text, cell):
             parameters = dict(parameters, ad=parameters["as"], pd=parameters["ps"],
                               **{"as": parameters["ad"], "ps": parameters["pd"]})
         groups.setdefault(key, []).append(parameters)
-    if not found:
-        raise NetlistError(f"no subcircuit {cell} in the netlist")
-    if inside:
-        raise NetlistError(f"subcircuit {cell} has no .ends")
-    return "\n".join(out) + "\n"
+
+    for key, fingers in groups.items():
+        drain, source = order[key]
+        _, gate, _, bulk, model, length, width = key
+        total = {name: sum(finger[name] for finger in fingers) for name in JUNCTIONS}
+        out.append(f"Xf{len(out)} {drain} {gate} {source} {bulk} {model} "
+                   + " ".join(f"{name}={total[name]:.6g}" for name in JUNCTIONS)
+                   + f" w={width * len(fingers):.6g} l={length:.6g} nf={len(fingers)}")
+    return "\n".join(out + rest + lines[end:]) + "\n"
 
 
 def main(argv):

@@ -114,6 +114,34 @@ def logical_lines(text):
     return lines
 
 
+def subcircuit_span(lines, name):
+    """Indices of the .subckt line of subcircuit name and of its .ends in
+    logical lines."""
+    start = end = None
+    for index, line in enumerate(lines):
+        words = line.lower().split()
+        if words[:2] == [".subckt", name]:
+            if start is not None:
+                raise MeasureError(f"subcircuit {name} is defined twice")
+            start = index
+        elif start is not None and end is None and words[:1] == [".ends"]:
+            end = index
+    if start is None:
+        raise MeasureError(f"no subcircuit {name} in the netlist")
+    if end is None:
+        raise MeasureError(f"subcircuit {name} has no .ends")
+    return start, end
+
+
+def transistor_nodes(words):
+    """Drain, gate, source, bulk and model of a kit transistor instance line,
+    or None for any other line."""
+    nodes = [word for word in words[1:] if "=" not in word]
+    if words[0].lower().startswith("x") and len(nodes) == 5 and nodes[-1].lower().endswith("fet_01v8"):
+        return nodes
+    return None
+
+
 def ring_variant(text, drop_ring=False, extra=(), name="vco"):
     """Netlist text with subcircuit vco edited around its ring.
 
@@ -128,27 +156,17 @@ def ring_variant(text, drop_ring=False, extra=(), name="vco"):
     transistor with a terminal on a ring node.
     """
     lines = logical_lines(text)
-    out, inside, found, stages, flat = [], False, False, [], []
-    for line in lines:
+    start, end = subcircuit_span(lines, name)
+    out, stages, flat = lines[:start + 1], [], []
+    for line in lines[start + 1:end]:
         words = line.split()
         lower = [word.lower() for word in words]
-        if lower[:1] == [".subckt"] and len(lower) > 1 and lower[1] == name:
-            if found:
-                raise MeasureError(f"subcircuit {name} is defined twice")
-            inside, found = True, True
-            out.append(line)
-            continue
-        if inside and lower[:1] == [".ends"]:
-            inside = False
-            out.extend(extra)
-            out.append(line)
-            continue
-        if inside and lower and ring_transistor(lower):
+        if lower and ring_transistor(lower):
             flat.append(lower[0])
             if not drop_ring:
                 out.append(" ".join(RAIL_INSIDE if word.lower() == RAIL else word for word in words))
             continue
-        if inside and lower and lower[0] in RING_INSTANCES:
+        if lower and lower[0] in RING_INSTANCES:
             nodes = [word for word in lower[1:] if "=" not in word]
             if not nodes or nodes[-1] != RING_STAGE:
                 raise MeasureError(f"{words[0]} in {name} is not an instance of {RING_STAGE}")
@@ -159,10 +177,8 @@ def ring_variant(text, drop_ring=False, extra=(), name="vco"):
                 out.append(" ".join(RAIL_INSIDE if word.lower() == RAIL else word for word in words))
             continue
         out.append(line)
-    if not found:
-        raise MeasureError(f"no subcircuit {name} in the netlist")
-    if inside:
-        raise MeasureError(f"subcircuit {name} has no .ends")
+    out.extend(extra)
+    out.extend(lines[end:])
     if flat and stages:
         raise MeasureError(f"{name} holds both ring stages and ring transistors of its own")
     if flat:
@@ -178,6 +194,5 @@ def ring_variant(text, drop_ring=False, extra=(), name="vco"):
 
 def ring_transistor(words):
     """A kit transistor line of a flat netlist with a terminal on a ring node."""
-    nodes = [word for word in words[1:] if "=" not in word]
-    return (words[0].startswith("x") and len(nodes) == 5 and nodes[-1].endswith("fet_01v8")
-            and any(node in RING_NODES for node in nodes[:3]))
+    nodes = transistor_nodes(words)
+    return nodes is not None and any(node in RING_NODES for node in nodes[:3])
