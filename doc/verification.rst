@@ -570,6 +570,12 @@ rxfe_core core                     50    4.87         61.0       18
 rxfe_vco tuning                    35    6.13         59.1       23
 =================================  ====  ===========  =========  ==============
 
+The clean-clone CI of commit f5b8760, which only moved shared code of the
+layout scripts and the netlist edits (the same GDS and netlists), took
+1207 s (rxfe 115.0, rxfe_core 20.2 and rxfe_vco 18.2 CPU minutes), gave
+the same verdicts and 329 passed tests, and printed every receiver and
+tuning figure as that of 30fbfa6.
+
 The clean-clone CI of commit 08fd2c4, the first with the VCO drawn and
 3.5 um end capacitors, took 1158 s (rxfe 110.5, rxfe_core 19.3 and
 rxfe_vco 17.5 CPU minutes) with the same verdicts.
