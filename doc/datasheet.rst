@@ -37,14 +37,14 @@ The signal path and the test path are shown below.
    test nodes ─ test_mux ─ atest          tsel0..tsel7, pk_en, pk_rst  <─ test_ctrl
 
 The front end contains the cells below. Each analog cell is one
-hand-written SPICE subcircuit, and the mixer core is drawn and simulated
-from its extraction.
+hand-written SPICE subcircuit, and the mixer core and the VCO are drawn and
+simulated from their extractions.
 
 =============  ==============================================================  ====================
 Cell           Contents                                                        View in sign-off
 =============  ==============================================================  ====================
 lna            resistive-feedback cascode common source, PMOS load, DC block   schematic
-vco            four latched differential stages, V-to-I and floor current      schematic
+vco            four latched differential stages, V-to-I and floor current      extracted layout
 mixer_core     gm pair, tail mirror, 16 doubling switches                      extracted layout
 mixer_bias     gm gate bias, coupling capacitors, PMOS bleed sources           schematic
 mixer_load     load and common-mode resistors, I and Q filter capacitors       schematic
@@ -179,7 +179,8 @@ run of commit 56d7b51) is 51.44 dB, 0.25 dB below the direct measurement. Both b
 vctrl = 0.6861 V for a 208.91 MHz LO. The whole command took 35.6 minutes
 on one ngspice thread, of which the 16.2 us transient took 30.0 minutes
 and the receiver bench 2.8 minutes. The run is kept in build/direct_gain/run
-and was made on the circuits of commit d73a7b8.
+and was made on the circuits of commit d73a7b8, before the VCO was
+redesigned and drawn.
 
 3.4 VCO Phase Noise (Estimate)
 ------------------------------
@@ -307,7 +308,8 @@ atest                       output real  analog test pin (V), 10 pF and 1 Mohm l
 ==========================  ===========  ==========================================================
 
 The parameter CHANNEL_HZ (default 418e6) sets the channel, and every fitted
-quantity is a real parameter whose default is its value at tt. The test mux
+quantity is a real parameter whose default comes from a fit at tt made
+before the present VCO (below). The test mux
 nodes are module-level reals, so a testbench can read dut.pk_out,
 dut.pk_ref and dut.mix_ip. The mux inputs follow the select order of
 section 6.
@@ -319,9 +321,13 @@ receiver bench), so a chip testbench that models its source must apply
 that ratio itself. The baseband outputs follow the same Q-leads-I
 convention as the transistors.
 
-A chip testbench instantiates the model as below. The defaults are the
-typical-corner fit, so an instance with only CHANNEL_HZ set stands for rxfe
-at tt.
+A chip testbench instantiates the model as below. The defaults come from
+a fit at tt made before the present VCO, and their VCO table (VCO_CENTER_V
+and VCO_HZ_0 to VCO_HZ_12) does not describe it. The present circuit takes
+0.788 V for 402 MHz and 0.941 V for 434 MHz at tt (section 3.2), so an
+instance with only CHANNEL_HZ set does not stand for rxfe at tt. A chip
+simulation includes the parameter file that the model bench writes at its
+corner.
 
 ::
 
@@ -333,11 +339,14 @@ at tt.
 
 The model bench writes the parameters it fitted at its corner into
 model_parameters.svh in its run folder, as defparam lines. A chip
-simulation at another corner includes that file after changing its
-instance path. With the defaults, vctrl at VCO_CENTER_V (0.6861 V) puts
-the model's LO on the 418 MHz channel, and at that control the circuit's LO
-sits 0.31 MHz below it (lo_error_mhz of the model bench at tt, -1.04 MHz
-at ss_cold).
+simulation at any corner, tt included, includes that file after changing
+its instance path; no such file is committed yet (model_chip_view in
+signoff/pending). In the model bench's own fit at tt (``signoff sim
+signoff/rxfe.toml model --corner tt`` on the circuits of commit 82779aa,
+both drawn blocks extracted), VCO_CENTER_V is 0.8652 V, and at that control
+the model's LO is 0.67 MHz below the circuit's (lo_error_mhz -0.67). The
+chain run put the circuit's LO on 418 MHz at 0.8614 V. No row holds the
+LO error until model_lo_agreement is built.
 
 The model's equations are given below, with the envelope x at the port and
 y at the mixer output. Each stage's cubic term is fitted from a large-signal
@@ -357,8 +366,8 @@ Peak detector                pk_out settles to DETECTOR_REF_V + DETECTOR_SLOPE a
 Test mux                     MUX_ON_OHM into 10 pF and 1 Mohm
 ===========================  =====================================================================
 
-The fitted values at tt, which are the defaults, are listed below. They
-come from the model_fit bench at tt.
+The defaults are listed below. They come from a model_fit run at tt
+before the present VCO, so their VCO rows do not describe it.
 
 =====================  ============  ======================================
 Parameter              Value         Meaning
@@ -398,7 +407,9 @@ below at each corner. cg_db is the model's conversion gain by the definition
 of receiver.cg_db, transistor cg_db that of the chain run on transistors
 (mixer_core extracted, every other block from its schematic) at 418 MHz,
 and cg_spot_db the model's whole gain at a 100 kHz offset. The IIP3 and the
-stage intercepts, referred to the port, come from the model alone.
+stage intercepts, referred to the port, come from the model alone. That
+run predates the drawn VCO; the model rows of section 3.2 come from the
+sign-off that section names.
 
 =======  ======  ==========  ========  ==========  =======  =======  =======  ========
 Corner   cg_db   transistor  error     cg_spot_db  IIP3     LNA      mixer    baseband

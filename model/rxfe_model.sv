@@ -4,8 +4,10 @@
 
 `timescale 1ns/1ps
 
-// Defaults are the typical-corner fit, from bench model_fit at corner tt in
-// run folder build/model_fix/fit_tt. The port signal is the complex envelope
+// Defaults come from a tt fit made before the present VCO (bench model_fit
+// at corner tt, run folder build/model_fix/fit_tt), and their VCO table does
+// not describe it. A chip simulation includes the model bench's parameter
+// file of its corner. The port signal is the complex envelope
 // about CHANNEL_HZ, so a tone at the channel plus df enters as
 // A exp(j 2 pi df t).
 

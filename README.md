@@ -381,7 +381,10 @@ cg_db. iip3_dbm comes from the model, with tones 1.0 and 1.9 MHz above the
 channel at two levels 5 dB apart, and the run fails unless the third-order
 products rise by 3 dB per dB within 0.3. The logic bench drives the model's
 selects from test_ctrl and checks at every step that atest carries the
-selected node and that the handshake rules hold. The flow script takes
+selected node and that the handshake rules hold. It runs the model at its
+defaults with vctrl at the model's own VCO_CENTER_V, so it holds the
+controller and not the model's VCO table, whose defaults predate the
+present VCO (datasheet, section 5). The flow script takes
 test_ctrl through the stock flow on sky130hd with CORNERS = slow fast and a
 5% derate, and reads its own reports.
 
